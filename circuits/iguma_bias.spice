@@ -7,5 +7,5 @@ XQ2 IREF BQ2 GND GND npn13G2 Nx=1
 XR2 IREF BQ2 GND rhigh w=0.5u l=60u
 XRb IREF B GND rppd w=1u l=11u
 XCi IREF GND cap_cmim w=20u l=20u
-XRc VDD VCAS GND rppd w=0.5u l=9u
+XRc VDD VCAS GND rppd w=2u l=1.2u
 .ends iguma_bias

@@ -17,7 +17,9 @@ XCd1 VDD GND cap_cmim w=73u l=73u
 XCd2 VDD GND cap_cmim w=73u l=73u
 XCd3 VDD GND cap_cmim w=73u l=73u
 XCd4 VDD GND cap_cmim w=73u l=73u
-* VCAS decoupling: 2.4 pF MIM (40 um square) beside M1, so that the cascode gate is an RF ground;
-* its return is the core's ground and the ground downbonds (DR-2).
-XCv VCAS GND cap_cmim w=40u l=40u
+* VCAS decoupling: 2.4 pF MIM (40 um square) beside M1, returned to EMIT, Q1's emitter, so that
+* the cascode gate is an RF ground in the stage's own frame. Returned to the core's ground it
+* rode the ground bounce of the output tap's and supply's currents in the ground downbonds into
+* M1's gate, then through QC and Q1's Cbc into the base: K 0.35 at 12 GHz (DR-2, design notes).
+XCv VCAS EMIT cap_cmim w=40u l=40u
 .ends iguma_core

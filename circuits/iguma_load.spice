@@ -24,6 +24,11 @@ XCc T1 T2 cap_cmim w=10.8u l=10.8u
 * in place (DR-2).
 XCt1 T2 RFOUT cap_cmim w=21.3u l=21.3u
 XCt2 RFOUT GND cap_cmim w=15.1u l=15.1u
+* Ro, output shunt: about 490 ohm rppd (2 um x 3.5 um). It gives the output pad a DC path to
+* ground and makes the output lossy where Ct1 and Ct2 leave it almost reactive: with S21 small,
+* mu tends to 1/|S22|, which was 1.0001 at 0.1 GHz with no shunt and 1.015 near 11 GHz with
+* 2 kohm. In band it takes 50/490 of the output power, 0.45 dB.
+XRo RFOUT GND GND rppd w=2u l=3.5u
 * Estimated wire loads (schematic only).
 XCw1 T2 GND cparasitic c=15f
 XCw2 RFOUT GND cparasitic c=20f

@@ -1,0 +1,284 @@
+"""Iguma figures from bench outputs: S-parameters and noise figure of the 5.15-5.85 GHz LNA.
+
+sparam: from a 2-port Touchstone file (ngspice wrs2p, 50 ohm ports), read with scikit-rf.
+    Over the band 5.15-5.85 GHz (every point, both ends included): s21_min_db, s21_max_db,
+    s21_ripple_db (max less min of |S21| in dB), s11_max_db, s22_max_db; s21_5p5_db is |S21| at
+    5.5 GHz, S21 interpolated linearly as a complex number.  Over 0.1-20 GHz the least of
+        K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),    D = S11 S22 - S12 S21   (Rollett)
+        mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)                         (Edwards-Sinsky)
+noise: from the table `wrdata noise.dat on hmag` that ngspice writes with wr_singlescale and
+    wr_vecnames (columns frequency, on, hmag): on is the output noise density in V/sqrt(Hz) with
+    noiseless (noisy=0) source and load resistors, hmag = |V(RFOUT) / EMF|.  Then
+        F = 1 + on^2 / (4 k T0 Rs |H|^2),    T0 = 290 K, Rs = 50 ohm
+    (the source noise is put back at 290 K here: ngspice misplaces resistor temperatures given
+    with temp=).  nf_max_db is the greatest NF over the band, nf_5p5_db the NF at 5.5 GHz from F
+    interpolated linearly.
+
+Usage: python3 -m iguma.measure sparam [FILE]    FILE defaults to $SIGNOFF_DIR/sparam.s2p
+       python3 -m iguma.measure noise [FILE]     FILE defaults to $SIGNOFF_DIR/noise.dat
+Prints one `name = number` a line.  Input that is missing, garbled, not finite or does not cover
+the band raises MeasureError; the command prints it on stderr and exits with status 2.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND = (5.15e9, 5.85e9)     # Hz, the LNA's band
+F_CENTRE = 5.5e9            # Hz
+STABILITY = (0.1e9, 20e9)   # Hz, where K and mu must hold
+BAND_TOL = 1e-9             # relative: a band edge written as 5.15e9 may read back a hair off
+STABILITY_TOL = 0.01        # relative: a sweep from 0.1 GHz to 20 GHz within 1 %
+MIN_POINTS = 8              # a range holding fewer points has not been measured
+RS = 50.0                   # ohm, source resistance and port reference
+K_BOLTZMANN = 1.380649e-23  # J/K
+T0 = 290.0                  # K, the noise figure's standard source temperature
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured: missing or garbled input, or data short of the band."""
+
+
+def db20(x):
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(np.abs(x))
+
+
+def _finite(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is {value}, not a number that can be judged")
+    return figures
+
+
+def _frequencies(f, where="data"):
+    """f as floats, finite and strictly increasing."""
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 1 or len(f) == 0:
+        raise MeasureError(f"{where}: no data")
+    if not np.all(np.isfinite(f)):
+        raise MeasureError(f"{where}: a frequency is not finite")
+    step = np.diff(f)
+    if np.any(step <= 0):
+        i = int(np.argmax(step <= 0))
+        raise MeasureError(f"{where}: frequencies not increasing: {f[i + 1]:g} Hz after {f[i]:g} Hz")
+    return f
+
+
+def window(f, lo, hi, tol=BAND_TOL, what="the band"):
+    """Mask of the points in [lo, hi]; the data must reach from lo to hi and hold MIN_POINTS in it."""
+    if f[0] > lo * (1 + tol) or f[-1] < hi * (1 - tol):
+        raise MeasureError(f"data from {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz do not cover {what}, "
+                           f"{lo / 1e9:g} to {hi / 1e9:g} GHz")
+    inside = (f >= lo * (1 - tol)) & (f <= hi * (1 + tol))
+    if inside.sum() < MIN_POINTS:
+        raise MeasureError(f"{inside.sum()} points in {what}, {lo / 1e9:g} to {hi / 1e9:g} GHz; "
+                           f"at least {MIN_POINTS} are needed")
+    return inside
+
+
+def interpolate(f, y, f0):
+    """y at f0, linear between its neighbours (a complex y by its real and imaginary parts)."""
+    if np.iscomplexobj(y):
+        return np.interp(f0, f, y.real) + 1j * np.interp(f0, f, y.imag)
+    return np.interp(f0, f, y)
+
+
+# S-parameters: s[..., i, j] is S(i+1)(j+1), as in scikit-rf.
+
+def _ports(s):
+    s = np.asarray(s, dtype=complex)
+    return s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+
+
+def rollett_k(s):
+    s11, s12, s21, s22 = _ports(s)
+    d = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
+
+
+def mu(s):
+    """Edwards-Sinsky mu: distance from the Smith chart's centre to the nearest load reflection that
+    makes |Gamma_in| = 1; mu > 1 alone means unconditionally stable."""
+    s11, s12, s21, s22 = _ports(s)
+    d = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - abs(s11) ** 2) / (abs(s22 - d * np.conj(s11)) + abs(s12 * s21))
+
+
+def _network(ntwk):
+    f = _frequencies(ntwk.f, "S-parameters")
+    s = np.asarray(ntwk.s, dtype=complex)
+    if s.shape != (len(f), 2, 2):
+        raise MeasureError(f"S-parameters of shape {s.shape}, not a 2-port at {len(f)} frequencies")
+    if not np.all(np.isfinite(s)):
+        raise MeasureError("an S-parameter is not finite")
+    return f, s
+
+
+def band_figures(ntwk):
+    f, s = _network(ntwk)
+    inside = window(f, *BAND)
+    s21 = db20(s[inside, 1, 0])
+    return _finite({
+        "s21_min_db": s21.min(),
+        "s21_max_db": s21.max(),
+        "s21_ripple_db": s21.max() - s21.min(),
+        "s11_max_db": db20(s[inside, 0, 0]).max(),
+        "s22_max_db": db20(s[inside, 1, 1]).max(),
+        "s21_5p5_db": db20(interpolate(f, s[:, 1, 0], F_CENTRE)),
+    })
+
+
+def stability_figures(ntwk):
+    f, s = _network(ntwk)
+    inside = window(f, *STABILITY, tol=STABILITY_TOL, what="the stability range")
+    return _finite({"k_min": rollett_k(s[inside]).min(), "mu_min": mu(s[inside]).min()})
+
+
+def _read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        return path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot be read: {e}") from e
+
+
+def _numbers(line, where, count):
+    fields = line.split()
+    if len(fields) != count:
+        raise MeasureError(f"{where}: {len(fields)} fields where {count} are expected")
+    try:
+        row = [float(x) for x in fields]
+    except ValueError:
+        raise MeasureError(f"{where}: not a number in {line.strip()!r}") from None
+    if not all(np.isfinite(row)):
+        raise MeasureError(f"{where}: a value is not finite in {line.strip()!r}")
+    return row
+
+
+def read_touchstone(path):
+    """A 2-port Touchstone 1.x file of S-parameters, 50 ohm ports, as a scikit-rf Network.
+
+    Each line is checked before scikit-rf reads the file: it drops rows out of frequency order
+    without a word, reads a file with no option line as GHz, and takes 'nan' for a number."""
+    import skrf  # here, so that the noise measurement does not wait for it
+
+    path = Path(path)
+    text = _read_text(path)
+    if path.suffix.lower() != ".s2p":
+        raise MeasureError(f"{path}: a 2-port Touchstone file is named *.s2p")
+    options, freqs = 0, []
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.split("!", 1)[0].strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            if options or freqs:
+                raise MeasureError(f"{path}:{n}: a second option line, or one after the data")
+            options += 1
+            continue
+        freqs.append(_numbers(line, f"{path}:{n}", 9)[0])  # f, then S11 S21 S12 S22 as pairs
+    if not options:
+        raise MeasureError(f"{path}: no option line (such as '# Hz S RI R 50')")
+    _frequencies(freqs, str(path))
+    try:
+        ntwk = skrf.Network(str(path))
+    except Exception as e:
+        raise MeasureError(f"{path}: scikit-rf cannot read it: {e}") from e
+    if ntwk.nports != 2 or len(ntwk.f) != len(freqs):
+        raise MeasureError(f"{path}: scikit-rf read {ntwk.nports} ports at {len(ntwk.f)} frequencies, "
+                           f"the file has 2 ports at {len(freqs)}")
+    if not np.allclose(ntwk.z0, RS):
+        raise MeasureError(f"{path}: reference impedance {np.unique(ntwk.z0)} ohm, not {RS:g} ohm")
+    _network(ntwk)
+    return ntwk
+
+
+# Noise.
+
+def read_noise(path):
+    """(frequency, on, hmag) from an ngspice wrdata table, the columns found by their header names."""
+    text = _read_text(path)
+    lines = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = lines[0][1].split()
+    column = {}
+    for name in ("frequency", "on", "hmag"):
+        if names.count(name) != 1:
+            raise MeasureError(f"{path}: header {' '.join(names)!r} does not name one column {name!r}")
+        column[name] = names.index(name)
+    rows = np.array([_numbers(line, f"{path}:{n}", len(names)) for n, line in lines[1:]])
+    if len(rows) == 0:
+        raise MeasureError(f"{path}: no data rows")
+    freq, on, hmag = (rows[:, column[name]] for name in ("frequency", "on", "hmag"))
+    _frequencies(freq, str(path))
+    return freq, on, hmag
+
+
+def noise_factor(on, hmag, rs=RS):
+    """F = 1 + on^2 / (4 k T0 Rs |H|^2), point by point."""
+    on, hmag = np.asarray(on, dtype=float), np.asarray(hmag, dtype=float)
+    if on.shape != hmag.shape or not np.all(np.isfinite(on)) or not np.all(np.isfinite(hmag)):
+        raise MeasureError("output noise and gain are not finite columns of one length")
+    if np.any(hmag <= 0):
+        raise MeasureError(f"a gain |H| of {hmag[hmag <= 0][0]:g}, not positive")
+    if np.any(on < 0):
+        raise MeasureError(f"an output noise density of {on[on < 0][0]:g}, negative")
+    return 1 + on ** 2 / (4 * K_BOLTZMANN * T0 * rs * hmag ** 2)
+
+
+def noise_figure_db(freq, on, hmag, rs=RS):
+    """nf_max_db over the band and nf_5p5_db, in dB."""
+    freq = _frequencies(freq, "noise")
+    f_noise = noise_factor(on, hmag, rs)
+    if f_noise.shape != freq.shape:
+        raise MeasureError("noise columns of unequal length")
+    inside = window(freq, *BAND)
+    return _finite({
+        "nf_max_db": 10 * np.log10(f_noise[inside].max()),
+        "nf_5p5_db": 10 * np.log10(interpolate(freq, f_noise, F_CENTRE)),
+    })
+
+
+def sparam_figures(path):
+    ntwk = read_touchstone(path)
+    return {**band_figures(ntwk), **stability_figures(ntwk)}
+
+
+def noise_figures(path):
+    return noise_figure_db(*read_noise(path))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m iguma.measure",
+                                     description="Iguma LNA figures from a bench's output.")
+    parser.add_argument("bench", choices=("sparam", "noise"))
+    parser.add_argument("file", nargs="?",
+                        help="default $SIGNOFF_DIR/sparam.s2p or $SIGNOFF_DIR/noise.dat")
+    args = parser.parse_args(argv)
+    measure, default = {"sparam": (sparam_figures, "sparam.s2p"),
+                        "noise": (noise_figures, "noise.dat")}[args.bench]
+    try:
+        path = args.file
+        if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
+            path = Path(os.environ["SIGNOFF_DIR"]) / default
+        figures = measure(path)
+    except MeasureError as e:
+        print(f"iguma.measure {args.bench}: error: {e}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
