@@ -4,6 +4,9 @@ Iguma kick: ringing after short current kicks into tank 1 and the cascode gate, 
 * current pulses (1 mA, 20 fC) hit T1 at 10 ns and VCAS at 40 ns with the LNA biased, both ports
 * in 50 ohm. ring_db compares the largest excursion of the kicked node from 5 ns to 25 ns after
 * its pulse with the excursion's peak; a stable LNA has rung down by far more than 40 dB.
+* The bias block has a feedback loop of its own (the replica's base driven from its collector,
+* iguma_bias); a second run kicks the IREF pin (100 uA for 1 ns at 400 ns, 100 fC) and
+* ring_bias_db compares the pin's excursion from 200 to 600 ns after the kick with its peak.
 * gnd_kick_mv, the core ground's peak excursion during the T1 kick, shows that the core's ground
 * is the package's own node behind its downbonds and not the bench's reference.
 .include ../circuits/iguma.spice
@@ -20,13 +23,17 @@ XDUT rfin rfout en iref vdd 0 iguma
 * the kicks: 1 mA for 20 ps with 2 ps edges, out of the node into ground
 IK1 xdut.t1 0 pulse(0 1m 10n 2p 2p 18p 1)
 IK2 xdut.xcore.vcas 0 pulse(0 1m 40n 2p 2p 18p 1)
+IK3 iref 0 pulse(0 100u 400n 0.1n 0.1n 1n 1)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save xdut.t1 xdut.xcore.vcas xdut.gndc
 tran 2p 70n 0 2p
-let d1 = abs(v(xdut.t1) - v(xdut.t1)[0])
-let d2 = abs(v(xdut.xcore.vcas) - v(xdut.xcore.vcas)[0])
+* excursions from each node's value just before its kick
+meas tran t1_0 find v(xdut.t1) at=9.9n
+meas tran vcas_0 find v(xdut.xcore.vcas) at=39.9n
+let d1 = abs(v(xdut.t1) - t1_0)
+let d2 = abs(v(xdut.xcore.vcas) - vcas_0)
 meas tran pk1 max d1 from=10n to=15n
 meas tran late1 max d1 from=15n to=35n
 meas tran pk2 max d2 from=40n to=45n
@@ -43,5 +50,15 @@ echo "ring_t1_db = $&r1"
 echo "ring_vcas_db = $&r2"
 echo "ring_db = $&ring"
 echo "gnd_kick_mv = $&gnd_mv"
+* second run: the bias loop, kicked at 400 ns (the first run ends before this kick), against the
+* pin's settled value (the mean over the last 100 ns)
+save iref
+tran 50p 1u 0 50p
+meas tran iref_0 avg v(iref) from=900n to=1u
+let d3 = abs(v(iref) - iref_0)
+meas tran pk3 max d3 from=400n to=600n
+meas tran late3 max d3 from=600n to=1u
+let r3 = 20*log10(late3/pk3)
+echo "ring_bias_db = $&r3"
 .endc
 .end

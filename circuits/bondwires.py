@@ -11,24 +11,29 @@ import math
 
 MU0_2PI = 2e-7          # H/m
 R_WIRE = 12.5e-6        # 25 um gold wire
-L_WIRE = 0.5e-3         # pad to paddle, arc included
+L_EMIT = 0.55e-3        # emitter downbonds, pad to paddle, arc included
+L_GND = 0.5e-3          # ground downbonds
 PITCH = 150e-6          # pad pitch along the die edge
 
-def self_l(l=L_WIRE, r=R_WIRE):
+def self_l(l, r=R_WIRE):
     return MU0_2PI * l * (math.log(2 * l / r) - 0.75)
 
-def mutual(d, l=L_WIRE):
+def mutual(d, l):
     return MU0_2PI * (l * math.asinh(l / d) - math.hypot(l, d) + d)
 
+def group(n, l):
+    """Inductance of n equal wires side by side at PITCH, in parallel."""
+    m = [[self_l(l) if i == j else mutual(abs(i - j) * PITCH, l) for j in range(n)] for i in range(n)]
+    return sum(sum(row) for row in m) / n**2
+
+
 if __name__ == "__main__":
-    ls = self_l()
-    print(f"self L of one downbond: {ls*1e9:.3f} nH")
-    for n in (1, 2, 3):
-        print(f"k at {n} pitch ({n*PITCH*1e6:.0f} um): {mutual(n*PITCH)/ls:.3f}")
-    # Four emitter downbonds side by side: inductance of the parallel group.
-    def group(n):
-        m = [[ls if i == j else mutual(abs(i - j) * PITCH) for j in range(n)] for i in range(n)]
-        return sum(sum(row) for row in m) / n**2
-    print(f"emitter group (4 wires): {group(4)*1e9:.3f} nH")
-    print(f"ground group (two rows of 3 wires, rows {0.6:.1f} mm apart): "
-          f"{(group(3) + mutual(0.6e-3)) / 2 * 1e9:.3f} nH (rows' mutual k {mutual(0.6e-3)/ls:.3f})")
+    for name, l in (("emitter", L_EMIT), ("ground", L_GND)):
+        ls = self_l(l)
+        print(f"{name} downbond, {l*1e3:.2f} mm: self L {ls*1e9:.3f} nH, series R for Q 30 at 5.5 GHz "
+              f"{2*math.pi*5.5e9*ls/30:.3f} ohm; k at one pitch {mutual(PITCH, l)/ls:.3f}, "
+              f"at two {mutual(2*PITCH, l)/ls:.3f}")
+    print(f"Le, three emitter wires in parallel: {group(3, L_EMIT)*1e9:.3f} nH")
+    k_rows = mutual(0.6e-3, L_GND) / self_l(L_GND)
+    print(f"Lgnd, two rows of three ground wires 0.6 mm apart (rows' k {k_rows:.3f}): about "
+          f"{(group(3, L_GND) + mutual(0.6e-3, L_GND)) / 2 * 1e9:.3f} nH")

@@ -19,21 +19,22 @@ XLvdd VDD vddc iguma_coil l=1n q=30
 * Downbonds, placement (second review, case 2): the three emitter downbonds leave the die's west
 * edge side by side at 150 um pitch; the six ground downbonds leave the north and south edges in
 * two rows of three near the east corners, so every ground wire is perpendicular to, and at
-* least 0.5 mm from, every emitter wire. Each wire 0.5 mm, 25 um gold: self L 0.363 nH, k 0.323
-* at one pitch and 0.198 at two, k 0.109 between the two ground rows (circuits/bondwires.py).
-* Le, three emitter wires in parallel with their mutual inductance: 0.189 nH.
+* least 0.5 mm from, every emitter wire. 25 um gold, Q 30 (circuits/bondwires.py prints these):
+* emitter wires 0.55 mm, self L 0.410 nH, k 0.334 at one pitch and 0.207 at two; ground wires
+* 0.5 mm, 0.363 nH, k 0.323 and 0.198, and k 0.109 between the two ground rows.
+* Le, three emitter wires in parallel with their mutual inductance: 0.217 nH (DR-5: 0.15-0.22).
 * Lgnd, six ground wires: about 0.11 nH. Emitter to ground wires: perpendicular filaments have
 * no partial mutual inductance; k = 0.02 a pair stands for the arcs and the paddle's currents, so
-* Le less M stays within 3 % of Le.
-Le1 EMIT e1 0.363n
-Le2 EMIT e2 0.363n
-Le3 EMIT e3 0.363n
-Re1 e1 GND 0.418
-Re2 e2 GND 0.418
-Re3 e3 GND 0.418
-Ke12 Le1 Le2 0.323
-Ke23 Le2 Le3 0.323
-Ke13 Le1 Le3 0.198
+* Le less M stays within 4 % of Le.
+Le1 EMIT e1 0.410n
+Le2 EMIT e2 0.410n
+Le3 EMIT e3 0.410n
+Re1 e1 GND 0.472
+Re2 e2 GND 0.472
+Re3 e3 GND 0.472
+Ke12 Le1 Le2 0.334
+Ke23 Le2 Le3 0.334
+Ke13 Le1 Le3 0.207
 Lg1 gndc g1 0.363n
 Lg2 gndc g2 0.363n
 Lg3 gndc g3 0.363n

@@ -18,12 +18,16 @@ XQ1h QC B EMIT GND npn13G2 Nx=5
 XQ1i QC B EMIT GND npn13G2 Nx=5
 XQ1j QC B EMIT GND npn13G2 Nx=5
 XQ1k QC B EMIT GND npn13G2 Nx=5
-* M1, cascode: 256 um / 0.13 um in 64 fingers of 4 um. Wide and short so that Vgs at 5.5 mA stays
-* near threshold (0.53 V at tt, 0.73 V at ss -40 C): Q1's Vce = VCAS - Vgs with VCAS at vdd (DR-10).
-* Its gate capacitance at QC (about 0.3 pF) still puts the QC pole near 40 GHz.
-XM1 T1 G1 QC GND sg13_lv_nmos w=256u l=0.13u ng=64
-* Rg, gate resistor: damps the gate loop of M1 with the VCAS decoupling and its return inductance,
-* the classic cascode oscillation (DR-2, DR-3). 100 ohm: rppd 2 um x 0.77 um.
+* M1, cascode: 256 um / 0.25 um in 64 fingers of 4 um. Wide so that Vgs at 5.5 mA stays near
+* threshold, and 0.25 um rather than the minimum 0.13 um because the kit's nmos has a reverse
+* short-channel effect: at ss -40 C its Vgs is 63 mV lower at 0.25 um (0.65 V against 0.71 V).
+* Q1's Vce = VCAS - Vgs with VCAS at vdd, so this holds Q1's Vbc at +0.37 V at ss_cold, inside
+* DR-10's +0.4 V, where 0.13 um gave +0.44 V (design notes). The longer gate costs 0.2 dB of S21.
+XM1 T1 G1 QC GND sg13_lv_nmos w=256u l=0.25u ng=64
+* Rg, gate resistor: 12 ohm (rppd 20 um x 0.77 um, 0.04 square plus contacts). Small, so that the
+* gate stays an RF ground against M1's Cgd: 100 ohm let T1's swing reach the base through the
+* gate, QC and Q1's Cbc, and K fell below 1 (design notes). It still damps the gate loop of M1
+* with the VCAS decoupling's MIM and wiring (DR-2, DR-3).
 XRg VCAS G1 GND rppd w=20u l=0.77u
 * Estimated wire loads (schematic only; they go when the core is drawn): the row of 11 units and
 * M1 spread over about 120 um of Metal2/3.
