@@ -3,7 +3,7 @@
 #   make test     the measurement code's tests, then the whole sign-off (every corner, mismatch, faults)
 PYTHON  ?= python3
 CONFIG  := signoff/iguma.toml
-BENCHES := sparam noise function enable kick
+BENCHES := sparam noise function enable kick loop
 
 .PHONY: all install sim test pytest signoff layout model datasheet sweeps clean
 

@@ -4,9 +4,7 @@ Iguma kick: ringing after short current kicks into tank 1 and the cascode gate, 
 * current pulses (1 mA, 20 fC) hit T1 at 10 ns and VCAS at 40 ns with the LNA biased, both ports
 * in 50 ohm. ring_db compares the largest excursion of the kicked node from 5 ns to 25 ns after
 * its pulse with the excursion's peak; a stable LNA has rung down by far more than 40 dB.
-* The bias block has a feedback loop of its own (the replica's base driven from its collector,
-* iguma_bias); a second run kicks the IREF pin (100 uA for 1 ns at 400 ns, 100 fC) and
-* ring_bias_db compares the pin's excursion from 200 to 600 ns after the kick with its peak.
+* The bias block's own feedback loop has its kick in benches/loop.sp.
 * gnd_kick_mv, the core ground's peak excursion during the T1 kick, shows that the core's ground
 * is the package's own node behind its downbonds and not the bench's reference.
 .include ../circuits/iguma.spice
@@ -23,7 +21,6 @@ XDUT rfin rfout en iref vdd 0 iguma
 * the kicks: 1 mA for 20 ps with 2 ps edges, out of the node into ground
 IK1 xdut.t1 0 pulse(0 1m 10n 2p 2p 18p 1)
 IK2 xdut.xcore.vcas 0 pulse(0 1m 40n 2p 2p 18p 1)
-IK3 iref 0 pulse(0 100u 400n 0.1n 0.1n 1n 1)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -50,15 +47,5 @@ echo "ring_t1_db = $&r1"
 echo "ring_vcas_db = $&r2"
 echo "ring_db = $&ring"
 echo "gnd_kick_mv = $&gnd_mv"
-* second run: the bias loop, kicked at 400 ns (the first run ends before this kick), against the
-* pin's settled value (the mean over the last 100 ns)
-save iref
-tran 50p 1u 0 50p
-meas tran iref_0 avg v(iref) from=900n to=1u
-let d3 = abs(v(iref) - iref_0)
-meas tran pk3 max d3 from=400n to=600n
-meas tran late3 max d3 from=600n to=1u
-let r3 = 20*log10(late3/pk3)
-echo "ring_bias_db = $&r3"
 .endc
 .end

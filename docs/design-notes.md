@@ -84,6 +84,13 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
 
 ## Tool traps met (not design failures)
 - ngspice merges any node named GND with node 0 unless `set no_auto_gnd` (note 5).
+- A second `tran` in one deck (the bias-loop kick, first placed in kick.sp after the T1 and VCAS
+  kicks) started from another operating point: Q1 at 0.6 mA with its base at its usual voltage,
+  which points at the npn13G2 self-heating nodes; the transient recovered by itself, but in a
+  clean-clone CI run ngspice then died with signal 11 at ff_cold. The bias-loop kick is now its
+  own bench (benches/loop.sp), and each bench runs one analysis from a fresh operating point.
+  A fresh .op with the other run's node voltages as .nodeset lands on the usual state (5.6 mA);
+  the cause inside ngspice was not looked into further.
 - ngspice's `wrs2p` writes nothing, silently, unless the deck has `.csparam Rbase=50`.
 - A `save` line in an `.sp` deck drops the S-parameter vectors; the sparam deck saves everything.
 - signoff sim empties its run folder on every call; a copy of the folder needs the
