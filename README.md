@@ -49,7 +49,38 @@ own node behind the ground downbonds, so a plain ngspice run of these netlists n
 
 ## Results
 
-RESULTS_TABLE
+All figures: `make test` (its sign-off part, `signoff run signoff/iguma.toml`) as CI runs it, in a
+clean clone at commit ce03c0b, on the **schematic** of the core with estimated wire loads (no layout
+is drawn yet, and no figure is from the model). Worst is over the five corners (tt 1.20 V 27 C;
+ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and
+ff_hot 1.26 V 85 C with bcs); mismatch is 10 fixed-seed samples at tt. Verdict: SIGNOFF OPEN, the
+open rows being the model's (signoff/pending).
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 16.05 dB | 16.05 dB (tt) | met |
+| function: the same at every corner | at least 12 dB | 16.05 dB | 14.59 dB (ss_hot) | met |
+| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 15.94 dB | 14.31 dB (ss_hot) | met |
+| s21_ripple | at most 2 dB | 0.25 dB | 0.56 dB (ss_hot) | met |
+| s11_max | at most -7 dB | -10.16 dB | -8.62 dB (ss_hot) | met |
+| k_min, 0.1-20 GHz | above 1 | 1.462 | 1.316 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | above 1 | 1.084 | 1.068 (ss_cold) | met |
+| s21_mismatch: S21 over mismatch | at least 12 dB | 15.48 dB (least of 10 samples) | 15.48 dB (sample 2) | met |
+| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.16 dB | 1.70 dB (ss_hot) | met |
+| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.11 dB | (tt only) | met |
+| settle: bias settling after EN | at most 1 us | 0.193 us | 0.232 us (ss_cold) | met |
+| power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.79 mW | (tt only) | met |
+| iip3, from the model | at least -12 dBm | - | - | not built yet (issue 3) |
+| model_s21, model against transistors | at most 0.5 dB | - | - | not built yet (issue 3) |
+| s22_max (project row, second review) | at most -10 dB | -12.50 dB | -11.19 dB (ss_cold) | met |
+| ring (project row, DR-3): kicks into T1 and VCAS | at most -40 dB | -69.99 dB | -67.15 dB (ss_hot) | met |
+| core_ground (project row, DR-2) | at least 1 mV | 25.3 mV | 25.1 mV (ss_hot) | met |
+| bias_loop (project row): kick into IREF | at most -40 dB | -110.8 dB | -84.2 dB (ss_hot) | met |
+
+Other figures of the same run (enable bench, every corner): Q1 at 5.37-5.64 mA (54.1-54.8 times
+IREF), IREF pin 0.49-0.72 V with EN high and 0.031-0.046 V with EN low, Q1's Vbc at most 0.373 V
+(ss_cold), supply current with EN low at most 0.093 uA (ff_hot). S21 at 5.5 GHz at tt 16.17 dB.
+The whole CI run (tests, sign-off, planted fault) took 2 min 1 s on this machine's 8 cores.
 
 ## Commands
 

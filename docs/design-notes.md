@@ -83,6 +83,9 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   S11 at most -8.65 dB over the corners for 0.3 dB of S21.
 
 ## Tool traps met (not design failures)
+- Poly resistors do make noise in `.noise` here: on the first cut at tt, `noise v(rfout) VEMF lin 1
+  5.5e9 5.5e9 1` listed Rb's rppd ("body thermal noise") among the largest contributions, with the
+  gate coil's loss, M1 and the eleven Q1 units.
 - ngspice merges any node named GND with node 0 unless `set no_auto_gnd` (note 5).
 - A second `tran` in one deck (the bias-loop kick, first placed in kick.sp after the T1 and VCAS
   kicks) started from another operating point: Q1 at 0.6 mA with its base at its usual voltage,
