@@ -34,7 +34,7 @@ edges, so their mutual inductance is small; circuits/bondwires.py computes the w
 | file | block |
 |---|---|
 | circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, Lg, L1, L2, bond wires |
-| circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
+| circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the core (to be drawn), decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
 | circuits/iguma_load.spice | the double-tuned load: Rd, C1, Cc, Ct1, Ct2, Ro |
