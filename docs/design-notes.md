@@ -1,7 +1,10 @@
 # Iguma design notes
 
 Each design failure met while building Iguma, with its cause and its fix, in the order met.
-Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schematic unless named.
+Figures are from `signoff sim signoff/iguma.toml BENCH --corner CORNER` on the schematic (tt unless
+named). A 'seen' figure comes from the working tree just before the commit named in the note's
+'Fixed in' line, which first holds the fix; the fix's figures are from that state too, and the
+final figures of every row are in README.md (CI run at ce03c0b).
 
 ## 1. The planned base-emitter MIM (Cex) cut the input's real part to a quarter
 - Seen: first whole-circuit sparam at tt, S11 -4.4 dB at 5.5 GHz, Zin(RFIN) 12.6 + j3.3 ohm.
@@ -12,6 +15,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
 - Fix: Cex removed; Cin is Q1's own (about 0.59 pF), resonated by Lg 1.15 nH and Le 0.19 nH through a
   6 pF Cdc. Re(Zin) is then about 34 ohm (S11 -13.7 dB at tt), well inside the -7 dB row, and the
   input Q about 0.6. The architecture's Cex and its Cin near 1 pF do not hold for this stage.
+- Fixed in: a14f55f.
 
 ## 2. The cascode gate resistor closed a feedback loop: K fell to 0.29
 - Seen: with Rg = 100 ohm between VCAS and M1's gate, Re(Zin) stayed near 13 ohm even with Cex gone,
@@ -21,6 +25,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   inductive, and the loop shows the input a negative resistance: the classic cascode instability.
 - Fix: Rg 12 ohm (rppd 20 um wide) and the VCAS decoupling MIM (2.4 pF) placed in the core beside M1.
   K is at least 2.5 at every corner, and the kick bench rings down by more than 60 dB.
+- Fixed in: a14f55f.
 
 ## 3. mu at 1.0001 below the band
 - Seen: first whole `signoff run`: mu_min 1.0001 at 0.1 GHz, ff_cold; met, but by rounding.
@@ -30,6 +35,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   of band. 2 kohm first (mu_min 1.016 at tt); after note 5 the output was nearly lossless near
   11 GHz too (mu 1.015 at ss_cold), and Ro became about 490 ohm: mu_min 1.06 or more at every
   corner, for 0.45 dB of gain in band.
+- Fixed in: e59fdbc (both steps, 2 kohm then about 490 ohm).
 
 ## 4. The cascode-gate feed failed the kick row without ringing
 - Seen: kick at tt, ring_db -3.7 dB on VCAS with the placeholder's 5 kohm VCAS feed.
@@ -37,6 +43,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   restores it with a 12 ns time constant, still 66 % of the peak 5 ns later.
 - Fix: VCAS fed through about 190 ohm (0.5 ns), still a low-pass at 350 MHz against supply ripple;
   ring_db -67 dB worst over the corners.
+- Fixed in: e59fdbc.
 
 ## 5. Every bench had the core's ground tied to the reference: K 0.35 at 12 GHz once it was not
 - Seen: the ground downbonds carried no current at all in an AC run (i(l.xdut.lg1) = 0), and the
@@ -53,6 +60,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   merged ground fails. The VCAS decoupling now returns to EMIT, Q1's emitter, so the cascode gate
   is quiet in the stage's own frame: K at least 1.4 and mu at least 1.06 at every corner (with note
   3's Ro). Lg grew from 1.15 to 1.45 nH to re-centre the input (S11 at most -8.7 dB over corners).
+- Fixed in: e59fdbc.
 
 ## 6. A plain diode-connected replica lost Q1's base current from the reference
 - Seen: the bias block's first cut (replica Q2 diode-connected through 55 Rb, Rb to Q1's base) put
@@ -66,6 +74,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   corners. The loop is compensated by a 1.35 pF MIM (phase margin 85-90 degrees in an open-loop
   run of the block) and has its own kick row, bias_loop (-106 dB at ss_cold). The IREF pin now
   sits at 0.49-0.72 V rather than one Vbe, which leaves the reference source its headroom.
+- Fixed in: 549f794.
 
 ## 7. Q1's base-collector voltage above DR-10's +0.4 V at ss_cold
 - Seen: enable at ss_cold, vbc_q1_v 0.436 V with M1 256 um / 0.13 um and VCAS at vdd.
@@ -74,6 +83,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
 - Fix: M1's length 0.25 um. The kit's nmos has a reverse short-channel effect, and its Vgs is
   63 mV lower there than at 0.13 um; vbc_q1_v 0.373 V at ss_cold, for 0.2 dB of S21. Doubling the
   width at 0.13 um instead (512 um) reached 0.386 V but detuned tank 1 with its drain capacitance.
+- Fixed in: 549f794.
 
 ## 8. The input's real part sat near 25 ohm after the ground was made real
 - Seen: after note 5 and the bias block, S11 -7.85 dB at ss_hot (limit -7): Re(Zin) 23-26 ohm.
@@ -81,6 +91,7 @@ Figures are from `signoff sim signoff/iguma.toml BENCH --corner tt` on the schem
   input, Le of 0.19 nH no longer reached 50 ohm.
 - Fix: emitter downbonds 0.55 mm instead of 0.5 mm: Le 0.217 nH, still inside DR-5's 0.15-0.22 nH;
   S11 at most -8.65 dB over the corners for 0.3 dB of S21.
+- Fixed in: 549f794.
 
 ## Tool traps met (not design failures)
 - Poly resistors do make noise in `.noise` here: on the first cut at tt, `noise v(rfout) VEMF lin 1
