@@ -17,13 +17,12 @@ Iguma enable: start-up of the bias after EN rises, Q1's settling, supply power a
 * A measure that fails voids the run (its name is then unset and the lines that use it stop
 * ngspice); a current that is not within 1 % over the last 0.3 us prints settle_us = 99.
 .include ../circuits/iguma.spice
+.include bench_iref.spice
 VDD vdd 0 {vdd}
 VEN en_src 0 pwl(0 0 100n 0 101n {vdd})
 REN en_src en 1k
-* bench reference: 100 uA into the diode side of a 1:1 pmos mirror, whose output feeds IREF
-IREF0 pd 0 100u
-XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPO iref_s pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* bench reference: 100 uA through a 1:1 pmos mirror (benches/bench_iref.spice), into IREF
+XREF iref_s vdd bench_iref
 * VIM senses the IREF pin current
 VIM iref_s iref 0
 * VIDD senses the VDD pin current alone (the bench mirror draws from vdd beside it)

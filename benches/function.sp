@@ -7,14 +7,15 @@ Iguma function: the whole LNA enabled from EN amplifies a 5.5 GHz tone between 5
 * 1.010 us; gain_db = 20 log10(2 A(RFOUT) / EMF), which equals S21 between 50 ohm ports.
 * Step T/32 = 5.682 ps, below T/30 (DR-11); only RFOUT is saved, and only from 0.999 us on.
 .include ../circuits/iguma.spice
+.include bench_iref.spice
 .param ftone=5.5e9 emf=6.3246e-3
+* the same values as vectors for the control section
+.csparam ftone_c={ftone} emf_c={emf}
 VDD vdd 0 {vdd}
 VEN en_src 0 pwl(0 0 10n 0 11n {vdd})
 REN en_src en 1k
-* bench reference: 100 uA into the diode side of a 1:1 pmos mirror, whose output feeds IREF
-IREF0 pd 0 100u
-XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPO iref pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* bench reference: 100 uA through a 1:1 pmos mirror into IREF (benches/bench_iref.spice)
+XREF iref vdd bench_iref
 VEMF emf 0 sin(0 {emf} {ftone})
 RS emf rfin 50
 RL rfout 0 50
@@ -28,12 +29,12 @@ tran 5.68182p 1.01u 0.999u 5.68182p
 linearize rfout
 let tw = time - 1u
 let win = (tw ge -1e-15) and (tw lt 10n - 1e-15)
-let ph = 2*pi*5.5e9*tw
+let ph = 2*pi*ftone_c*tw
 let a = mean(v(rfout)*cos(ph)*win)
 let b = mean(v(rfout)*sin(ph)*win)
 let share = mean(win)
 let amp = 2*sqrt(a*a + b*b)/share
-let gain = 20*log10(2*amp/6.3246e-3)
+let gain = 20*log10(2*amp/emf_c)
 let amp_mv = amp*1000
 echo "out_mv = $&amp_mv"
 echo "gain_db = $&gain"

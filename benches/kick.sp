@@ -8,13 +8,12 @@ Iguma kick: ringing after short current kicks into tank 1 and the cascode gate, 
 * gnd_kick_mv, the core ground's peak excursion during the T1 kick, shows that the core's ground
 * is the package's own node behind its downbonds and not the bench's reference.
 .include ../circuits/iguma.spice
+.include bench_iref.spice
 VDD vdd 0 {vdd}
 VEN en_src 0 {vdd}
 REN en_src en 1k
-* bench reference: 100 uA into the diode side of a 1:1 pmos mirror, whose output feeds IREF
-IREF0 pd 0 100u
-XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPO iref pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* bench reference: 100 uA through a 1:1 pmos mirror into IREF (benches/bench_iref.spice)
+XREF iref vdd bench_iref
 RS rfin 0 50
 RL rfout 0 50
 XDUT rfin rfout en iref vdd 0 iguma

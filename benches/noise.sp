@@ -5,13 +5,12 @@ Iguma noise: noise figure of the packaged LNA from .noise, 5.15-5.85 GHz
 * in the post: F = 1 + N_out / (4 k 290 Rs |H|^2), H from the source EMF to RFOUT (iguma.measure).
 * The device noise is at the corner's temperature. Default sparse solver (KLU breaks .noise).
 .include ../circuits/iguma.spice
+.include bench_iref.spice
 VDD vdd 0 {vdd}
 VEN en_src 0 {vdd}
 REN en_src en 1k
-* bench reference: 100 uA into the diode side of a 1:1 pmos mirror, whose output feeds IREF
-IREF0 pd 0 100u
-XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPO iref pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* bench reference: 100 uA through a 1:1 pmos mirror into IREF (benches/bench_iref.spice)
+XREF iref vdd bench_iref
 VEMF emf 0 dc 0 ac 1
 RS emf rfin 50 noisy=0
 RL rfout 0 50 noisy=0

@@ -4,13 +4,12 @@ Iguma sparam: S-parameters of the packaged LNA between 50 ohm ports, 0.1-20 GHz
 * EN high through 1 kohm; IREF from an sg13_lv_pmos mirror on the bench supply, with the ideal
 * 100 uA only on its diode side (DR-4). Touchstone out, figures by iguma.measure (post).
 .include ../circuits/iguma.spice
+.include bench_iref.spice
 VDD vdd 0 {vdd}
 VEN en_src 0 {vdd}
 REN en_src en 1k
-* bench reference: 100 uA into the diode side of a 1:1 pmos mirror, whose output feeds IREF
-IREF0 pd 0 100u
-XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPO iref pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* bench reference: 100 uA through a 1:1 pmos mirror into IREF (benches/bench_iref.spice)
+XREF iref vdd bench_iref
 VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 XDUT rfin rfout en iref vdd 0 iguma

@@ -8,7 +8,8 @@
 .include iguma_core.spice
 .subckt iguma RFIN RFOUT EN IREF VDD GND
 Xcore IN EMIT T1 T2 RFOUT EN IREF vddc gndc iguma_core
-* Lg, gate coil: with Le it resonates Cin (about 1 pF) at 5.5 GHz.
+* Lg, gate coil: with Le it resonates Q1's Cin (about 0.59 pF, in series with the 6 pF Cdc) near
+* 5.5 GHz.
 XLg RFIN IN iguma_coil l=1.45n q=12
 * L1, L2: the two tank coils of the double-tuned load, from the on-chip supply.
 XL1 vddc T1 iguma_coil l=2.0n q=12

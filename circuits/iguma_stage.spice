@@ -5,7 +5,8 @@
 * Q1 is 11 repeated units of npn13G2 Nx=5 (never m=, so each unit draws its own mismatch):
 * 55 emitter units against the Nx=1 replica in iguma_bias give 55 x 100 uA = 5.5 mA at equal
 * current density (Is scales with Nx). 0.1 mA per Nx keeps Vbe low (0.79 V at tt) for headroom
-* under the cascode; gm = 5.5 mA / 26 mV = 0.21 S and Cpi near 0.4 pF set the input match.
+* under the cascode; gm = 5.5 mA / 26 mV = 0.21 S and Q1's own Cin, about 0.59 pF, set the input
+* match with Le (design notes, 1).
 .subckt iguma_stage B EMIT T1 VCAS GND
 XQ1a QC B EMIT GND npn13G2 Nx=5
 XQ1b QC B EMIT GND npn13G2 Nx=5
