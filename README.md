@@ -54,7 +54,8 @@ clean clone at commit ce03c0b, on the **schematic** of the core with estimated w
 is drawn yet, and no figure is from the model). Worst is over the five corners (tt 1.20 V 27 C;
 ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and
 ff_hot 1.26 V 85 C with bcs); mismatch is 10 fixed-seed samples at tt. Verdict: SIGNOFF OPEN, the
-open rows being the model's (signoff/pending).
+open rows being the model's (signoff/pending). The same command in a clean clone at commit 2fb76c8
+(benches sharing one reference-mirror file) gave every figure below unchanged.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|

@@ -5,7 +5,8 @@ DR-11) and a second review of the plan and the specification (cases 1 and 2). Ea
 listed with the test or run that answers it, or as open with the part that will answer it.
 Unless named otherwise, figures are from the whole sign-off run that CI makes, `make test`
 (`signoff run signoff/iguma.toml`) at commit ce03c0b, on the schematic with estimated wire
-loads, with the corner named; per-corner values are in build/signoff/iguma/spec/ of that run.
+loads, with the corner named; per-corner values are in build/signoff/iguma/spec/ of that run. The
+same run in a clean clone at commit 2fb76c8 gave the same figures.
 
 ## Design review of the architecture
 
