@@ -35,7 +35,7 @@ XDUT rfin rfout en iref vdd_pin 0 iguma
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(en) v(iref) i(vidd) i(vim) v(xdut.xcore.b) v(xdut.xcore.xst.qc)
+save v(vdd) v(en) v(iref) i(vidd) i(vim) v(xdut.xcore.b) v(xdut.xcore.qc)
 save i(l.xdut.le1) i(l.xdut.le2) i(l.xdut.le3)
 tran 0.2n 3u 0 1n
 let ie = i(l.xdut.le1) + i(l.xdut.le2) + i(l.xdut.le3)
@@ -52,7 +52,7 @@ meas tran ivdd_off avg i(vidd) from=50n to=95n
 meas tran v_iref_on avg v(iref) from=2.7u to=3u
 meas tran v_iref_off find v(iref) at=90n
 meas tran vb_on avg v(xdut.xcore.b) from=2.7u to=3u
-meas tran vqc_on avg v(xdut.xcore.xst.qc) from=2.7u to=3u
+meas tran vqc_on avg v(xdut.xcore.qc) from=2.7u to=3u
 let settle = (t_set - t_en) * 1e6
 if err_tail >= 0.01
   let settle = 99

@@ -6,11 +6,14 @@
 * core's ground downbonds; Lvdd, the VDD wire. RF, EN and IREF wires are the board's, not here.
 .include iguma_coil.spice
 .include iguma_core.spice
+.param le_scale=1
 .subckt iguma RFIN RFOUT EN IREF VDD GND
+XCpi RFIN gndc cparasitic c=40f
+XCpo RFOUT gndc cparasitic c=40f
 Xcore IN EMIT T1 T2 RFOUT EN IREF vddc gndc iguma_core
 * Lg, gate coil: with Le it resonates Q1's Cin (about 0.59 pF, in series with the 6 pF Cdc) near
 * 5.5 GHz.
-XLg RFIN IN iguma_coil l=1.45n q=12
+XLg RFIN IN iguma_coil l=1.75n q=12
 * L1, L2: the two tank coils of the double-tuned load, from the on-chip supply.
 XL1 vddc T1 iguma_coil l=2.0n q=12
 XL2 vddc T2 iguma_coil l=2.04n q=12
@@ -27,15 +30,15 @@ XLvdd VDD vddc iguma_coil l=1n q=30
 * Lgnd, six ground wires: about 0.11 nH. Emitter to ground wires: perpendicular filaments have
 * no partial mutual inductance; k = 0.02 a pair stands for the arcs and the paddle's currents, so
 * Le less M stays within 4 % of Le.
-Le1 EMIT e1 0.410n
-Le2 EMIT e2 0.410n
-Le3 EMIT e3 0.410n
-Re1 e1 GND 0.472
-Re2 e2 GND 0.472
-Re3 e3 GND 0.472
-Ke12 Le1 Le2 0.334
-Ke23 Le2 Le3 0.334
-Ke13 Le1 Le3 0.207
+Le1 EMIT e1 {0.576n*le_scale}
+Le2 EMIT e2 {0.576n*le_scale}
+Le3 EMIT e3 {0.576n*le_scale}
+Re1 e1 GND {0.663*le_scale}
+Re2 e2 GND {0.663*le_scale}
+Re3 e3 GND {0.663*le_scale}
+Ke12 Le1 Le2 0.365
+Ke23 Le2 Le3 0.365
+Ke13 Le1 Le3 0.236
 Lg1 gndc g1 0.363n
 Lg2 gndc g2 0.363n
 Lg3 gndc g3 0.363n

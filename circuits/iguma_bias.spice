@@ -87,8 +87,4 @@ XMsh IREF ENB GND GND sg13_lv_nmos w=2u l=0.13u
 * gone within 5 ns (design notes, 4), still a low-pass at 350 MHz against supply ripple. VCAS is at
 * VDD before EN rises and is not in the settling path.
 XRc VDD VCAS GND rppd w=2u l=1.2u
-* Estimated wire loads (schematic only; they go when the core is drawn).
-XCw1 IREF GND cparasitic c=10f
-XCw2 X GND cparasitic c=10f
-XCw3 ENB GND cparasitic c=3f
 .ends iguma_bias

@@ -8,15 +8,16 @@
 .include iguma_bias.spice
 .subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND
 Xin IN B EMIT GND iguma_input
-Xst B EMIT T1 VCAS GND iguma_stage
+Xst B EMIT T1 VCAS QC GND iguma_stage
 Xld T1 T2 RFOUT VDD GND iguma_load
 Xbi IREF EN B VCAS VDD GND iguma_bias
 * Supply decoupling: 4 x 8 pF MIM (73 um square each), 32 pF in all. It closes the tanks' RF
 * current locally; with the 1 nH VDD wire it resonates near 0.9 GHz, far below the band.
 XCd1 VDD GND cap_cmim w=73u l=73u
 XCd2 VDD GND cap_cmim w=73u l=73u
-XCd3 VDD GND cap_cmim w=73u l=73u
-XCd4 VDD GND cap_cmim w=73u l=73u
+XCd3 VDD DMP cap_cmim w=73u l=73u
+XCd4 VDD DMP cap_cmim w=73u l=73u
+XRdmp DMP GND GND rsil w=4u l=4u
 * VCAS decoupling: 2.4 pF MIM (40 um square) beside M1, returned to EMIT, Q1's emitter, so that
 * the cascode gate is an RF ground in the stage's own frame. Returned to the core's ground it
 * rode the ground bounce of the output tap's and supply's currents in the ground downbonds into

@@ -8,7 +8,5 @@
 .subckt iguma_input IN B EMIT GND
 * Cdc, DC block: 6.0 pF (63 um square MIM, 1.5 fF/um2), 4.8 ohm at 5.5 GHz in series with the
 * input, so it moves the resonance by about 5 % and the bias node B stays independent of the pad.
-XCdc IN B cap_cmim w=63u l=63u
-* Estimated wire load of the pad-side net (schematic only).
-XCw1 IN GND cparasitic c=15f
+XCdc B IN cap_cmim w=45u l=45u
 .ends iguma_input

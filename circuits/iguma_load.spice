@@ -16,20 +16,17 @@
 * in parallel) tank 1 sees about 380 ohm, a Q near 5.5 before the coupling to tank 2 loads it.
 XRd T1 VDD GND rppd w=2u l=5.2u
 * C1, tank-1 trim: small, since M1's drain already brings about 0.2 pF.
-XC1 T1 VDD cap_cmim w=7u l=7u
+XC1 T1 VDD cap_cmim w=5.5u l=5.5u
 * Cc, coupling: 0.174 pF (10.8 um square) sets k near 0.3 for the flat double hump.
 XCc T1 T2 cap_cmim w=10.8u l=10.8u
 * Ct1 and Ct2, the tap: 0.68 pF over 0.34 pF transforms 50 ohm up to tank 2's level. Ct2
 * returns through the core's ground and its downbonds, so it was sized with that inductance
 * in place (DR-2).
 XCt1 T2 RFOUT cap_cmim w=21.3u l=21.3u
-XCt2 RFOUT GND cap_cmim w=15.1u l=15.1u
+XCt2 RFOUT GND cap_cmim w=13u l=13u
 * Ro, output shunt: about 490 ohm rppd (2 um x 3.5 um). It gives the output pad a DC path to
 * ground and makes the output lossy where Ct1 and Ct2 leave it almost reactive: with S21 small,
 * mu tends to 1/|S22|, which was 1.0001 at 0.1 GHz with no shunt and 1.015 near 11 GHz with
 * 2 kohm. In band it takes 50/490 of the output power, 0.45 dB.
 XRo RFOUT GND GND rppd w=2u l=3.5u
-* Estimated wire loads (schematic only).
-XCw1 T2 GND cparasitic c=15f
-XCw2 RFOUT GND cparasitic c=20f
 .ends iguma_load

@@ -7,7 +7,7 @@
 * current density (Is scales with Nx). 0.1 mA per Nx keeps Vbe low (0.79 V at tt) for headroom
 * under the cascode; gm = 5.5 mA / 26 mV = 0.21 S and Q1's own Cin, about 0.59 pF, set the input
 * match with Le (design notes, 1).
-.subckt iguma_stage B EMIT T1 VCAS GND
+.subckt iguma_stage B EMIT T1 VCAS QC GND
 XQ1a QC B EMIT GND npn13G2 Nx=5
 XQ1b QC B EMIT GND npn13G2 Nx=5
 XQ1c QC B EMIT GND npn13G2 Nx=5
@@ -30,10 +30,5 @@ XM1 T1 G1 QC GND sg13_lv_nmos w=256u l=0.25u ng=64
 * gate, QC and Q1's Cbc, and K fell below 1 (design notes). It still damps the gate loop of M1
 * with the VCAS decoupling's MIM and wiring (DR-2, DR-3).
 XRg VCAS G1 GND rppd w=20u l=0.77u
-* Estimated wire loads (schematic only; they go when the core is drawn): the row of 11 units and
 * M1 spread over about 120 um of Metal2/3.
-XCw1 B GND cparasitic c=25f
-XCw2 EMIT GND cparasitic c=25f
-XCw3 QC GND cparasitic c=20f
-XCw4 T1 GND cparasitic c=20f
 .ends iguma_stage

@@ -3,7 +3,8 @@
 sparam: from a 2-port Touchstone file (ngspice wrs2p, 50 ohm ports), read with scikit-rf.
     Over the band 5.15-5.85 GHz (every point, both ends included): s21_min_db, s21_max_db,
     s21_ripple_db (max less min of |S21| in dB), s11_max_db, s22_max_db; s21_5p5_db is |S21| at
-    5.5 GHz, S21 interpolated linearly as a complex number.  Over 0.1-20 GHz the least of
+    5.5 GHz, S21 interpolated linearly as a complex number; s21_0p9_db and s21_2p44_db the same at
+    0.9 and 2.44 GHz, out of band (printed for the datasheet).  Over 0.1-20 GHz the least of
         K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),    D = S11 S22 - S12 S21   (Rollett)
         mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)                         (Edwards-Sinsky)
 noise: from the table `wrdata noise.dat on hmag` that ngspice writes with wr_singlescale and
@@ -28,6 +29,7 @@ import numpy as np
 
 BAND = (5.15e9, 5.85e9)     # Hz, the LNA's band
 F_CENTRE = 5.5e9            # Hz
+F_SPOTS = {"s21_0p9_db": 0.9e9, "s21_2p44_db": 2.44e9}   # Hz, out-of-band gain
 STABILITY = (0.1e9, 20e9)   # Hz, where K and mu must hold
 BAND_TOL = 1e-9             # relative: a band edge written as 5.15e9 may read back a hair off
 STABILITY_TOL = 0.01        # relative: a sweep from 0.1 GHz to 20 GHz within 1 %
@@ -131,6 +133,18 @@ def band_figures(ntwk):
         "s22_max_db": db20(s[inside, 1, 1]).max(),
         "s21_5p5_db": db20(interpolate(f, s[:, 1, 0], F_CENTRE)),
     })
+
+
+def spot_figures(ntwk):
+    """|S21| in dB at the out-of-band frequencies of F_SPOTS, interpolated as a complex number."""
+    f, s = _network(ntwk)
+    figures = {}
+    for name, f0 in F_SPOTS.items():
+        if not f[0] <= f0 <= f[-1]:
+            raise MeasureError(f"data from {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz do not reach "
+                               f"{f0 / 1e9:g} GHz for {name}")
+        figures[name] = db20(interpolate(f, s[:, 1, 0], f0))
+    return _finite(figures)
 
 
 def stability_figures(ntwk):
@@ -249,7 +263,7 @@ def noise_figure_db(freq, on, hmag, rs=RS):
 
 def sparam_figures(path):
     ntwk = read_touchstone(path)
-    return {**band_figures(ntwk), **stability_figures(ntwk)}
+    return {**band_figures(ntwk), **spot_figures(ntwk), **stability_figures(ntwk)}
 
 
 def noise_figures(path):

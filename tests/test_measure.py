@@ -12,13 +12,13 @@ import numpy as np
 import pytest
 
 from iguma.measure import (MeasureError, band_figures, noise_figure_db, noise_figures, read_noise,
-                           read_touchstone, sparam_figures, stability_figures)
+                           read_touchstone, sparam_figures, spot_figures, stability_figures)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 K_B, T0, RS = 1.380649e-23, 290.0, 50.0
 NAMES_SPARAM = ["s21_min_db", "s21_max_db", "s21_ripple_db", "s11_max_db", "s22_max_db",
-                "s21_5p5_db", "k_min", "mu_min"]
+                "s21_5p5_db", "s21_0p9_db", "s21_2p44_db", "k_min", "mu_min"]
 
 
 def cli(*args, env=None):
@@ -221,6 +221,32 @@ def test_band_figures(tmp_path, rising):
     # 5.5 GHz lies halfway between 5.45 and 5.55 GHz: the mean of the complex S21 there
     assert band["s21_5p5_db"] == pytest.approx(20 * math.log10(abs((s[4, 1, 0] + s[5, 1, 0]) / 2)), abs=1e-6)
     assert band["s21_5p5_db"] < (15.5 + 15.6) / 2 - 0.01     # 40 degrees apart: less than the mean of the dB
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["s21_rising", "s21_falling"])
+def test_out_of_band_spots(tmp_path, rising):
+    ghz = [0.1, 0.8, 1.0, 2.4, 2.48, 5.15, 5.5, 5.85, 20.0]
+    s21_db = np.array([-30.0, -10.0, -6.0, -3.0, -1.0, 15.0, 16.0, 15.0, -20.0])
+    if not rising:
+        s21_db[1:5] = s21_db[1:5][::-1]
+    s = np.zeros((len(ghz), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (s21_db / 20)
+    s[:, 0, 1] = 0.01
+    spots = spot_figures(read_touchstone(write_s2p(tmp_path / "spots.s2p", ghz, s)))
+    # both spots halfway between two points, S21 real: the mean of the magnitudes
+    first, second = (-10.0, -6.0), (-3.0, -1.0)
+    if not rising:
+        first, second = (-1.0, -3.0), (-6.0, -10.0)
+    assert spots["s21_0p9_db"] == pytest.approx(20 * math.log10(sum(10 ** (x / 20) for x in first) / 2), abs=1e-6)
+    assert spots["s21_2p44_db"] == pytest.approx(20 * math.log10(sum(10 ** (x / 20) for x in second) / 2), abs=1e-6)
+
+
+def test_out_of_band_spot_not_reached(tmp_path):
+    ghz = [1.0, 2.0, 5.15, 5.5, 5.85, 20.0]
+    s = np.zeros((len(ghz), 2, 2), dtype=complex)
+    s[:, 1, 0] = 2.0
+    with pytest.raises(MeasureError, match="0.9 GHz"):
+        spot_figures(read_touchstone(write_s2p(tmp_path / "short.s2p", ghz, s)))
 
 
 def test_sparam_cli(tmp_path):

@@ -1,12 +1,15 @@
-# Iguma design notes
+==================
+Iguma design notes
+==================
 
 Each design failure met while building Iguma, with its cause and its fix, in the order met.
-Figures are from `signoff sim signoff/iguma.toml BENCH --corner CORNER` on the schematic (tt unless
+Figures are from ``signoff sim signoff/iguma.toml BENCH --corner CORNER`` on the schematic (tt unless
 named). A 'seen' figure comes from the working tree just before the commit named in the note's
 'Fixed in' line, which first holds the fix; the fix's figures are from that state too, and the
 final figures of every row are in README.md (CI run at ce03c0b).
 
-## 1. The planned base-emitter MIM (Cex) cut the input's real part to a quarter
+1. The planned base-emitter MIM (Cex) cut the input's real part to a quarter
+----------------------------------------------------------------------------
 - Seen: first whole-circuit sparam at tt, S11 -4.4 dB at 5.5 GHz, Zin(RFIN) 12.6 + j3.3 ohm.
 - Cause: Re(Zin) = gm Le / Cbe only counts the capacitance across which gm acts; Cex (0.6 pF) adds
   to Cin without adding gm, and Q1's extrinsic base-collector capacitances (Nx 5 units at 0.1 mA
@@ -17,7 +20,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
   input Q about 0.6. The architecture's Cex and its Cin near 1 pF do not hold for this stage.
 - Fixed in: a14f55f.
 
-## 2. The cascode gate resistor closed a feedback loop: K fell to 0.29
+2. The cascode gate resistor closed a feedback loop: K fell to 0.29
+-------------------------------------------------------------------
 - Seen: with Rg = 100 ohm between VCAS and M1's gate, Re(Zin) stayed near 13 ohm even with Cex gone,
   and K fell to 0.29 at 3.6 GHz (mu -0.34).
 - Cause: through 100 ohm M1's gate is no RF ground; T1's swing couples through M1's Cgd to the gate,
@@ -27,8 +31,9 @@ final figures of every row are in README.md (CI run at ce03c0b).
   K is at least 2.5 at every corner, and the kick bench rings down by more than 60 dB.
 - Fixed in: a14f55f.
 
-## 3. mu at 1.0001 below the band
-- Seen: first whole `signoff run`: mu_min 1.0001 at 0.1 GHz, ff_cold; met, but by rounding.
+3. mu at 1.0001 below the band
+------------------------------
+- Seen: first whole ``signoff run``: mu_min 1.0001 at 0.1 GHz, ff_cold; met, but by rounding.
 - Cause: with S21 near zero, mu tends to 1/|S22|, and below the band the output tap (Ct1 in series,
   Ct2 to ground) leaves RFOUT almost open and lossless, so |S22| was 0.9999.
 - Fix: Ro, an rppd shunt from RFOUT to the core's ground: a DC path for the output pad and loss out
@@ -37,7 +42,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
   corner, for 0.45 dB of gain in band.
 - Fixed in: e59fdbc (both steps, 2 kohm then about 490 ohm).
 
-## 4. The cascode-gate feed failed the kick row without ringing
+4. The cascode-gate feed failed the kick row without ringing
+------------------------------------------------------------
 - Seen: kick at tt, ring_db -3.7 dB on VCAS with the placeholder's 5 kohm VCAS feed.
 - Cause: not an oscillation: the 20 fC kick discharges the 2.4 pF VCAS MIM and the 5 kohm feed
   restores it with a 12 ns time constant, still 66 % of the peak 5 ns later.
@@ -45,7 +51,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
   ring_db -67 dB worst over the corners.
 - Fixed in: e59fdbc.
 
-## 5. Every bench had the core's ground tied to the reference: K 0.35 at 12 GHz once it was not
+5. Every bench had the core's ground tied to the reference: K 0.35 at 12 GHz once it was not
+--------------------------------------------------------------------------------------------
 - Seen: the ground downbonds carried no current at all in an AC run (i(l.xdut.lg1) = 0), and the
   core's ground read exactly 0 V. With that mended, sparam at tt gave K 0.35 and mu 0.975 near
   12 GHz, at every corner.
@@ -55,14 +62,15 @@ final figures of every row are in README.md (CI run at ce03c0b).
   decoupling's currents bounce the core's ground; the VCAS decoupling returned there carried the
   bounce into M1's gate, through QC and Q1's Cbc to the base, and with |S22| near 1 out of band the
   loop took K below 1.
-- Fix: the sign-off configuration sets `no_auto_gnd` (benches name the reference 0), and the kick
+- Fix: the sign-off configuration sets ``no_auto_gnd`` (benches name the reference 0), and the kick
   bench's row core_ground requires the core's ground to move during a kick (24.6 mV at tt), so a
   merged ground fails. The VCAS decoupling now returns to EMIT, Q1's emitter, so the cascode gate
   is quiet in the stage's own frame: K at least 1.4 and mu at least 1.06 at every corner (with note
   3's Ro). Lg grew from 1.15 to 1.45 nH to re-centre the input (S11 at most -8.7 dB over corners).
 - Fixed in: e59fdbc.
 
-## 6. A plain diode-connected replica lost Q1's base current from the reference
+6. A plain diode-connected replica lost Q1's base current from the reference
+----------------------------------------------------------------------------
 - Seen: the bias block's first cut (replica Q2 diode-connected through 55 Rb, Rb to Q1's base) put
   Q1 at 46.6 to 52.5 times IREF over the corners, against 55 (Ic within 5 % is the budget).
 - Cause: in a diode-connected replica, Q1's base current, 5.5 mA / beta, comes out of the 100 uA
@@ -76,7 +84,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
   sits at 0.49-0.72 V rather than one Vbe, which leaves the reference source its headroom.
 - Fixed in: 549f794.
 
-## 7. Q1's base-collector voltage above DR-10's +0.4 V at ss_cold
+7. Q1's base-collector voltage above DR-10's +0.4 V at ss_cold
+--------------------------------------------------------------
 - Seen: enable at ss_cold, vbc_q1_v 0.436 V with M1 256 um / 0.13 um and VCAS at vdd.
 - Cause: at ss -40 C and 1.14 V, M1's Vgs at 5.5 mA is 0.71 V at the minimum length, leaving Q1
   0.43 V of Vce against a Vbe of 0.86 V.
@@ -85,7 +94,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
   width at 0.13 um instead (512 um) reached 0.386 V but detuned tank 1 with its drain capacitance.
 - Fixed in: 549f794.
 
-## 8. The input's real part sat near 25 ohm after the ground was made real
+8. The input's real part sat near 25 ohm after the ground was made real
+-----------------------------------------------------------------------
 - Seen: after note 5 and the bias block, S11 -7.85 dB at ss_hot (limit -7): Re(Zin) 23-26 ohm.
 - Cause: Re(Zin) is about wT Le; with the VCAS decoupling now on the emitter node and the heavier
   input, Le of 0.19 nH no longer reached 50 ohm.
@@ -93,19 +103,20 @@ final figures of every row are in README.md (CI run at ce03c0b).
   S11 at most -8.65 dB over the corners for 0.3 dB of S21.
 - Fixed in: 549f794.
 
-## Tool traps met (not design failures)
-- Poly resistors do make noise in `.noise` here: on the first cut at tt, `noise v(rfout) VEMF lin 1
+Tool traps met (not design failures)
+------------------------------------
+- Poly resistors do make noise in ``.noise`` here: on the first cut at tt, `noise v(rfout) VEMF lin 1
   5.5e9 5.5e9 1` listed Rb's rppd ("body thermal noise") among the largest contributions, with the
   gate coil's loss, M1 and the eleven Q1 units.
-- ngspice merges any node named GND with node 0 unless `set no_auto_gnd` (note 5).
-- A second `tran` in one deck (the bias-loop kick, first placed in kick.sp after the T1 and VCAS
+- ngspice merges any node named GND with node 0 unless ``set no_auto_gnd`` (note 5).
+- A second ``tran`` in one deck (the bias-loop kick, first placed in kick.sp after the T1 and VCAS
   kicks) started from another operating point: Q1 at 0.6 mA with its base at its usual voltage,
   which points at the npn13G2 self-heating nodes; the transient recovered by itself, but in a
   clean-clone CI run ngspice then died with signal 11 at ff_cold. The bias-loop kick is now its
   own bench (benches/loop.sp), and each bench runs one analysis from a fresh operating point.
   A fresh .op with the other run's node voltages as .nodeset lands on the usual state (5.6 mA);
   the cause inside ngspice was not looked into further.
-- ngspice's `wrs2p` writes nothing, silently, unless the deck has `.csparam Rbase=50`.
-- A `save` line in an `.sp` deck drops the S-parameter vectors; the sparam deck saves everything.
+- ngspice's ``wrs2p`` writes nothing, silently, unless the deck has ``.csparam Rbase=50``.
+- A ``save`` line in an ``.sp`` deck drops the S-parameter vectors; the sparam deck saves everything.
 - signoff sim empties its run folder on every call; a copy of the folder needs the
   build/signoff/*/spice/.spiceinit beside it to run again by hand.
