@@ -13,7 +13,7 @@ CROSS_SPARAM := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low \
                 ss_hot_le_long ss_hot_le_short ff_cold_le_long ff_cold_le_short
 CROSS_ENABLE := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low
 
-.PHONY: all install layout sim test pytest signoff crossings model datasheet sweeps clean
+.PHONY: all install layout picture sim test pytest signoff crossings model datasheet sweeps clean
 
 all: install layout sim
 
@@ -24,6 +24,10 @@ install:
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) layout/iguma_core.py
+
+# picture of the drawn core for doc/
+picture: layout
+	$(KLAYOUT) layout/snapshot.py
 
 # ---- every bench at tt, extracted core -----------------------------------------------------------
 sim: layout

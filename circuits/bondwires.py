@@ -1,25 +1,26 @@
-"""Inductance of Iguma's downbonds, from their planned placement (printed, not written to a file).
-
-The numbers in iguma.spice's package section were typed from this script's output. Straight
-round filaments, partial inductances (Grover): self L = (mu0 l / 2 pi) (ln(2 l / r) - 3/4);
-mutual of two parallel filaments of length l at distance d
-M = (mu0 / 2 pi) (l asinh(l / d) - sqrt(l^2 + d^2) + d). Perpendicular straight filaments have
-no partial mutual inductance; an allowance is added for the arcs and the paddle's currents.
-Run: python3 circuits/bondwires.py
-"""
+# ----------------------------------------------------------------------------------------------
+# bondwires.py: inductance of Iguma's downbonds
+# ----------------------------------------------------------------------------------------------
 import math
 
-MU0_2PI = 2e-7          # H/m
-R_WIRE = 12.5e-6        # 25 um gold wire
-L_EMIT = 0.72e-3        # emitter downbonds, pad to paddle, arc included
-L_GND = 0.5e-3          # ground downbonds
-PITCH = 150e-6          # pad pitch along the die edge
+# ---- wires, m --------------------------------------------------------------------------------
+MU0_2PI  = 2e-7        # H/m
+R_WIRE   = 12.5e-6     # 25 um gold wire
+L_EMIT   = 0.72e-3     # emitter downbonds, pad to paddle, arc included
+L_GND    = 0.5e-3      # ground downbonds
+PITCH    = 150e-6      # pad pitch along the die edge
 
+
+# ---- partial inductances of straight round filaments (Grover) --------------------------------
 def self_l(l, r=R_WIRE):
+    # L = (mu0 l / 2 pi) (ln(2 l / r) - 3/4)
     return MU0_2PI * l * (math.log(2 * l / r) - 0.75)
 
+
 def mutual(d, l):
+    # M = (mu0 / 2 pi) (l asinh(l / d) - sqrt(l^2 + d^2) + d), parallel filaments d apart
     return MU0_2PI * (l * math.asinh(l / d) - math.hypot(l, d) + d)
+
 
 def group(n, l):
     """Inductance of n equal wires side by side at PITCH, in parallel."""
@@ -27,6 +28,9 @@ def group(n, l):
     return sum(sum(row) for row in m) / n**2
 
 
+# ---- report ----------------------------------------------------------------------------------
+# Emitter and ground wires cross at right angles, where straight filaments have no partial mutual
+# inductance: none is printed, and iguma.spice carries an allowance for the arcs and the paddle.
 if __name__ == "__main__":
     for name, l in (("emitter", L_EMIT), ("ground", L_GND)):
         ls = self_l(l)

@@ -1,35 +1,37 @@
-* iguma: the packaged Iguma LNA, 5.15-5.85 GHz. Hand-written.
-* Ports: RFIN, RFOUT (50 ohm pads, DC-blocked inside), EN (high = on), IREF (100 uA sunk into
-* the pin), VDD (supply pin), GND (package ground: the paddle, where both RF ports return).
-* It holds the drawn core and what sits outside it: the gate coil Lg and the tank coils L1, L2
-* (on-chip, Q 12), and the package's bond wires (Q 30): Le, the emitter downbonds; Lgnd, the
-* core's ground downbonds; Lvdd, the VDD wire. RF, EN and IREF wires are the board's, not here.
+* ----------------------------------------------------------------------------------------------
+* iguma.spice: the packaged LNA, core, coils and bond wires
+* ----------------------------------------------------------------------------------------------
+* Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. RF, EN and
+* IREF wires belong to the board and are not modelled.
 .include iguma_coil.spice
 .include iguma_core.spice
+
+* Emitter downbonds' inductance against their nominal length (crossings set 0.8 and 1.2)
 .param le_scale=1
+
 .subckt iguma RFIN RFOUT EN IREF VDD GND
-XCpi RFIN gndc cparasitic c=40f
-XCpo RFOUT gndc cparasitic c=40f
-Xcore IN EMIT T1 T2 RFOUT EN IREF vddc gndc iguma_core
-* Lg, gate coil: with Le it resonates Q1's Cin (about 0.59 pF, in series with the 6 pF Cdc) near
-* 5.5 GHz.
-XLg RFIN IN iguma_coil l=1.75n q=12
-* L1, L2: the two tank coils of the double-tuned load, from the on-chip supply.
-XL1 vddc T1 iguma_coil l=2.0n q=12
-XL2 vddc T2 iguma_coil l=2.04n q=12
-* Lvdd: the VDD bond wire, 1 nH.
-XLvdd VDD vddc iguma_coil l=1n q=30
-*
-* Downbonds, placement (second review, case 2): the three emitter downbonds leave the die's west
-* edge side by side at 150 um pitch; the six ground downbonds leave the north and south edges in
-* two rows of three near the east corners, so every ground wire is perpendicular to, and at
-* least 0.5 mm from, every emitter wire. 25 um gold, Q 30 (circuits/bondwires.py prints these):
-* emitter wires 0.55 mm, self L 0.410 nH, k 0.334 at one pitch and 0.207 at two; ground wires
-* 0.5 mm, 0.363 nH, k 0.323 and 0.198, and k 0.109 between the two ground rows.
-* Le, three emitter wires in parallel with their mutual inductance: 0.217 nH (DR-5: 0.15-0.22).
-* Lgnd, six ground wires: about 0.11 nH. Emitter to ground wires: perpendicular filaments have
-* no partial mutual inductance; k = 0.02 a pair stands for the arcs and the paddle's currents, so
-* Le less M stays within 4 % of Le.
+Xcore  IN EMIT T1 T2 RFOUT EN IREF vddc gndc  iguma_core
+
+* ---- RF pads (estimate) ----------------------------------------------------------------------
+* 80 um octagonal pads of TopMetal2 over TopMetal1: 5302 um2 at 5.649 aF/um2 plus 265 um of edge
+* at 37.4 aF/um (the kit's extraction coefficients for TopMetal1 to substrate), about 40 fF each.
+* The kit's bondpad model is empty, so the estimate stands in until pads are drawn.
+XCpi   RFIN  gndc  cparasitic c=40f
+XCpo   RFOUT gndc  cparasitic c=40f
+
+* ---- coils -----------------------------------------------------------------------------------
+XLg    RFIN IN     iguma_coil l=1.75n q=12
+XL1    vddc T1     iguma_coil l=2.0n  q=12
+XL2    vddc T2     iguma_coil l=2.04n q=12
+XLvdd  VDD  vddc   iguma_coil l=1n    q=30
+
+* ---- downbonds -------------------------------------------------------------------------------
+* Three emitter wires leave the die's west edge at 150 um pitch; six ground wires leave the north
+* and south edges in rows of three near the east corners, perpendicular to the emitter wires and
+* at least 0.5 mm from them. 25 um gold; circuits/bondwires.py prints the values below. Emitter
+* wires 0.72 mm give Le 0.315 nH, above the first 0.15-0.22 nH budget: the longer wires hold the
+* input's real part at ss_hot with the wires 20 % short (design notes 10). Perpendicular
+* filaments have no partial mutual inductance; k 0.02 a pair stands for the arcs and the paddle.
 Le1 EMIT e1 {0.576n*le_scale}
 Le2 EMIT e2 {0.576n*le_scale}
 Le3 EMIT e3 {0.576n*le_scale}

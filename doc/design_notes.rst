@@ -3,10 +3,12 @@ Iguma design notes
 ==================
 
 Each design failure met while building Iguma, with its cause and its fix, in the order met.
-Figures are from ``signoff sim signoff/iguma.toml BENCH --corner CORNER`` on the schematic (tt unless
-named). A 'seen' figure comes from the working tree just before the commit named in the note's
-'Fixed in' line, which first holds the fix; the fix's figures are from that state too, and the
-final figures of every row are in README.md (CI run at ce03c0b).
+Figures are from ``signoff sim signoff/iguma.toml BENCH --corner CORNER`` (tt unless named), on
+the schematic with estimated wire loads for notes 1 to 11 and on the extracted core from note 12
+on; the crossing corners are those of crossings/iguma_crossings.toml. A 'seen' figure comes from
+the working tree just before the commit named in the note's 'Fixed in' line, which first holds
+the fix; the fix's figures are from that state too. The final figures of every row are in
+README.md with the run that made them.
 
 1. The planned base-emitter MIM (Cex) cut the input's real part to a quarter
 ----------------------------------------------------------------------------
@@ -34,8 +36,8 @@ final figures of every row are in README.md (CI run at ce03c0b).
 3. mu at 1.0001 below the band
 ------------------------------
 - Seen: first whole ``signoff run``: mu_min 1.0001 at 0.1 GHz, ff_cold; met, but by rounding.
-- Cause: with S21 near zero, mu tends to 1/|S22|, and below the band the output tap (Ct1 in series,
-  Ct2 to ground) leaves RFOUT almost open and lossless, so |S22| was 0.9999.
+- Cause: with S21 near zero, mu tends to 1 / abs(S22), and below the band the output tap (Ct1 in series,
+  Ct2 to ground) leaves RFOUT almost open and lossless, so abs(S22) was 0.9999.
 - Fix: Ro, an rppd shunt from RFOUT to the core's ground: a DC path for the output pad and loss out
   of band. 2 kohm first (mu_min 1.016 at tt); after note 5 the output was nearly lossless near
   11 GHz too (mu 1.015 at ss_cold), and Ro became about 490 ohm: mu_min 1.06 or more at every
@@ -60,7 +62,7 @@ final figures of every row are in README.md (CI run at ce03c0b).
   core's GND port (the architecture's name) was merged with the package ground and the downbonds
   Lgnd were shorted out: the very case of DR-2. With a real Lgnd, the output tap's and the supply
   decoupling's currents bounce the core's ground; the VCAS decoupling returned there carried the
-  bounce into M1's gate, through QC and Q1's Cbc to the base, and with |S22| near 1 out of band the
+  bounce into M1's gate, through QC and Q1's Cbc to the base, and with abs(S22) near 1 out of band the
   loop took K below 1.
 - Fix: the sign-off configuration sets ``no_auto_gnd`` (benches name the reference 0), and the kick
   bench's row core_ground requires the core's ground to move during a kick (24.6 mV at tt), so a
@@ -103,10 +105,85 @@ final figures of every row are in README.md (CI run at ce03c0b).
   S11 at most -8.65 dB over the corners for 0.3 dB of S21.
 - Fixed in: 549f794.
 
+9. The pads and the DC block's plate took S11 past -7 dB at ss_hot with short emitter wires
+-------------------------------------------------------------------------------------------
+- Seen: with an estimated 40 fF at each RF pad and the 63 um DC block's bottom plate (36.5 fF)
+  on B, S11 -7.59 dB at ss_hot and -6.67 dB at ss_hot with the emitter wires 20 % short;
+  Re(Zin) 20.6 ohm and the input resonance near 5.05 GHz.
+- Cause: the extra capacitance lowered the input resonance, and at ss_hot Re(Zin) is low enough
+  that S11 -7 dB allows only about 14 ohm of reactance across the band.
+- Fix: Cdc 3 pF (45 um) with its bottom plate on IN, half the plate capacitance and off the
+  Miller node; Lg re-centred; emitter wires 0.63 mm (Le 0.262 nH). Schematic: -7.90 dB at ss_hot
+  with short wires. Flipping the 63 um plate alone changed nothing (-7.48 dB against -7.59 dB).
+- Fixed in: 7e7135d.
+
+10. The output pad detuned the tap: S22 -9.57 dB at ss_cold
+-----------------------------------------------------------
+- Seen: with the output pad's 40 fF and M1's finger-sidewall and plate loads on T1, T2 and RFOUT
+  (23 fF, 2 fF, 6 fF), S22 -9.57 dB at ss_cold and -9.93 dB at ss_hot; Zout 33-37 ohm with
+  -20 to -28 ohm of reactance below 5.3 GHz.
+- Cause: the pad sits in parallel with Ct2 and made the output capacitive; shrinking C1 moved
+  tank 1 the wrong way (S22 -8.02 dB with C1 5 um).
+- Fix: Ct2 from 15.1 um to 13 um square, the pad's share taken out of it: S22 at most -11.4 dB on
+  the schematic, and mu rose to at least 1.073.
+- Fixed in: 7e7135d.
+
+11. The supply wire rang with the decoupling at 0.9 GHz: S21 -1.3 dB there
+--------------------------------------------------------------------------
+- Seen: S21 -1.27 dB at 0.9 GHz at tt with S11 near -1 dB: a blocker in the cellular bands
+  passed at unity gain.
+- Cause: the 1 nH VDD wire against the 32 pF decoupling, a resonance with almost no loss.
+- Fix: two of the four decoupling MIMs return through an rsil resistor of about 9 ohm. With three
+  of four damped, S21 fell by 0.5 dB in band, since 8 pF alone no longer closes the tanks'
+  current; two of four cost about 0.15 dB and give S21 -6.5 dB at 0.9 GHz at tt (-4.2 dB at
+  ff_cold).
+- Fixed in: 7e7135d.
+
+12. The extracted load tilted the passband low
+----------------------------------------------
+- Seen: first sparam on the extracted core, S21 ripple 0.92 dB at ss_hot with the passband's
+  peak near 5.1 GHz; the input resonance moved up to about 5.7 GHz at tt, and S11 -7.32 dB at
+  ff_cold.
+- Cause: the drawn wiring differs from the schematic's estimates: more capacitance on tank 1
+  (QC to T1, M1's drain), less on the input nodes.
+- Fix: C1 from 7 um to 5.5 um square; the input then needed Lg 1.6 nH for ff_cold, which took
+  ss_hot with short emitter wires to -6.73 dB (Lg 1.7 nH: -6.50 dB). On the extracted core
+  Re(Zin) follows Le at about 35 ohm/nH (18.7, 22.9 and 26.0 ohm at Le 0.6, 1.0 and 1.4 times
+  0.262 nH, ss_hot), so the emitter wires became 0.72 mm (Le 0.315 nH) with Lg 1.75 nH: S11 at
+  most -7.94 dB over the corners, -7.14 dB at ss_hot with wires 20 % short and -7.03 dB at
+  ff_cold with wires 20 % long, for about 0.4 dB of S21.
+- Fixed in: 7e7135d.
+
+13. Corner gaps in the stage's substrate ring passed the kit's deck but not the wide-metal rule
+-----------------------------------------------------------------------------------------------
+- Seen: layout/rules.py on the stage alone: four M1.e violations, 0.21 um between the Metal1 of
+  the ring's side ptap1 cells and the top and bottom ones, both wider than 0.3 um over 1.6 um.
+- Cause: four ptap1 PCells butted at the corners leave their Metal1 0.21 um apart; the kit's
+  deck checks M1.e with shielding, and the wide part of each line hides the gap.
+- Fix: a Metal1 patch over each corner; the kit's deck and the own rules both give zero.
+- Fixed in: 7e7135d.
+
+14. The schematic's coupling-capacitor fault stopped moving any figure
+----------------------------------------------------------------------
+- Seen: ``signoff run signoff/iguma.toml --only faults`` with the planted patch that removes Cc
+  from circuits/iguma_load.spice: no item of spec:s21_min went from pass to fail.
+- Cause: once the core is drawn, the rows simulate the extracted layout, which still held Cc.
+- Fix: the planted slip is now in the layout: the via stack that joins Cc's bottom plate to
+  tank 2 is left out of layout/passives.py (tests/faults/coupling_cap_open.patch), and S21
+  falls to -29.7 dB at tt.
+- Fixed in: 7e7135d.
+
 Tool traps met (not design failures)
 ------------------------------------
-- Poly resistors do make noise in ``.noise`` here: on the first cut at tt, `noise v(rfout) VEMF lin 1
-  5.5e9 5.5e9 1` listed Rb's rppd ("body thermal noise") among the largest contributions, with the
+- The enable bench's probe of Q1's collector, ``v(xdut.xcore.xst.qc)``, names a node inside the
+  stage's subcircuit, which the flat extracted netlist calls ``xst_qc``; QC is now a port of the
+  stage, so the node is ``xdut.xcore.qc`` in both views.
+- The extraction gives M1 as 64 one-finger devices and each rppd body as a floating node: the
+  function bench's transient runs about 3.3 times slower than on the schematic (70 s against
+  21.5 s for 0.15 us at ss_hot); at T/32 over 1.01 us a corner takes several minutes. A reltol of
+  1e-3 saved a third and was not taken.
+- Poly resistors do make noise in ``.noise`` here: on the first cut at tt,
+  ``noise v(rfout) VEMF lin 1 5.5e9 5.5e9 1`` listed Rb's rppd ("body thermal noise") among the largest contributions, with the
   gate coil's loss, M1 and the eleven Q1 units.
 - ngspice merges any node named GND with node 0 unless ``set no_auto_gnd`` (note 5).
 - A second ``tran`` in one deck (the bias-loop kick, first placed in kick.sp after the T1 and VCAS
@@ -119,4 +196,4 @@ Tool traps met (not design failures)
 - ngspice's ``wrs2p`` writes nothing, silently, unless the deck has ``.csparam Rbase=50``.
 - A ``save`` line in an ``.sp`` deck drops the S-parameter vectors; the sparam deck saves everything.
 - signoff sim empties its run folder on every call; a copy of the folder needs the
-  build/signoff/*/spice/.spiceinit beside it to run again by hand.
+  ``build/signoff/*/spice/.spiceinit`` beside it to run again by hand.

@@ -1,25 +1,6 @@
-"""Iguma figures from bench outputs: S-parameters and noise figure of the 5.15-5.85 GHz LNA.
-
-sparam: from a 2-port Touchstone file (ngspice wrs2p, 50 ohm ports), read with scikit-rf.
-    Over the band 5.15-5.85 GHz (every point, both ends included): s21_min_db, s21_max_db,
-    s21_ripple_db (max less min of |S21| in dB), s11_max_db, s22_max_db; s21_5p5_db is |S21| at
-    5.5 GHz, S21 interpolated linearly as a complex number; s21_0p9_db and s21_2p44_db the same at
-    0.9 and 2.44 GHz, out of band (printed for the datasheet).  Over 0.1-20 GHz the least of
-        K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),    D = S11 S22 - S12 S21   (Rollett)
-        mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)                         (Edwards-Sinsky)
-noise: from the table `wrdata noise.dat on hmag` that ngspice writes with wr_singlescale and
-    wr_vecnames (columns frequency, on, hmag): on is the output noise density in V/sqrt(Hz) with
-    noiseless (noisy=0) source and load resistors, hmag = |V(RFOUT) / EMF|.  Then
-        F = 1 + on^2 / (4 k T0 Rs |H|^2),    T0 = 290 K, Rs = 50 ohm
-    (the source noise is put back at 290 K here: ngspice misplaces resistor temperatures given
-    with temp=).  nf_max_db is the greatest NF over the band, nf_5p5_db the NF at 5.5 GHz from F
-    interpolated linearly.
-
-Usage: python3 -m iguma.measure sparam [FILE]    FILE defaults to $SIGNOFF_DIR/sparam.s2p
-       python3 -m iguma.measure noise [FILE]     FILE defaults to $SIGNOFF_DIR/noise.dat
-Prints one `name = number` a line.  Input that is missing, garbled, not finite or does not cover
-the band raises MeasureError; the command prints it on stderr and exits with status 2.
-"""
+# ----------------------------------------------------------------------------------------------
+# measure.py: S-parameter and noise figures from bench outputs
+# ----------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys
@@ -27,22 +8,24 @@ from pathlib import Path
 
 import numpy as np
 
-BAND = (5.15e9, 5.85e9)     # Hz, the LNA's band
-F_CENTRE = 5.5e9            # Hz
-F_SPOTS = {"s21_0p9_db": 0.9e9, "s21_2p44_db": 2.44e9}   # Hz, out-of-band gain
-STABILITY = (0.1e9, 20e9)   # Hz, where K and mu must hold
-BAND_TOL = 1e-9             # relative: a band edge written as 5.15e9 may read back a hair off
-STABILITY_TOL = 0.01        # relative: a sweep from 0.1 GHz to 20 GHz within 1 %
-MIN_POINTS = 8              # a range holding fewer points has not been measured
-RS = 50.0                   # ohm, source resistance and port reference
-K_BOLTZMANN = 1.380649e-23  # J/K
-T0 = 290.0                  # K, the noise figure's standard source temperature
+# ---- band and limits -------------------------------------------------------------------------
+BAND           = (5.15e9, 5.85e9)                              # Hz
+F_CENTRE       = 5.5e9                                         # Hz
+F_SPOTS        = {"s21_0p9_db": 0.9e9, "s21_2p44_db": 2.44e9}  # Hz, out of band
+STABILITY      = (0.1e9, 20e9)                                 # Hz, where K and mu must hold
+BAND_TOL       = 1e-9                                          # relative, for rounding in the file
+STABILITY_TOL  = 0.01                                          # relative
+MIN_POINTS     = 8                                             # fewer in a range: not measured
+RS             = 50.0                                          # ohm, source and port reference
+K_BOLTZMANN    = 1.380649e-23                                  # J/K
+T0             = 290.0                                         # K, standard source temperature
 
 
 class MeasureError(Exception):
     """A figure that cannot be measured: missing or garbled input, or data short of the band."""
 
 
+# ---- checks ----------------------------------------------------------------------------------
 def db20(x):
     with np.errstate(divide="ignore"):
         return 20.0 * np.log10(np.abs(x))
@@ -82,14 +65,14 @@ def window(f, lo, hi, tol=BAND_TOL, what="the band"):
 
 
 def interpolate(f, y, f0):
-    """y at f0, linear between its neighbours (a complex y by its real and imaginary parts)."""
+    """y at f0, linear between its neighbours; a complex y by its real and imaginary parts."""
     if np.iscomplexobj(y):
         return np.interp(f0, f, y.real) + 1j * np.interp(f0, f, y.imag)
     return np.interp(f0, f, y)
 
 
-# S-parameters: s[..., i, j] is S(i+1)(j+1), as in scikit-rf.
-
+# ---- S-parameters ----------------------------------------------------------------------------
+# s[..., i, j] is S(i+1)(j+1), as in scikit-rf
 def _ports(s):
     s = np.asarray(s, dtype=complex)
     return s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
@@ -98,15 +81,16 @@ def _ports(s):
 def rollett_k(s):
     s11, s12, s21, s22 = _ports(s)
     d = s11 * s22 - s12 * s21
+    # K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|),  D = S11 S22 - S12 S21
     with np.errstate(divide="ignore", invalid="ignore"):
         return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
 
 
 def mu(s):
-    """Edwards-Sinsky mu: distance from the Smith chart's centre to the nearest load reflection that
-    makes |Gamma_in| = 1; mu > 1 alone means unconditionally stable."""
+    """Edwards-Sinsky mu; mu > 1 alone means unconditionally stable."""
     s11, s12, s21, s22 = _ports(s)
     d = s11 * s22 - s12 * s21
+    # mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)
     with np.errstate(divide="ignore", invalid="ignore"):
         return (1 - abs(s11) ** 2) / (abs(s22 - d * np.conj(s11)) + abs(s12 * s21))
 
@@ -136,7 +120,7 @@ def band_figures(ntwk):
 
 
 def spot_figures(ntwk):
-    """|S21| in dB at the out-of-band frequencies of F_SPOTS, interpolated as a complex number."""
+    """|S21| in dB at each of F_SPOTS, interpolated as a complex number."""
     f, s = _network(ntwk)
     figures = {}
     for name, f0 in F_SPOTS.items():
@@ -153,6 +137,7 @@ def stability_figures(ntwk):
     return _finite({"k_min": rollett_k(s[inside]).min(), "mu_min": mu(s[inside]).min()})
 
 
+# ---- reading ---------------------------------------------------------------------------------
 def _read_text(path):
     path = Path(path)
     if not path.is_file():
@@ -177,16 +162,17 @@ def _numbers(line, where, count):
 
 
 def read_touchstone(path):
-    """A 2-port Touchstone 1.x file of S-parameters, 50 ohm ports, as a scikit-rf Network.
-
-    Each line is checked before scikit-rf reads the file: it drops rows out of frequency order
-    without a word, reads a file with no option line as GHz, and takes 'nan' for a number."""
-    import skrf  # here, so that the noise measurement does not wait for it
+    """A 2-port Touchstone 1.x file of S-parameters, 50 ohm ports, as a scikit-rf Network."""
+    # Import late: the noise measurement need not wait for scikit-rf.
+    import skrf
 
     path = Path(path)
     text = _read_text(path)
     if path.suffix.lower() != ".s2p":
         raise MeasureError(f"{path}: a 2-port Touchstone file is named *.s2p")
+
+    # Check every line before scikit-rf reads the file: it drops rows out of frequency order
+    # without a word, reads a file with no option line as GHz, and takes 'nan' for a number.
     options, freqs = 0, []
     for n, line in enumerate(text.splitlines(), 1):
         line = line.split("!", 1)[0].strip()
@@ -201,6 +187,7 @@ def read_touchstone(path):
     if not options:
         raise MeasureError(f"{path}: no option line (such as '# Hz S RI R 50')")
     _frequencies(freqs, str(path))
+
     try:
         ntwk = skrf.Network(str(path))
     except Exception as e:
@@ -214,8 +201,7 @@ def read_touchstone(path):
     return ntwk
 
 
-# Noise.
-
+# ---- noise -----------------------------------------------------------------------------------
 def read_noise(path):
     """(frequency, on, hmag) from an ngspice wrdata table, the columns found by their header names."""
     text = _read_text(path)
@@ -237,7 +223,6 @@ def read_noise(path):
 
 
 def noise_factor(on, hmag, rs=RS):
-    """F = 1 + on^2 / (4 k T0 Rs |H|^2), point by point."""
     on, hmag = np.asarray(on, dtype=float), np.asarray(hmag, dtype=float)
     if on.shape != hmag.shape or not np.all(np.isfinite(on)) or not np.all(np.isfinite(hmag)):
         raise MeasureError("output noise and gain are not finite columns of one length")
@@ -245,11 +230,12 @@ def noise_factor(on, hmag, rs=RS):
         raise MeasureError(f"a gain |H| of {hmag[hmag <= 0][0]:g}, not positive")
     if np.any(on < 0):
         raise MeasureError(f"an output noise density of {on[on < 0][0]:g}, negative")
+    # F = 1 + on^2 / (4 k T0 Rs |H|^2), point by point. The bench's source is noiseless, so its
+    # noise is put back here at 290 K.
     return 1 + on ** 2 / (4 * K_BOLTZMANN * T0 * rs * hmag ** 2)
 
 
 def noise_figure_db(freq, on, hmag, rs=RS):
-    """nf_max_db over the band and nf_5p5_db, in dB."""
     freq = _frequencies(freq, "noise")
     f_noise = noise_factor(on, hmag, rs)
     if f_noise.shape != freq.shape:
@@ -261,6 +247,7 @@ def noise_figure_db(freq, on, hmag, rs=RS):
     })
 
 
+# ---- figures of each bench -------------------------------------------------------------------
 def sparam_figures(path):
     ntwk = read_touchstone(path)
     return {**band_figures(ntwk), **spot_figures(ntwk), **stability_figures(ntwk)}
@@ -270,6 +257,7 @@ def noise_figures(path):
     return noise_figure_db(*read_noise(path))
 
 
+# ---- command ---------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iguma.measure",
                                      description="Iguma LNA figures from a bench's output.")
@@ -279,6 +267,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     measure, default = {"sparam": (sparam_figures, "sparam.s2p"),
                         "noise": (noise_figures, "noise.dat")}[args.bench]
+
     try:
         path = args.file
         if path is None:
@@ -289,6 +278,7 @@ def main(argv=None):
     except MeasureError as e:
         print(f"iguma.measure {args.bench}: error: {e}", file=sys.stderr)
         return 2
+
     for name, value in figures.items():
         print(f"{name} = {float(value)!r}")
     return 0

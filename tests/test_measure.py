@@ -1,5 +1,6 @@
-"""Known answers for iguma.measure: noise figure of a matched pad from ngspice, K and mu of fixed
-two-ports, band figures with their extremes at either band edge, and inputs that must fail."""
+# ----------------------------------------------------------------------------------------------
+# test_measure.py: known answers and bad inputs for iguma.measure
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 import re
@@ -14,20 +15,21 @@ import pytest
 from iguma.measure import (MeasureError, band_figures, noise_figure_db, noise_figures, read_noise,
                            read_touchstone, sparam_figures, spot_figures, stability_figures)
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-K_B, T0, RS = 1.380649e-23, 290.0, 50.0
-NAMES_SPARAM = ["s21_min_db", "s21_max_db", "s21_ripple_db", "s11_max_db", "s22_max_db",
-                "s21_5p5_db", "s21_0p9_db", "s21_2p44_db", "k_min", "mu_min"]
+ROOT          = Path(__file__).resolve().parents[1]
+CASES         = ROOT / "tests" / "cases"
+K_B, T0, RS   = 1.380649e-23, 290.0, 50.0
+NAMES_SPARAM  = ["s21_min_db", "s21_max_db", "s21_ripple_db", "s11_max_db", "s22_max_db",
+                 "s21_5p5_db", "s21_0p9_db", "s21_2p44_db", "k_min", "mu_min"]
 
 
+# ---- runs and files --------------------------------------------------------------------------
 def cli(*args, env=None):
     return subprocess.run([sys.executable, "-m", "iguma.measure", *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
 def ngspice(deck, folder, text=None):
-    """Run a deck from tests/cases (or its text as edited) in folder, as the benches are run: ngspice -b."""
+    """A deck from tests/cases, or its edited text, run in folder as the benches are: ngspice -b."""
     exe = shutil.which("ngspice")
     if exe is None:
         pytest.fail("ngspice is not on PATH: the known-answer decks cannot run")
@@ -54,14 +56,14 @@ def write_noise(path, freq, on, hmag, header=" frequency       on              h
 
 
 def fails(run, *words):
-    """The command failed with status 2 and said why on stderr."""
+    """Status 2, nothing on stdout, and the reason on stderr."""
     assert run.returncode == 2, run
     assert run.stdout == ""
     message = run.stderr.lower()
     assert "error" in message and all(w.lower() in message for w in words), run.stderr
 
 
-# 1. Noise figure.
+# ---- noise figure ----------------------------------------------------------------------------
 
 def test_pad_noise_figure_from_ngspice(tmp_path):
     ngspice("pad_noise.sp", tmp_path)
@@ -81,7 +83,7 @@ def test_pad_noise_counts_a_noisy_load(tmp_path):
     assert noise_figures(tmp_path / "noise.dat")["nf_5p5_db"] > 6.7040 + 1.0
 
 
-# in-band points 5.15...5.85 GHz without 5.5 GHz, and one point each side of the band
+# in-band points without 5.5 GHz, and one point each side of the band
 NOISE_GHZ = [5.0, 5.15, 5.25, 5.35, 5.45, 5.55, 5.65, 5.75, 5.85, 6.0]
 F_FALLING = [3.0, 2.8, 2.6, 2.5, 2.4, 2.3, 2.2, 2.1]   # worst at 5.15 GHz
 
@@ -109,7 +111,7 @@ def test_noise_columns_found_by_name(tmp_path):
     assert noise_figures(tmp_path / "noise.dat")["nf_max_db"] == pytest.approx(3.0103, abs=1e-4)
 
 
-# 2. Stability of fixed two-ports (tests/cases/make_s2p.py).
+# ---- stability of fixed two-ports ------------------------------------------------------------
 
 def test_stable_two_port():
     # S11 = 0.3+0.4j, S21 = 3+4j, S12 = 0.02j, S22 = 0.1-0.2j
@@ -187,11 +189,11 @@ def test_ngspice_touchstone_columns(tmp_path):
     assert band["s22_max_db"] == pytest.approx(-6.0206, abs=1e-4)     # 20 log10 (1/2)
 
 
-# 3. Band figures with their extremes at one edge or the other.
+# ---- band figures, extremes at either edge ---------------------------------------------------
 
-BAND_GHZ = [5.0, 5.15, 5.25, 5.35, 5.45, 5.55, 5.65, 5.75, 5.85, 6.0]
-S21_RISING_DB = [15.0, 15.2, 15.3, 15.5, 15.6, 15.7, 15.9, 16.0]
-S11_FALLING_DB = [-8.0, -9.0, -10.0, -11.0, -12.0, -13.0, -14.0, -15.0]
+BAND_GHZ        = [5.0, 5.15, 5.25, 5.35, 5.45, 5.55, 5.65, 5.75, 5.85, 6.0]
+S21_RISING_DB   = [15.0, 15.2, 15.3, 15.5, 15.6, 15.7, 15.9, 16.0]
+S11_FALLING_DB  = [-8.0, -9.0, -10.0, -11.0, -12.0, -13.0, -14.0, -15.0]
 
 
 def band_case(tmp_path, rising):
@@ -272,7 +274,7 @@ def test_cli_default_files(tmp_path):
     fails(cli("sparam", env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}), "SIGNOFF_DIR")
 
 
-# 4. Inputs that must fail.
+# ---- inputs that must fail -------------------------------------------------------------------
 
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):

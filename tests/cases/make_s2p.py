@@ -1,11 +1,12 @@
-"""Writes stable.s2p and potentially_unstable.s2p, two-ports with the same S-parameters at every frequency,
-in the form ngspice's wrs2p writes, for tests/test_measure.py.  Run from anywhere: python3 make_s2p.py"""
+# ----------------------------------------------------------------------------------------------
+# make_s2p.py: fixed two-ports in wrs2p's Touchstone form
+# ----------------------------------------------------------------------------------------------
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+HERE    = Path(__file__).resolve().parent
 # 0.1-20 GHz, 9 of the points in the band 5.15-5.85 GHz, 5.5 GHz among them
-GHZ = [0.1, 1, 2, 5, 5.15, 5.25, 5.35, 5.45, 5.5, 5.55, 5.65, 5.75, 5.85, 6, 10, 15, 20]
-HEADER = "!freq           ReS11          ImS11          ReS21          ImS21          ReS12          ImS12          ReS22          ImS22"
+GHZ     = [0.1, 1, 2, 5, 5.15, 5.25, 5.35, 5.45, 5.5, 5.55, 5.65, 5.75, 5.85, 6, 10, 15, 20]
+HEADER  = "!freq           ReS11          ImS11          ReS21          ImS21          ReS12          ImS12          ReS22          ImS22"
 
 
 def write(name, title, about, s11, s21, s12, s22):
