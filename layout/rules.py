@@ -177,12 +177,35 @@ def describe(violation):
     return f"{violation.rule}: space {violation.space:.3f} um, under {limit:g} um, at {where}"
 
 
+def defines_cell(netlist, cell):
+    """Raises RuleError unless the SPICE netlist defines a subcircuit named cell.
+
+    The sign-off extracts its netlist from the same GDS; the check ties the counts to it."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    try:
+        text = path.read_text(encoding="utf-8", errors="strict")
+    except (OSError, UnicodeDecodeError) as e:
+        raise RuleError(f"{path}: cannot be read: {e}") from e
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return
+    raise RuleError(f"{path}: defines no subcircuit {cell}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, which must define it")
     args = parser.parse_args(argv)
     try:
+        if args.netlist is not None:
+            if args.cell is None:
+                raise RuleError("--netlist needs the cell's name")
+            defines_cell(args.netlist, args.cell)
         figures = check(args.gds, args.cell)
     except RuleError as e:
         print(f"rules.py: error: {e}", file=sys.stderr)

@@ -288,3 +288,19 @@ def test_errors_raise_in_process(tmp_path):
         rules.check(tmp_path / "none.gds")
     with pytest.raises(rules.RuleError, match="no shapes"):
         rules.check(draw(tmp_path / "blank.gds", []))
+
+
+# ---- the extracted netlist that ties the counts to the cell -------------------------------------
+
+def test_netlist_must_define_the_cell(tmp_path):
+    path = draw(tmp_path / "named.gds", tie() + nmos(2 + 25), top="STAGE")
+    (tmp_path / "good.spice").write_text("* extracted\n.SUBCKT stage A B\nX1 A B GND sg13_lv_nmos\n.ends\n")
+    result = run(path, "STAGE", "--netlist", tmp_path / "good.spice")
+    assert result.returncode == 0 and figures(result.stdout) == {"lu_b_violations": 1, "wide_space_violations": 0}
+
+    (tmp_path / "other.spice").write_text(".subckt stage_block A B\n.ends\n* .subckt STAGE in a comment\n")
+    fails(run(path, "STAGE", "--netlist", tmp_path / "other.spice"), "no subcircuit stage")
+    fails(run(path, "STAGE", "--netlist", tmp_path / "none.spice"), "no such netlist")
+    (tmp_path / "garbled.spice").write_bytes(bytes(range(128, 256)))
+    fails(run(path, "STAGE", "--netlist", tmp_path / "garbled.spice"), "cannot be read")
+    fails(run(path, "--netlist", tmp_path / "good.spice"), "needs the cell")
