@@ -168,10 +168,13 @@ README.md with the run that made them.
 - Seen: ``signoff run signoff/iguma.toml --only faults`` with the planted patch that removes Cc
   from circuits/iguma_load.spice: no item of spec:s21_min went from pass to fail.
 - Cause: once the core is drawn, the rows simulate the extracted layout, which still held Cc.
-- Fix: the planted slip is now in the layout: the via stack that joins Cc's bottom plate to
-  tank 2 is left out of layout/passives.py (tests/faults/coupling_cap_open.patch), and S21
-  falls to -29.7 dB at tt.
-- Fixed in: 7e7135d.
+- Fix: the planted slip is now in the layout. The first choice, the via stack joining Cc's bottom
+  plate to tank 2 left out, took S21 to -29.7 dB at tt, but at ff_hot the faulted circuit's
+  operating point failed (the open plate is a node held only by the extraction's 1e15 ohm
+  tie-off), and a run that fails is no catch. The slip is now Cc typed into the load's size
+  table as 1.8 um for 10.8 um (tests/faults/coupling_cap_mistyped.patch): S21 in band -18.8 to
+  -15.2 dB, and every corner simulates.
+- Fixed in: the commit after 2eea0df.
 
 Tool traps met (not design failures)
 ------------------------------------

@@ -7,18 +7,18 @@
 set -euo pipefail
 tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
 
-# ---- one patch: FILE, the exact lines to drop, the patch's name, its description ----------------
+# ---- one patch: FILE, the exact lines, what replaces them, the patch's name, its description -----
 plant() {
-    local file=$1 lines=$2 name=$3 about=$4
+    local file=$1 lines=$2 replacement=$3 name=$4 about=$5
     mkdir -p "$tmp/a/$(dirname "$file")" "$tmp/b/$(dirname "$file")"
     cp "$file" "$tmp/a/$file"
-    python3 - "$file" "$tmp/b/$file" "$lines" <<'PY'
+    python3 - "$file" "$tmp/b/$file" "$lines" "$replacement" <<'PY'
 import sys
-source, target, lines = sys.argv[1], sys.argv[2], sys.argv[3]
+source, target, lines, replacement = sys.argv[1:5]
 text = open(source).read()
 if text.count(lines) != 1:
-    sys.exit(f"make_patches: the lines to drop are not found once in {source}:\n{lines}")
-open(target, "w").write(text.replace(lines, "", 1))
+    sys.exit(f"make_patches: the lines to change are not found once in {source}:\n{lines}")
+open(target, "w").write(text.replace(lines, replacement, 1))
 PY
     {
         echo "Deliberate test bug, planted by signoff's fault check in a copy: never apply it to the product."
@@ -30,18 +30,17 @@ PY
     rm -rf "$tmp/a" "$tmp/b"
 }
 
-# ---- the coupling capacitor open in the drawn load ----------------------------------------------
-plant layout/passives.py '    stack(cell, "Metal5", "TopMetal1",
-          pya.DBox(cc.plate.left, link_bottom, cc.plate.right, link_top))
-' coupling_cap_open \
-"The via stack that joins the coupling capacitor Cc's bottom plate to tank 2 is left out of the
-load's layout, a slip a designer could make when redrawing the plate chain. Cc then hangs from
-tank 1 alone, the double-tuned load loses its coupling, S21 in band falls far below 12 dB on
-the extracted core, and row s21_min must fail."
+# ---- the coupling capacitor mistyped in the load's size table -----------------------------------
+plant layout/passives.py '    "Cc":    {"kind": "cmim",  "w": 10.8,  "l": 10.8},' \
+'    "Cc":    {"kind": "cmim",  "w": 1.8,   "l": 1.8},' coupling_cap_mistyped \
+"The coupling capacitor Cc is typed into the load's size table as 1.8 um square for 10.8 um, a
+slip a designer could make when editing the table. The drawn Cc is then about 5 fF against
+175 fF, so the two tanks are barely coupled: S21 in band falls far below 12 dB on the extracted
+core, and row s21_min must fail."
 
 # ---- a cut strap in the core's channel -----------------------------------------------------------
 plant layout/iguma_core.py '    wire(core, "Metal4", i_stage.left, IREF_TRACK[0], i_bias.right, IREF_TRACK[1])
-' iref_strap_cut \
+' '' iref_strap_cut \
 "The Metal4 strap that carries IREF across the channel, from the bias block to the replica's
 collector in the stage, is left out of the core's layout script, a slip a designer could make
 when editing the channel. The replica's collector is then open, and lvs must fail."

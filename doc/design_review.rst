@@ -1,0 +1,250 @@
+======================
+Iguma design review
+======================
+
+The design was reviewed three times: the architecture before any circuit (DR-1 to DR-11), the
+plan and the specification (cases 1 and 2), and the first cut before the core was drawn (R-1 to
+R-5). Each finding is listed below with its severity, the fix or the reason for none, and the
+test or run that covers it. Severities for DR-1 to DR-11 and the second review are assigned here
+from the failing case's effect on a row; R-1 to R-5 carry the review's own.
+
+Unless named otherwise, figures come from the whole CI run, ``bash .ci/run`` in a clean clone at
+commit 2eea0df (``make test``: ``signoff run signoff/iguma_core.toml``, then
+``signoff run signoff/iguma.toml``), on the **extracted** core at the five corners, with the
+corner named. Per-corner values are in ``build/signoff/iguma/spec/values.csv`` of that run.
+
+1. Architecture review
+======================
+
+The table lists the eleven findings of the architecture review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1: NF read low by up to 0.2 dB, the source given ``temp=``
+     - medium
+     - Source and load ``noisy=0``, no ``temp=`` on resistors,
+       F = 1 + N_out / (4 k 290 Rs abs(H)^2) in iguma/measure.py.
+     - ``pytest tests/test_measure.py``: a 6 dB matched pad at 85 C, run in ngspice, gives
+       6.7039 dB against 1 + (L - 1) 358.15/290 = 6.7040 dB; with a noisy load it reads 9.82 dB.
+   * - DR-2: benches judged the LNA on a ground the package does not have
+     - high
+     - ``iguma`` holds Le, the six ground downbonds and the VDD wire, both ports return to the
+       package ground, ``no_auto_gnd`` keeps the core's ground its own node (design notes 5), and
+       the cascode-gate MIM returns to Q1's emitter.
+     - Row core_ground: the core's ground moves 19.7 mV or more during the T1 kick at every
+       corner. sparam at ff_cold: K 1.146, mu 1.061.
+   * - DR-3: K and mu cannot show an internal oscillation
+     - high
+     - Kick bench (20 ps kicks into T1 and VCAS) with row ring; loop bench for the bias block's
+       own loop with row bias_loop.
+     - ring_db -77.5 dB worst (ss_cold); ring_bias_db -82.3 dB worst
+       (ss_hot).
+   * - DR-4: EN low left IREF open
+     - medium
+     - EN low shunts the IREF pin to ground; the benches feed IREF from an sg13_lv_pmos mirror with
+       the ideal 100 uA on its diode side only; power counts the VDD-pin and IREF currents.
+     - enable bench: iref_off_v 0.031-0.046 V, iref_on_v 0.489-0.722 V over the corners; power
+       6.75 mW at tt.
+   * - DR-5: the input budget contradicted itself
+     - high
+     - Le as three parallel emitter downbonds with their mutual inductance, now 0.72 mm wires and
+       0.315 nH (design notes 8, 9, 12), Q1's own input capacitance.
+     - S11 at most -7.94 dB (ff_cold); the Le crossings in section 4.
+   * - DR-6: S21 at ss_hot fell below 12 dB on the plan's budget
+     - high
+     - A passband flatter and wider than budgeted, so the MIM shift at wcs costs little.
+     - S21 at ss_hot 12.94 dB (least in band), function at ss_hot 13.18 dB. The
+       centre gain at tt, 14.45 dB, is under the architecture's 16.5 dB budget line; every
+       row holds.
+   * - DR-7: nothing checked the model's nonlinearity
+     - medium
+     - The Verilog-A model with polynomial base and collector currents and re, and the transistor
+       two-tone record of ``make sweeps``.
+     - Open: the model bench and the sweeps are not built yet (signoff/pending).
+   * - DR-8: the model fit could not reach the stage in the extracted core
+     - medium
+     - The core's top cell labels B, QC, VCAS and X on metal; QC is a port of the stage, so the
+       extracted netlist names the nets ``b``, ``qc``, ``vcas`` and ``xbi_x`` as the schematic does.
+     - ``signoff run signoff/iguma_core.toml``: LVS matched with the labels in place; the enable
+       bench reads ``v(xdut.xcore.qc)`` on the extracted core (vbc_q1_v 0.372 V at
+       ss_cold). The model's use of them comes with the model bench.
+   * - DR-9: the settling budget ignored the exponential
+     - medium
+     - Each pole in the base path at most 45 ns, estimated in iguma_bias.spice; enable run at
+       ss_cold first.
+     - settle_us 0.221 us worst (ss_cold); row settle at most 1 us.
+   * - DR-10: headroom at ss_cold on the HBT model's edge
+     - high
+     - VCAS at vdd; M1 256 um / 0.25 um (design notes 7).
+     - enable at ss_cold: vbc_q1_v 0.372 V (budget at most +0.4 V).
+   * - DR-11: CI time
+     - medium
+     - Q1 as 11 units of Nx 5, function step T/32 with RFOUT saved only from 0.999 us, one
+       analysis a bench.
+     - The CI run took 15 min 54 s on this machine's 8 cores. The extracted core's function bench
+       dominates it (design notes, tool traps).
+
+2. Review of the plan and the specification
+===========================================
+
+The table lists the two cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1: no row held S22, so the load could pass far from 50 ohm
+     - medium
+     - Project row s22_max, at most -10 dB in band at every corner; Rd terminates tank 1, and the
+       tap was sized for S22 and ripple together, then resized for the output pad (design notes 10).
+     - S22 at most -11.01 dB (ss_cold).
+   * - 2: the coupling of the emitter and ground downbonds cancels part of Le
+     - medium
+     - Placement fixed in circuits/iguma.spice: ground wires perpendicular to the emitter wires and
+       at least 0.5 mm away; k 0.02 a pair as an allowance in the netlist.
+     - sparam at tt on the schematic at commit ce03c0b, the 18 emitter-to-ground couplings set to
+       0, 0.02 and 0.18: S21 at 5.5 GHz 16.11, 16.17 and 16.53 dB. The model's part (IIP3 with the
+       mutual inductance) is open, listed in signoff/pending.
+
+3. Review of the first cut
+==========================
+
+The table lists the review of the first cut, whose cases were found on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1: the DC block's bottom plate and Le at -20 % take S11 past -7 dB at ss_hot
+     - high
+     - Plate and pads in the schematic's loads, then Cdc 3 pF with its bottom plate on IN, Lg
+       1.75 nH and emitter wires 0.72 mm (Le 0.315 nH), retuned on the extracted core in three
+       recorded steps (design notes 9 and 12).
+     - ``make crossings`` on the extracted core: S11 -7.14 dB at ss_hot with the emitter wires
+       20 % short (section 4); at the five corners S11 at most -7.94 dB (ff_cold).
+   * - R-2: M1's finger sidewalls load tank 1
+     - low
+     - Budgeted on the schematic (23 fF T1 to QC), then judged on the extracted core, where C1
+       went from 7 um to 5.5 um square (design notes 12).
+     - Extracted QC to T1 in the stage block: 23.7 fF. S22 at most -11.01 dB, mu at least
+       1.061 (ff_cold).
+   * - R-3: the supply wire resonates with the core's decoupling inside the cellular bands
+     - medium
+     - Two of the four decoupling MIMs return through an rsil resistor of about 9 ohm (design
+       notes 11); the sparam bench prints S21 at 0.9 and 2.44 GHz.
+     - S21 at 0.9 GHz -6.48 dB at tt, at most -4.33 dB (ff_cold); at 2.44 GHz
+       -6.67 dB at tt, at most -5.23 dB (ss_cold). Printed, no row.
+   * - R-4: the RF pads carry no capacitance
+     - medium
+     - 40 fF at RFIN and at RFOUT in iguma.spice, estimated from the kit's TopMetal1 coefficients
+       for an 80 um octagonal pad of TopMetal2 over TopMetal1, and marked as an estimate. ESD
+       devices at the pads are not added.
+     - Every sparam, noise and function run carries them; the tap was resized for the output pad
+       (design notes 10).
+   * - R-5: a model of Q1's base-emitter terms alone can miss the stage's IM3
+     - medium
+     - The model is to be fitted on the stage at the labels B, QC and VCAS, with Cmu's voltage
+       dependence, and held to the transistor two-tone within 1 dB.
+     - Open: the model bench and ``make sweeps`` are not built yet (signoff/pending).
+
+4. Crossings
+============
+
+Each block's shortest bench was run once outside CI, with ``make crossings`` at commit 7e7135d on
+the extracted core: sparam for the stage, input, load and package, enable for the bias. The
+corners are those of crossings/iguma_crossings.toml: ss transistors with bcs passives and HBT,
+ff with wcs, ff and hot at 1.14 V, and the emitter wires 20 % long and short at ss_hot and
+ff_cold. The table gives the sparam figures; no row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - Ripple, dB
+     - S11 max, dB
+     - S22 max, dB
+     - K min
+     - mu min
+   * - ss_bcs_cold
+     - 14.82
+     - 0.24
+     - -8.52
+     - -13.18
+     - 1.187
+     - 1.063
+   * - ss_bcs_hot
+     - 13.47
+     - 0.14
+     - -9.54
+     - -14.23
+     - 1.371
+     - 1.080
+   * - ff_wcs_cold
+     - 15.07
+     - 0.25
+     - -8.51
+     - -11.19
+     - 1.029
+     - 1.037
+   * - ff_wcs_hot
+     - 13.26
+     - 0.44
+     - -8.26
+     - -12.03
+     - 1.199
+     - 1.070
+   * - ff_hot_low
+     - 13.56
+     - 0.13
+     - -9.07
+     - -14.60
+     - 1.334
+     - 1.080
+   * - ss_hot_le_long
+     - 12.68
+     - 0.27
+     - -9.34
+     - -10.59
+     - 1.130
+     - 1.057
+   * - ss_hot_le_short
+     - 13.21
+     - 0.76
+     - -7.14
+     - -13.14
+     - 1.416
+     - 1.080
+   * - ff_cold_le_long
+     - 14.03
+     - 0.54
+     - -7.03
+     - -11.97
+     - 1.065
+     - 1.012
+   * - ff_cold_le_short
+     - 15.81
+     - 0.19
+     - -8.46
+     - -14.76
+     - 1.254
+     - 1.098
+
+The enable bench at the five supply and passive crossings settled within 0.158-0.209 us, with
+power 6.15-7.26 mW, Q1 at 52.96-54.75 times IREF, and Q1's Vbc at most 0.358 V (ss_bcs_cold).
+The thinnest margins are K 1.029 and mu 1.037 at ff_wcs_cold, and S11 -7.03 dB with mu 1.012 at
+ff_cold with the emitter wires 20 % long.
