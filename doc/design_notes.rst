@@ -174,7 +174,7 @@ README.md with the run that made them.
   tie-off), and a run that fails is no catch. The slip is now Cc typed into the load's size
   table as 1.8 um for 10.8 um (tests/faults/coupling_cap_mistyped.patch): S21 in band -18.8 to
   -15.2 dB, and every corner simulates.
-- Fixed in: the commit after 2eea0df.
+- Fixed in: a99ae0f.
 
 Tool traps met (not design failures)
 ------------------------------------

@@ -9,7 +9,7 @@ test or run that covers it. Severities for DR-1 to DR-11 and the second review a
 from the failing case's effect on a row; R-1 to R-5 carry the review's own.
 
 Unless named otherwise, figures come from the whole CI run, ``bash .ci/run`` in a clean clone at
-commit 2eea0df (``make test``: ``signoff run signoff/iguma_core.toml``, then
+commit a99ae0f (``make test``: ``signoff run signoff/iguma_core.toml``, then
 ``signoff run signoff/iguma.toml``), on the **extracted** core at the five corners, with the
 corner named. Per-corner values are in ``build/signoff/iguma/spec/values.csv`` of that run.
 
@@ -56,7 +56,7 @@ The table lists the eleven findings of the architecture review.
      - Le as three parallel emitter downbonds with their mutual inductance, now 0.72 mm wires and
        0.315 nH (design notes 8, 9, 12), Q1's own input capacitance.
      - S11 at most -7.94 dB (ff_cold); the Le crossings in section 4.
-   * - DR-6: S21 at ss_hot fell below 12 dB on the plan's budget
+   * - DR-6: S21 at ss_hot fell below 12 dB on the architecture's budget
      - high
      - A passband flatter and wider than budgeted, so the MIM shift at wcs costs little.
      - S21 at ss_hot 12.94 dB (least in band), function at ss_hot 13.18 dB. The
@@ -87,7 +87,7 @@ The table lists the eleven findings of the architecture review.
      - medium
      - Q1 as 11 units of Nx 5, function step T/32 with RFOUT saved only from 0.999 us, one
        analysis a bench.
-     - The CI run took 15 min 54 s on this machine's 8 cores. The extracted core's function bench
+     - The CI run took 16 min 28 s on this machine's 8 cores. The extracted core's function bench
        dominates it (design notes, tool traps).
 
 2. Review of the plan and the specification

@@ -90,7 +90,7 @@ EXTBLOCK     = (111, 0)
 SALBLOCK     = (28, 0)
 
 
-# ---- small helpers ---------------------------------------------------------------------------
+# ---- drawing primitives ----------------------------------------------------------------------
 def sheet(cell, gds_layer, x1, y1, x2, y2):
     cell.shapes(cell.layout().layer(*gds_layer)).insert(pya.DBox(x1, y1, x2, y2))
 
