@@ -81,8 +81,8 @@ def label(cell, name, text, x, y):
 
 
 # ---- vias -------------------------------------------------------------------------------------
-# Via1-4 are 0.19 um at 0.41 um, but the kit spreads an array of more than 3 x 3 to 0.48 um
-# (V*.b1); TopVia1 is 0.42 um at 0.84 um, TopVia2 0.9 um at 1.96 um. Placements snap to the 5 nm
+# Via1-4 are 0.19 um at 0.41 um, but the kit spreads the columns of an array of more than 3 x 3
+# to 0.48 um (V*.b1) and keeps its rows at 0.41 um; TopVia1 is 0.42 um at 0.84 um, TopVia2 0.9 um at 1.96 um. Placements snap to the 5 nm
 # grid, since a stack centred off grid fails the deck.
 VIA_PITCH    = 0.41
 ARRAY_PITCH  = 0.48
@@ -110,7 +110,6 @@ def via(cell, bottom, top, x1, y1, x2, y2):
     rows = _count(h, VIA_PITCH, VIA_MARGIN)
     if columns > 3 and rows > 3:
         columns = _count(w, ARRAY_PITCH, VIA_MARGIN)
-        rows = _count(h, ARRAY_PITCH, VIA_MARGIN)
     params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
     if METALS.index(top) >= METALS.index("TopMetal1") > METALS.index(bottom) - 1:
         params["vt1_columns"] = _count(w, 0.84, 0.5)

@@ -7,7 +7,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import layer, new_layout, pcell, place, rect, via  # noqa: E402
+from common import layer, new_layout, on_grid, pcell, place, rect, via  # noqa: E402
 
 # ---- device sizes, um (MIM: side of the square; resistors: w, l) ------------------------------
 SIZES = {
@@ -27,7 +27,6 @@ SIZES = {
 }
 
 # ---- spacings and pins, um --------------------------------------------------------------------
-GRID        = 0.005
 EDGE        = 1.0      # clear band inside the cell's outline
 PLATE_GAP   = 1.0      # Metal5 between bottom plates or islands of different nets
 TM1_GAP     = 2.0      # TopMetal1 between different nets
@@ -46,12 +45,8 @@ STRAP       = 4.0      # Metal3 and Metal4 supply straps
 OUTLINE     = (189, 4)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def um(value):
-    return f"{snap(value):g}u"
+    return f"{on_grid(value):g}u"
 
 
 def extent(child, name, x, y):
@@ -71,7 +66,7 @@ class Mim:
     def __init__(self, cell, name, x, y):
         device = capacitor(cell.layout(), name)
         corner = device.dbbox_per_layer(layer(cell.layout(), "MIM")).p1
-        x, y = snap(x - corner.x), snap(y - corner.y)
+        x, y = on_grid(x - corner.x), on_grid(y - corner.y)
         place(cell, device, x, y)
         self.mim = extent(device, "MIM", x, y)
         self.plate = extent(device, "Metal5", x, y)
@@ -103,7 +98,7 @@ class Resistor:
     def __init__(self, cell, name, x, y):
         size = SIZES[name]
         device = pcell(cell.layout(), size["kind"], w=um(size["w"]), l=um(size["l"]))
-        x, y = snap(x), snap(y)
+        x, y = on_grid(x), on_grid(y)
         place(cell, device, x, y)
         metal = pya.Region(device.begin_shapes_rec(layer(cell.layout(), "Metal1")))
         heads = sorted((p.bbox().to_dtype(cell.layout().dbu).moved(pya.DVector(x, y))
@@ -127,14 +122,14 @@ def tie(cell, x1, y1, x2, y2):
     grown = pcell(cell.layout(), "ptap1", w=um(width), l=um(height)).dbbox()
     device = pcell(cell.layout(), "ptap1", w=um(2 * width - grown.width()),
                    l=um(2 * height - grown.height()))
-    x, y = snap(x1 - device.dbbox().left), snap(y1 - device.dbbox().bottom)
+    x, y = on_grid(x1 - device.dbbox().left), on_grid(y1 - device.dbbox().bottom)
     place(cell, device, x, y)
     return extent(device, "Metal1", x, y)
 
 
 def stack(cell, bottom, top, box):
     """A via stack filling box, with every metal from bottom to top drawn over the whole box."""
-    box = pya.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    box = pya.DBox(on_grid(box.left), on_grid(box.bottom), on_grid(box.right), on_grid(box.top))
     via(cell, bottom, top, box.left, box.bottom, box.right, box.top)
     names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
     for name in names[names.index(bottom):names.index(top) + 1]:
@@ -143,7 +138,7 @@ def stack(cell, bottom, top, box):
 
 
 def fill(cell, name, x1, y1, x2, y2):
-    return rect(cell, name, snap(x1), snap(y1), snap(x2), snap(y2))
+    return rect(cell, name, on_grid(x1), on_grid(y1), on_grid(x2), on_grid(y2))
 
 
 def pin(box):
@@ -167,7 +162,7 @@ def draw_input(layout):
     x = TAB + margin
     y = EDGE + margin
     cap = Mim(cell, "Cdc", x, y)
-    centre = snap(cap.mim.center().y)
+    centre = on_grid(cap.mim.center().y)
     half = SIGNAL_PIN / 2
 
     # IN, the bottom plate to the west edge
@@ -175,12 +170,12 @@ def draw_input(layout):
     fill(cell, "Metal5", 0, centre - half, cap.mim.left, centre + half)
 
     # B, the top plate to the east edge
-    width = snap(cap.plate.right + PLATE_GAP + TAB)
+    width = on_grid(cap.plate.right + PLATE_GAP + TAB)
     east = stack(cell, "Metal3", "TopMetal1",
                  pya.DBox(width - TAB, centre - half, width, centre + half))
     fill(cell, "TopMetal1", cap.mim.right - 2 * TAB, centre - half, width, centre + half)
 
-    height = snap(cap.plate.top + EDGE)
+    height = on_grid(cap.plate.top + EDGE)
     outline(cell, width, height)
     return cell, {"IN": pin(west), "B": pin(east)}
 
@@ -196,14 +191,14 @@ def draw_vcas(layout):
     x = EDGE + margin
     y = TAB + PLATE_GAP + margin
     cap = Mim(cell, "Cv", x, y)
-    width = snap(cap.plate.right + PLATE_GAP + TAB)
-    height = snap(cap.plate.top + EDGE)
+    width = on_grid(cap.plate.right + PLATE_GAP + TAB)
+    height = on_grid(cap.plate.top + EDGE)
 
     # VCAS and EMIT side by side near the south-east corner, to keep the loop small
-    vcas_x = snap(cap.mim.right - SIGNAL_PIN)
-    emit_x = snap(vcas_x - 2 * SIGNAL_PIN)
-    vcas_y = snap(cap.mim.bottom + SIGNAL_PIN)
-    emit_y = snap(vcas_y + 2 * SIGNAL_PIN)
+    vcas_x = on_grid(cap.mim.right - SIGNAL_PIN)
+    emit_x = on_grid(vcas_x - 2 * SIGNAL_PIN)
+    vcas_y = on_grid(cap.mim.bottom + SIGNAL_PIN)
+    emit_y = on_grid(vcas_y + 2 * SIGNAL_PIN)
 
     # VCAS, top plate
     south_vcas = stack(cell, "Metal3", "TopMetal1",
@@ -242,11 +237,11 @@ def draw_decap(layout):
     # damping resistor and its tie
     tie_x = EDGE
     resistor_box = resistor_outline(layout, "Rdmp")
-    resistor_x = snap(tie_x + TIE + DEVICE_GAP - resistor_box.left)
-    x0 = snap(resistor_x + resistor_box.right + PLATE_GAP + margin)
-    y0 = snap(TAB + PLATE_GAP + margin)
-    pitch_x = snap(side + column_gap)
-    pitch_y = snap(side + row_gap)
+    resistor_x = on_grid(tie_x + TIE + DEVICE_GAP - resistor_box.left)
+    x0 = on_grid(resistor_x + resistor_box.right + PLATE_GAP + margin)
+    y0 = on_grid(TAB + PLATE_GAP + margin)
+    pitch_x = on_grid(side + column_gap)
+    pitch_y = on_grid(side + row_gap)
 
     # capacitors
     caps = {}
@@ -276,14 +271,14 @@ def draw_decap(layout):
     fill(cell, "Metal1", ties.left, south.bottom, south.right, south.bottom + 1.0)
     fill(cell, "Metal1", ties.left, south.bottom, ties.right, ties.top)
 
-    width = snap(ground.right + PLATE_GAP + TAB)
-    height = snap(damped.top + EDGE)
+    width = on_grid(ground.right + PLATE_GAP + TAB)
+    height = on_grid(damped.top + EDGE)
 
     # supply pins, VDD beside GND on each edge
-    south_vdd_x = snap(ground.right - 2 - half)
-    south_gnd_x = snap(south_vdd_x - POWER_PIN - 4)
-    east_vdd_y = snap(ground.bottom + 2 + half)
-    east_gnd_y = snap(east_vdd_y + POWER_PIN + 4)
+    south_vdd_x = on_grid(ground.right - 2 - half)
+    south_gnd_x = on_grid(south_vdd_x - POWER_PIN - 4)
+    east_vdd_y = on_grid(ground.bottom + 2 + half)
+    east_gnd_y = on_grid(east_vdd_y + POWER_PIN + 4)
 
     vdd_south = stack(cell, "Metal3", "TopMetal1",
                       pya.DBox(south_vdd_x - half, 0, south_vdd_x + half, TAB))
@@ -323,15 +318,15 @@ def draw_load(layout):
 
     # ---- south row: Ct2 west of Ct1 ----------------------------------------------------------
     ground_top = EDGE + STRAP
-    ro_y = snap(ground_top + DEVICE_GAP + HEAD)
+    ro_y = on_grid(ground_top + DEVICE_GAP + HEAD)
     ro_top = ro_y + ro["l"] + HEAD
-    plate_bottom = snap(ro_top + SIGNAL_PIN)
+    plate_bottom = on_grid(ro_top + SIGNAL_PIN)
 
     ct2_x = EDGE + margin["Ct2"]
     ct2 = Mim(cell, "Ct2", ct2_x, plate_bottom + margin["Ct2"])
     link_left = ct2.plate.right + PLATE_GAP
-    tongue_right = snap(link_left + LINK)
-    ct1_x = snap(tongue_right + TM1_GAP + max(top["Ct1"], 0))
+    tongue_right = on_grid(link_left + LINK)
+    ct1_x = on_grid(tongue_right + TM1_GAP + max(top["Ct1"], 0))
     ct1 = Mim(cell, "Ct1", ct1_x, plate_bottom + margin["Ct1"])
 
     # RFOUT link, Ct1's plate west under Ct2's tongue
@@ -342,14 +337,14 @@ def draw_load(layout):
     fill(cell, "TopMetal1", ct2.mim.right - TAB, low, tongue_right, high)
 
     # ---- Cc above Ct1, T1 bus ----------------------------------------------------------------
-    centre_x = snap(ct1.mim.center().x)
-    link_bottom = snap(ct1.plate.top + PLATE_GAP)
-    link_top = snap(link_bottom + LINK)
-    bus_bottom = snap(link_top + TM1_GAP)
+    centre_x = on_grid(ct1.mim.center().x)
+    link_bottom = on_grid(ct1.plate.top + PLATE_GAP)
+    link_top = on_grid(link_bottom + LINK)
+    bus_bottom = on_grid(link_top + TM1_GAP)
     cc_y = bus_bottom + max(top["Cc"], 0, (TANK_PIN - side["Cc"]) / 2)
     cc = Mim(cell, "Cc", centre_x - side["Cc"] / 2, cc_y)
-    bus_y = snap(cc.mim.center().y)
-    bus = pya.DBox(0, snap(bus_y - TANK_PIN / 2), 0, snap(bus_y + TANK_PIN / 2))
+    bus_y = on_grid(cc.mim.center().y)
+    bus = pya.DBox(0, on_grid(bus_y - TANK_PIN / 2), 0, on_grid(bus_y + TANK_PIN / 2))
 
     # T2 link, Cc's plate south under Ct1's tongue
     fill(cell, "Metal5", cc.plate.left, link_bottom, cc.plate.right, cc.plate.bottom + OVERLAP)
@@ -357,28 +352,28 @@ def draw_load(layout):
           pya.DBox(cc.plate.left, link_bottom, cc.plate.right, link_top))
     fill(cell, "TopMetal1", cc.plate.left, ct1.mim.top - TAB, cc.plate.right, link_top)
 
-    width = snap(max(ct1.plate.right, cc.plate.right) + PLATE_GAP + TAB)
+    width = on_grid(max(ct1.plate.right, cc.plate.right) + PLATE_GAP + TAB)
 
     # ---- west: Rd over the west T1 stack, its tie, C1 ----------------------------------------
-    rd_x = snap(EDGE - resistor_outline(layout, "Rd").left)
+    rd_x = on_grid(EDGE - resistor_outline(layout, "Rd").left)
     t1_depth = max(TAB, rd_x + rd["w"])
     west = stack(cell, "Metal3", "TopMetal1", pya.DBox(0, bus.bottom, t1_depth, bus.top))
-    rd_y = snap(bus.top + HEAD + 0.5)
+    rd_y = on_grid(bus.top + HEAD + 0.5)
     resistor = Resistor(cell, "Rd", rd_x, rd_y)
     head = resistor.pad(cell, resistor.south, resistor.south.top - bus.top + LINK)
     stack(cell, "Metal1", "Metal3", pya.DBox(head.left, head.bottom, head.right, bus.top))
-    rd_tie_x = snap(max(resistor.box.right, t1_depth) + DEVICE_GAP)
+    rd_tie_x = on_grid(max(resistor.box.right, t1_depth) + DEVICE_GAP)
     rd_tie = tie(cell, rd_tie_x, resistor.box.bottom, rd_tie_x + TIE, resistor.box.top)
 
-    c1_x = snap(rd_tie_x + TIE + PLATE_GAP + margin["C1"])
+    c1_x = on_grid(rd_tie_x + TIE + PLATE_GAP + margin["C1"])
     c1 = Mim(cell, "C1", c1_x, bus_y - side["C1"] / 2)
     if c1.plate.right + PLATE_GAP > cc.plate.left:
         raise ValueError("C1 runs into Cc: move Cc east")
 
     # VDD strap along the north, to C1's plate and Rd's north head
-    vdd_bottom = snap(max(resistor.north.top + PAD, c1.plate.top + PLATE_GAP))
+    vdd_bottom = on_grid(max(resistor.north.top + PAD, c1.plate.top + PLATE_GAP))
     vdd_top = vdd_bottom + STRAP
-    height = snap(vdd_top + EDGE)
+    height = on_grid(vdd_top + EDGE)
     north_pad = resistor.pad(cell, resistor.north, vdd_top - resistor.north.bottom)
     stack(cell, "Metal1", "Metal4",
           pya.DBox(north_pad.left, vdd_bottom, north_pad.right, vdd_top))
@@ -386,7 +381,7 @@ def draw_load(layout):
     stack(cell, "Metal3", "Metal5", pya.DBox(c1.plate.left, vdd_bottom, c1.plate.right, vdd_top))
     fill(cell, "Metal3", EDGE, vdd_bottom, c1.plate.right, vdd_top)
     fill(cell, "Metal4", EDGE, vdd_bottom, c1.plate.right, vdd_top)
-    vdd_x = snap(max(c1.plate.center().x, EDGE + POWER_PIN / 2))
+    vdd_x = on_grid(max(c1.plate.center().x, EDGE + POWER_PIN / 2))
     vdd_pin = pya.DBox(vdd_x - POWER_PIN / 2, vdd_bottom, vdd_x + POWER_PIN / 2, height)
     fill(cell, "Metal3", vdd_pin.left, vdd_pin.bottom, vdd_pin.right, vdd_pin.top)
     fill(cell, "Metal4", vdd_pin.left, vdd_pin.bottom, vdd_pin.right, vdd_pin.top)
@@ -398,12 +393,12 @@ def draw_load(layout):
     pins["T1"] = pin(west) + pin(east)
 
     # ---- east: T2 and RFOUT ------------------------------------------------------------------
-    t2_y = snap(ct1.mim.center().y)
+    t2_y = on_grid(ct1.mim.center().y)
     t2 = stack(cell, "Metal3", "TopMetal1", pya.DBox(width - TAB, t2_y - half, width, t2_y + half))
     fill(cell, "TopMetal1", ct1.mim.right - TAB, t2_y - half, width, t2_y + half)
     pins["T2"] = pin(t2)
 
-    ro_x = snap(ct1.plate.right - ro["w"] - 1.0)
+    ro_x = on_grid(ct1.plate.right - ro["w"] - 1.0)
     output = Resistor(cell, "Ro", ro_x, ro_y)
     rf_pad = output.pad(cell, output.north, plate_bottom - output.north.bottom)
     rf = stack(cell, "Metal1", "Metal5",
@@ -423,14 +418,14 @@ def draw_load(layout):
     stack(cell, "Metal3", "Metal5", pya.DBox(ct2.plate.left, EDGE, ct2.plate.right, ground_top))
     stitch = pya.DBox(south_tie.right - 2, EDGE, south_tie.right, ground_top)
     stack(cell, "Metal1", "Metal3", stitch)
-    gnd_x = snap(ct2.plate.center().x)
+    gnd_x = on_grid(ct2.plate.center().x)
     gnd_pin = pya.DBox(gnd_x - POWER_PIN / 2, 0, gnd_x + POWER_PIN / 2, ground_top)
     fill(cell, "Metal3", gnd_pin.left, 0, gnd_pin.right, gnd_pin.top)
     fill(cell, "Metal4", gnd_pin.left, 0, gnd_pin.right, gnd_pin.top)
     pins["GND"] = pin(pya.DBox(gnd_pin.left, 0, gnd_pin.right, TAB))
 
     # Rd's tie returns to the GND strap on Metal2, clear of every via stack
-    line = snap(rd_tie.center().x)
+    line = on_grid(rd_tie.center().x)
     fill(cell, "Metal2", line - 0.5, south_tie.bottom, line + 0.5, rd_tie.top)
     via(cell, "Metal1", "Metal2", line - 0.5, rd_tie.bottom, line + 0.5, rd_tie.top)
     via(cell, "Metal1", "Metal2", line - 0.5, south_tie.bottom, line + 0.5, south_tie.top)

@@ -7,7 +7,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import pcell, place, rect  # noqa: E402
+from common import on_grid, pcell, place, ptap, rect, via  # noqa: E402
 
 CELL_NAME = "stage_block"
 
@@ -69,11 +69,6 @@ STRIP_HALF   = 0.13     # source/drain Metal1 widened from 0.16 um to take Via1
 VIA1         = 0.19
 VIA1_PITCH   = 0.41
 VIA1_ENDCAP  = 0.05
-ARRAY_PITCH  = 0.48
-GRID         = 0.005
-
-_stacks = {}
-
 
 def unit_x(k):
     return ROW_X + k * UNIT_PITCH
@@ -87,35 +82,6 @@ def via1_column(cell, x, y1, y2):
     for _ in range(count):
         rect(cell, "Via1", x - VIA1 / 2, y, x + VIA1 / 2, y + VIA1)
         y += VIA1_PITCH
-
-
-def via(cell, bottom, top, x1, y1, x2, y2):
-    """A kit via_stack (Via1 to Via3) that stays inside the box (x1, y1)-(x2, y2).
-
-    Arrays of more than 3 x 3 vias are spread to 0.48 um along x (V1.b1-V3.b1), which
-    common.via does not allow for: its arrays overrun a wide box by 0.07 um a column."""
-    w, h = abs(x2 - x1), abs(y2 - y1)
-    rows = max(1, int((h - 0.3) // VIA1_PITCH))
-    columns = max(1, int((w - 0.3) // VIA1_PITCH))
-    if rows > 3 and columns > 3:
-        columns = max(1, int((w - 0.3) // ARRAY_PITCH))
-    key = (bottom, top, columns, rows)
-    if key not in _stacks:
-        _stacks[key] = pcell(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                             vn_columns=columns, vn_rows=rows)
-    stack = _stacks[key]
-    box = stack.dbbox()
-    place(cell, stack, on_grid((x1 + x2) / 2 - box.center().x),
-          on_grid((y1 + y2) / 2 - box.center().y))
-
-
-def on_grid(value):
-    return round(value / GRID) * GRID
-
-
-def ptap(layout, cell, x1, y1, x2, y2):
-    tie = pcell(layout, "ptap1", w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u")
-    place(cell, tie, x1, y1)
 
 
 def draw(layout):
@@ -226,10 +192,10 @@ def draw(layout):
     # Substrate ring and GND
     # ------------------------------------------------------------------------------------------
     ring_top = RING_NORTH + RING_WIDTH
-    ptap(layout, cell, RING_WEST, RING_SOUTH, RING_EAST + RING_WIDTH, RING_SOUTH + RING_WIDTH)
-    ptap(layout, cell, RING_WEST, RING_NORTH, RING_EAST + RING_WIDTH, ring_top)
-    ptap(layout, cell, RING_WEST, RING_SOUTH + RING_WIDTH, RING_WEST + RING_WIDTH, RING_NORTH)
-    ptap(layout, cell, RING_EAST, RING_SOUTH + RING_WIDTH, RING_EAST + RING_WIDTH, RING_NORTH)
+    ptap(cell, RING_WEST, RING_SOUTH, RING_EAST + RING_WIDTH, RING_SOUTH + RING_WIDTH)
+    ptap(cell, RING_WEST, RING_NORTH, RING_EAST + RING_WIDTH, ring_top)
+    ptap(cell, RING_WEST, RING_SOUTH + RING_WIDTH, RING_WEST + RING_WIDTH, RING_NORTH)
+    ptap(cell, RING_EAST, RING_SOUTH + RING_WIDTH, RING_EAST + RING_WIDTH, RING_NORTH)
 
     # The four ptap1 cells leave their Metal1 0.21 um apart at the corners, under the 0.22 um
     # that wide Metal1 needs beside it (M1.e); a patch joins each corner.
