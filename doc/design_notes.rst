@@ -196,6 +196,16 @@ Tool traps met (not design failures)
   own bench (benches/loop.sp), and each bench runs one analysis from a fresh operating point.
   A fresh .op with the other run's node voltages as .nodeset lands on the usual state (5.6 mA);
   the cause inside ngspice was not looked into further.
+- In klayout.db, ``pya.DTrans(-2, 6)`` is a rotation code and a mirror flag, not a displacement:
+  the first test cell's tie landed on the transistor. Placements go through a ``DVector``
+  (``place`` in layout/common.py).
+- The kit's via_stack PCell spreads the columns of an array larger than 3 x 3 to 0.48 um and keeps
+  its rows at 0.41 um, and a stack centred off the 5 nm grid fails the deck. The first via
+  routine counted columns at 0.41 um and did not snap, so a wide emitter array ran about 15 um
+  past its box; layout/common.py's ``via`` now counts as the kit draws and snaps to the grid.
+- A command bench in the drawn core's configuration needs ``cell``, and then must read
+  ``$SIGNOFF_NETLIST``, or its figures are refused as not this circuit's. layout/rules.py takes
+  the netlist and checks that it defines the cell whose GDS it measures.
 - ngspice's ``wrs2p`` writes nothing, silently, unless the deck has ``.csparam Rbase=50``.
 - A ``save`` line in an ``.sp`` deck drops the S-parameter vectors; the sparam deck saves everything.
 - signoff sim empties its run folder on every call; a copy of the folder needs the

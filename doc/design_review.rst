@@ -9,7 +9,7 @@ test or run that covers it. Severities for DR-1 to DR-11 and the second review a
 from the failing case's effect on a row; R-1 to R-5 carry the review's own.
 
 Unless named otherwise, figures come from the whole CI run, ``bash .ci/run`` in a clean clone at
-commit a99ae0f (``make test``: ``signoff run signoff/iguma_core.toml``, then
+commit 85bdfc2 (``make test``: ``signoff run signoff/iguma_core.toml``, then
 ``signoff run signoff/iguma.toml``), on the **extracted** core at the five corners, with the
 corner named. Per-corner values are in ``build/signoff/iguma/spec/values.csv`` of that run.
 
@@ -87,7 +87,7 @@ The table lists the eleven findings of the architecture review.
      - medium
      - Q1 as 11 units of Nx 5, function step T/32 with RFOUT saved only from 0.999 us, one
        analysis a bench.
-     - The CI run took 16 min 28 s on this machine's 8 cores. The extracted core's function bench
+     - The CI run took 15 min 37 s on this machine's 8 cores. The extracted core's function bench
        dominates it (design notes, tool traps).
 
 2. Review of the plan and the specification
@@ -140,7 +140,7 @@ The table lists the review of the first cut, whose cases were found on the schem
      - low
      - Budgeted on the schematic (23 fF T1 to QC), then judged on the extracted core, where C1
        went from 7 um to 5.5 um square (design notes 12).
-     - Extracted QC to T1 in the stage block: 23.7 fF. S22 at most -11.01 dB, mu at least
+     - QC to T1 in the core's extracted netlist of that run: 23.7 fF. S22 at most -11.01 dB, mu at least
        1.061 (ff_cold).
    * - R-3: the supply wire resonates with the core's decoupling inside the cellular bands
      - medium
@@ -168,7 +168,9 @@ Each block's shortest bench was run once outside CI, with ``make crossings`` at 
 the extracted core: sparam for the stage, input, load and package, enable for the bias. The
 corners are those of crossings/iguma_crossings.toml: ss transistors with bcs passives and HBT,
 ff with wcs, ff and hot at 1.14 V, and the emitter wires 20 % long and short at ss_hot and
-ff_cold. The table gives the sparam figures; no row was missed.
+ff_cold. The table gives the sparam figures; no row was missed. The layout has changed since
+that commit only in the via counts of large arrays, which moved no row's figure at the five
+corners (CI runs at a99ae0f and 85bdfc2).
 
 .. list-table::
    :header-rows: 1

@@ -67,14 +67,14 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit a99ae0f, the kit's DRC deck found no violation, LVS matched 55 devices
-and 9 ports, the extraction gave 756.9 fF of wiring capacitance, and layout/rules.py counted 0
+In the CI run at commit 85bdfc2, the kit's DRC deck found no violation, LVS matched 55 devices
+and 9 ports, the extraction gave 757.1 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-a99ae0f), on the **extracted** core. Worst is over the five corners: tt 1.20 V 27 C; ss_cold
+85bdfc2), on the **extracted** core. Worst is over the five corners: tt 1.20 V 27 C; ss_cold
 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and ff_hot
 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were SIGNOFF PASS
 for signoff/iguma_core.toml and SIGNOFF OPEN for signoff/iguma.toml, whose open rows are the
@@ -108,7 +108,7 @@ Other figures of the same run (enable bench, every corner): Q1 at 5.33-5.61 mA (
 times IREF), IREF pin 0.489-0.722 V with EN high and 0.031-0.046 V with EN low, Q1's Vbc at most
 0.372 V (ss_cold), supply current with EN low at most 0.093 uA (ff_hot). S21
 at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB at
-0.9 GHz and -6.67 dB at 2.44 GHz at tt. The whole CI run took 16 min 28 s on this machine's
+0.9 GHz and -6.67 dB at 2.44 GHz at tt. The whole CI run took 15 min 37 s on this machine's
 8 cores. The crossings, run outside CI, are in doc/design_review.rst.
 
 ## Commands
