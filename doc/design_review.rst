@@ -90,8 +90,8 @@ The table lists the eleven findings of the architecture review.
      - The CI run took 15 min 37 s on this machine's 8 cores. The extracted core's function bench
        dominates it (design notes, tool traps).
 
-2. Review of the plan and the specification
-===========================================
+2. Review of the specification and the architecture
+===================================================
 
 The table lists the two cases of the second review.
 
