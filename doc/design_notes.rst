@@ -10,8 +10,8 @@ the working tree just before the commit named in the note's 'Fixed in' line, whi
 the fix; the fix's figures are from that state too. The final figures of every row are in
 README.md with the run that made them.
 
-1. The planned base-emitter MIM (Cex) cut the input's real part to a quarter
-----------------------------------------------------------------------------
+1. The architecture's base-emitter MIM (Cex) cut the input's real part to a quarter
+-----------------------------------------------------------------------------------
 - Seen: first whole-circuit sparam at tt, S11 -4.4 dB at 5.5 GHz, Zin(RFIN) 12.6 + j3.3 ohm.
 - Cause: Re(Zin) = gm Le / Cbe only counts the capacitance across which gm acts; Cex (0.6 pF) adds
   to Cin without adding gm, and Q1's extrinsic base-collector capacitances (Nx 5 units at 0.1 mA

@@ -3,7 +3,7 @@ Iguma design review
 ======================
 
 The design was reviewed three times: the architecture before any circuit (DR-1 to DR-11), the
-plan and the specification (cases 1 and 2), and the first cut before the core was drawn (R-1 to
+specification and the architecture (cases 1 and 2), and the first cut before the core was drawn (R-1 to
 R-5). Each finding is listed below with its severity, the fix or the reason for none, and the
 test or run that covers it. Severities for DR-1 to DR-11 and the second review are assigned here
 from the failing case's effect on a row; R-1 to R-5 carry the review's own.
