@@ -5,7 +5,8 @@ PYTHON     ?= python3
 CONFIG     := signoff/iguma.toml
 CORE       := signoff/iguma_core.toml
 CROSSINGS  := crossings/iguma_crossings.toml
-BENCHES    := sparam noise function enable kick loop
+SWEEPS     := sweeps/iguma_sweeps.toml
+BENCHES    := sparam noise function enable kick loop model
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # ---- crossings: each block's shortest bench beyond the five corners ------------------------------
@@ -13,9 +14,9 @@ CROSS_SPARAM := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low \
                 ss_hot_le_long ss_hot_le_short ff_cold_le_long ff_cold_le_short
 CROSS_ENABLE := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low
 
-.PHONY: all install layout picture sim test pytest signoff crossings model datasheet sweeps clean
+.PHONY: all install layout picture model sim test pytest signoff crossings datasheet sweeps clean
 
-all: install layout sim
+all: install layout model sim
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,8 +30,13 @@ layout:
 picture: layout
 	$(KLAYOUT) layout/snapshot.py
 
+# ---- the Verilog-A stage, compiled from source ---------------------------------------------------
+model:
+	mkdir -p build/model
+	openvaf model/iguma_stage.va -o build/model/iguma_stage.osdi
+
 # ---- every bench at tt, extracted core -----------------------------------------------------------
-sim: layout
+sim: layout model
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0; done
 
 # ---- the test command: tests, then the whole sign-off of each configuration ----------------------
@@ -39,7 +45,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
@@ -58,9 +64,18 @@ crossings: layout
 	done; \
 	cat build/crossings/values.csv
 
-# ---- parts not built yet; each stands in signoff/pending, and fails rather than passes empty -----
-model datasheet sweeps:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# ---- datasheet curves: five corners, extracted core; the two-tone from the model at tt ------------
+datasheet: layout model
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) -m iguma.datasheet --twotone build/signoff/iguma.sim.model/spec/model/tt/twotone.csv \
+	    --label "model LNA at tt, fitted on the extracted core"
+
+# ---- records outside CI: transistor two-tone at five corners, compression; table in doc/ ---------
+sweeps: layout model
+	signoff sim $(SWEEPS) twotone --samples 0 -j 5
+	signoff sim $(SWEEPS) compression --corner tt,ss_hot --samples 0 -j 2
+	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot > build/sweeps.rst
+	mv build/sweeps.rst doc/sweeps.rst
 
 clean:
 	rm -rf build

@@ -37,6 +37,12 @@ tran 0.2n 3u 0 1n
 
 * Q1's current as its emitter current, through Le1-Le3 (Ib under 0.4 % of it)
 let ie = i(l.xdut.le1) + i(l.xdut.le2) + i(l.xdut.le3)
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata enable.dat ie v(iref)
+
 let supply = v(vdd)[0]
 let vhalf = supply / 2
 

@@ -247,6 +247,81 @@ def noise_figure_db(freq, on, hmag, rs=RS):
     })
 
 
+# ---- two-tone ------------------------------------------------------------------------------
+def tone_amplitudes(t, v, freqs, window, points):
+    """Peak amplitude of v at each frequency, over a window of whole periods resampled evenly."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("a transient of unequal or too few columns")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasureError("a transient value is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("transient time does not increase")
+    start, stop = window
+    if t[0] > start or t[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the transient from {t[0]:g} to {t[-1]:g} s does not cover the window "
+                           f"{start:g} to {stop:g} s")
+    span = stop - start
+    for f in freqs:
+        if abs(f * span - round(f * span)) > 1e-6:
+            raise MeasureError(f"{f:g} Hz has no whole number of periods in {span:g} s")
+
+    grid = start + span * np.arange(points) / points
+    sample = np.interp(grid, t, v)
+    return np.array([2 * abs(np.mean(sample * np.exp(-2j * np.pi * f * grid))) for f in freqs])
+
+
+def dbm(amplitude, r):
+    """Power of a sine of this peak amplitude into r, dBm."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if np.any(amplitude <= 0):
+        raise MeasureError("a tone of zero amplitude has no power in dBm")
+    return 10 * np.log10(amplitude ** 2 / (2 * r) / 1e-3)
+
+
+def iip3_sides(pin, fund_low, fund_high, im3_low, im3_high):
+    """IIP3 at each input power, each side: Pin + (P_fund - P_IM3) / 2, the lower tone against
+    2 f1 - f2 and the upper against 2 f2 - f1 (dBm)."""
+    pin, fund_low, fund_high, im3_low, im3_high = (
+        np.asarray(x, dtype=float) for x in (pin, fund_low, fund_high, im3_low, im3_high))
+    if not pin.shape == fund_low.shape == fund_high.shape == im3_low.shape == im3_high.shape:
+        raise MeasureError("two-tone columns of unequal length")
+    for column in (pin, fund_low, fund_high, im3_low, im3_high):
+        if not np.all(np.isfinite(column)):
+            raise MeasureError("a two-tone value is not finite")
+    return pin + (fund_low - im3_low) / 2, pin + (fund_high - im3_high) / 2
+
+
+def iip3_figures(pin, fund_low, fund_high, im3_low, im3_high):
+    """(IIP3 dBm, IM3 slope) of the worse side, IIP3 averaged over the input powers and the
+    slope of IM3 against Pin by regression."""
+    sides = iip3_sides(pin, fund_low, fund_high, im3_low, im3_high)
+    pin = np.asarray(pin, dtype=float)
+    if len(pin) < 2 or len(np.unique(pin)) != len(pin):
+        raise MeasureError("the IM3 slope needs two or more distinct input powers")
+    iip3 = [side.mean() for side in sides]
+    slopes = [np.polyfit(pin, im3, 1)[0] for im3 in (im3_low, im3_high)]
+    worse = int(np.argmin(iip3))
+    return iip3[worse], slopes[worse]
+
+
+def compression_point(pin, gain, drop=1.0):
+    """Input power at which the gain has fallen by drop from its first (small-signal) value."""
+    pin, gain = np.asarray(pin, dtype=float), np.asarray(gain, dtype=float)
+    if pin.shape != gain.shape or len(pin) < 2:
+        raise MeasureError("a compression sweep needs two or more points of equal columns")
+    if not np.all(np.isfinite(pin)) or not np.all(np.isfinite(gain)):
+        raise MeasureError("a compression value is not finite")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input powers not increasing")
+    loss = gain[0] - gain
+    past = np.nonzero(loss >= drop)[0]
+    if len(past) == 0:
+        raise MeasureError(f"the gain falls {loss.max():.2f} dB at most, not {drop:g} dB")
+    k = past[0]
+    return float(np.interp(drop, loss[k - 1:k + 1], pin[k - 1:k + 1]))
+
+
 # ---- figures of each bench -------------------------------------------------------------------
 def sparam_figures(path):
     ntwk = read_touchstone(path)

@@ -44,3 +44,12 @@ plant layout/iguma_core.py '    wire(core, "Metal4", i_stage.left, IREF_TRACK[0]
 "The Metal4 strap that carries IREF across the channel, from the bias block to the replica's
 collector in the stage, is left out of the core's layout script, a slip a designer could make
 when editing the channel. The replica's collector is then open, and lvs must fail."
+
+# ---- the emitter tied to the core's ground ------------------------------------------------------
+plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT EN IREF vddc gndc  iguma_core' \
+'Xcore  IN gndc T1 T2 RFOUT EN IREF vddc gndc  iguma_core' emitter_to_core_ground \
+"The core's EMIT port is tied to the core's ground net in the package netlist, a slip a designer
+could make when wiring the core: Q1's emitter then returns through the six ground downbonds that
+it shares with everything else, and the three emitter downbonds hang from an open net. Le, the
+degeneration that sets the input's real part and the stage's linearity, falls from 0.315 nH to
+the ground wires' share, so the model's IIP3 must fall below -12 dBm and row iip3 must fail."

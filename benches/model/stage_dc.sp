@@ -1,0 +1,37 @@
+Iguma model fit: the stage's DC currents against its base voltage inside the extracted core
+* ----------------------------------------------------------------------------------------------
+* stage_dc.sp: base swept about its bias point, emitter grounded
+* ----------------------------------------------------------------------------------------------
+* Runs in the model bench's folder beside the corner's header, the probed core and fit.param,
+* which gives the bias point vb0 of the S-parameter run and the sweep's ends vb_low, vb_high.
+.include header.spice
+.include bench_iref.spice
+.include core.spice
+.include fit.param
+
+* ---- supply, enable and reference ------------------------------------------------------------
+VDD    vdd     0     {vdd + supply_step}
+VEN    en      0     {vdd + supply_step}
+XREF   iref    vdd   bench_iref
+IXTRA  vdd     iref  {iref_step}
+
+* ---- core, emitter grounded, base forced -----------------------------------------------------
+* The bias block still feeds B; its current goes to VB, and Q1's base current is read as the
+* emitter current less the collector current.
+VEM    emit    0     0
+VT1    vdd     t1    0
+VT2    vdd     t2    0
+RIN    in      0     50
+ROUT   rfout   0     50
+VB     b       0     {vb0}
+XCORE  in emit t1 t2 rfout en iref vdd 0  b qc g1 vcas  iguma_core_probed
+
+.options method=gear reltol=1e-5 abstol=1e-14
+
+.control
+dc VB $&vb_low $&vb_high 0.5m
+set wr_singlescale
+set wr_vecnames
+wrdata stage_dc.dat v(b) v(qc) v(g1) i(vem) i(vt1)
+.endc
+.end
