@@ -176,6 +176,60 @@ README.md with the run that made them.
   -15.2 dB, and every corner simulates.
 - Fixed in: a99ae0f.
 
+15. A free fit of Q1 traded re against gm, then self-heating skewed the cubics
+-----------------------------------------------------------------------------
+- Seen: the first fit of Q1's de-embedded Y (1-12 GHz, tt) with rb, re and gm all free gave
+  re 1.42 ohm and gm 248 mS, above Ic/Vt (216 mS), at 0.8 % rms misfit. With gm tied to the DC
+  sweep's first derivative it gave re 2.63 ohm, gm 355 mS and a collector cubic of 2498 A/V^3
+  against about 54 A/V^3 for an exponential.
+- Cause: the Y-parameters alone cannot separate re from gm. The DC sweep carried npn13G2's
+  self-heating, whose thermal feedback raises the DC slope above the isothermal one that the
+  tones see; forcing the two to agree pushed re up and the cubics with it.
+- Fix: the DC sweep runs Q1 with ``selft=0`` and reads the curve at the operating current, so
+  the cubics are isothermal. re comes from the curvature of ln Ic against vb - re ie over
+  -40 to +30 mV (0.69 ohm, n Vt 26.5 mV at tt), and the Y fit then sets rb and the
+  capacitances with gm and gpi from DC: gm 211.5 mS, collector cubic 50.2 A/V^3, 0.83 % rms.
+  Self-heating at the 20 MHz beat stays out of the model; the transistor two-tone of
+  ``make sweeps`` shows what it costs.
+- Fixed in: 16ed04f.
+
+16. The model LNA found a second operating point: QC at 2.67 V
+--------------------------------------------------------------
+- Seen: the first model LNA at tt, S21 16.6-17.3 dB against 14.4 dB for the transistors, and
+  ``v(xdut.xcore.qc)`` 2.665 V; a .nodeset at the transistors' operating point did not help.
+- Cause: M1's drain current was a plain cubic of vgs with positive gm2 and gm3 (0.177 A/V^2,
+  0.072 A/V^3): its slope turns negative from u = -1.48 to -0.15 V, so the cubic meets Q1's
+  current a second time far from the bias point, and gmin stepping walked there.
+- Fix: the cubic takes a limited gate voltage, ulim tanh(u / ulim) with ulim 0.1 V, and its
+  third-order coefficient is raised by gm1 / (3 ulim^2), so the series in u keeps gm1, gm2 and
+  gm3 while the current stays monotonic. The model LNA's operating point is now within 1 mV of
+  the transistors' at B and QC, and S21 at 5.5 GHz within 0.05 dB. The bench fails if the two
+  operating points differ by more than 10 mV.
+- Fixed in: 16ed04f.
+
+17. Taking M1 out of the core moved its bias
+--------------------------------------------
+- Seen: with M1 removed for the de-embedding and its current kept by an ideal source from T1 to
+  QC, QC settled at 1.105 V against 0.611 V, and Q1's Y changed with it.
+- Cause: the ideal source fixes M1's current but not QC's voltage, which Q1's output
+  conductance then sets.
+- Fix: QC is held at its voltage by a source through a 1 H choke, open at the fit's frequencies.
+  Q1's Y from the core less Q1 (its base and collector currents kept by sources) needs no such
+  hold. The M1 fit also needed rg, cgb and a delay of gm (2.2 ps) to reach 0.2 % rms from 4 %.
+- Fixed in: 16ed04f.
+
+18. Two-tone IM3 moved 3 dB with the time step
+----------------------------------------------
+- Seen: the model LNA at tt and -30 dBm per tone: IM3 at 2f1 - f2 -71.4 dBm with gear steps of
+  2.5 ps, -74.4 dBm at 5 ps and -74.7 dBm at 4 ps.
+- Cause: IM3 sits 56 dB under the tones at -30 dBm, and 75 dB at -40 dBm; gear's truncation
+  errors at 4-5 ps reach that level.
+- Fix: trapezoidal steps of 2.5 ps at reltol 1e-5. Against trapezoidal reltol 1e-6 and gear at
+  1.25 ps, IIP3 agrees within 0.2 dB at -30 and -40 dBm, in 60 s a power. The powers -40, -35
+  and -30 dBm are where the IIP3 read at each power stays within 0.5 dB; at -20 dBm it falls to
+  -4.3 dBm as fifth-order terms arrive.
+- Fixed in: 16ed04f.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The enable bench's probe of Q1's collector, ``v(xdut.xcore.xst.qc)``, names a node inside the

@@ -233,6 +233,29 @@ def fit_q1_small_signal(f, y, rb, re, go, guess):
     return build(x), rms
 
 
+# ---- M1: drain current as a cubic of vgs and vds --------------------------------------------
+M1_TERMS = ["u", "w", "uu", "uw", "ww", "uuu", "uuw", "uww", "www"]
+
+
+def m1_currents(u, w, current):
+    """Coefficients of Id = id0 + sum(c u^i w^j), i + j up to 3, u and w the offsets of vgs and
+    vds from the bias point, by least squares with the fourth-order terms as well."""
+    u, w, current = _array(u, "vgs"), _array(w, "vds"), _array(current, "drain current")
+    if not u.shape == w.shape == current.shape:
+        raise FitError("M1 sweep columns of unequal length")
+    powers = [(0, 0)] + [(t.count("u"), t.count("w")) for t in M1_TERMS] \
+        + [(4 - k, k) for k in range(5)]
+    if len(u) < 2 * len(powers):
+        raise FitError(f"{len(u)} points for {len(powers)} terms of M1's current")
+    su, sw = np.max(np.abs(u)), np.max(np.abs(w))
+    if not su > 0 or not sw > 0:
+        raise FitError("M1's sweep does not move both vgs and vds")
+    a = np.column_stack([(u / su) ** i * (w / sw) ** j for i, j in powers])
+    c, *_ = np.linalg.lstsq(a, current, rcond=None)
+    return {name: c[k + 1] / (su ** i * sw ** j)
+            for k, (name, (i, j)) in enumerate(zip(M1_TERMS, powers[1:]))}
+
+
 # ---- M1: common-gate small-signal model ------------------------------------------------------
 @dataclass
 class Mos:

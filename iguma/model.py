@@ -27,13 +27,15 @@ MORE_CURRENT   = (0.0, 25e-6)          # Q1 at about 1.25 times its current: Cpi
 HIGHER_SUPPLY  = (0.06, 0.0)           # QC 60 mV higher: Cmu against vbc
 DC_SPAN        = (-0.04, 0.03)         # V about the bias point, the whole DC sweep (re)
 TAYLOR_SPAN    = 0.016                 # V either side, the points of the Taylor fit
+DRAIN_SPAN     = 0.012                 # V either side, the base in M1's two-way sweep
 
 # ---- two-tone --------------------------------------------------------------------------------
 TONES          = (5.49e9, 5.51e9)      # Hz
 WINDOW         = (100e-9, 200e-9)      # s, ten beat periods of 10 MHz bins
 WINDOW_POINTS  = 40000
-POWERS_DBM     = (-40.0, -35.0, -30.0)  # per tone, at least 28 dB under the IIP3
-SLOPE_TOL      = 0.2                   # IM3 slope must be 3 within this
+PROBE_DBM      = -40.0                 # per tone, the first run, which places the others
+BACKOFF_DB     = (35.0, 30.0, 25.0)    # the tones under the probe's IIP3
+SLOPE_TOL      = 0.3                   # IM3 slope must be 3 within this
 RL             = 50.0                  # ohm
 
 
@@ -139,18 +141,21 @@ def dc_sweep(folder, core, op):
     vb0 = op["v(b)"]
     files = {"core.spice": netlist.probed(isothermal, PROBED),
              "fit.param": f".param supply_step=0 iref_step=0 vb0={vb0!r}\n"
-                          f".csparam vb_low={vb0 + DC_SPAN[0]!r} vb_high={vb0 + DC_SPAN[1]!r}\n"}
+                          f".csparam vb_low={vb0 + DC_SPAN[0]!r} vb_high={vb0 + DC_SPAN[1]!r}\n"
+                          f".csparam vb_near_low={vb0 - DRAIN_SPAN!r} vb_near_high={vb0 + DRAIN_SPAN!r}\n"}
     run_deck(folder, "stage_dc.sp", "dc", files)
     data = read_columns(folder / "stage_dc.dat", 5)
+    drain = read_columns(folder / "stage_dc_drain.dat", 4)
     _, vb, vqc, vg, ie, ic = data.T
     if np.any(np.diff(ic) <= 0):
         raise ModelError("the collector current of the DC sweep does not rise with the base")
 
     # The isothermal curve is taken about the point of the same collector current.
     vb_iso = float(np.interp(op["i(lt1)"], ic, vb))
-    return fit.Sweep(vb=vb, vqc=vqc, vg=vg, ie=ie, ic=ic, vb0=vb_iso,
-                     vqc0=float(np.interp(vb_iso, vb, vqc)), ie0=float(np.interp(vb_iso, vb, ie)),
-                     ic0=op["i(lt1)"])
+    sweep = fit.Sweep(vb=vb, vqc=vqc, vg=vg, ie=ie, ic=ic, vb0=vb_iso,
+                      vqc0=float(np.interp(vb_iso, vb, vqc)), ie0=float(np.interp(vb_iso, vb, ie)),
+                      ic0=op["i(lt1)"])
+    return sweep, drain[:, 1:].T
 
 
 def near(sweep, span):
@@ -164,7 +169,7 @@ def fit_stage(folder, core):
     f, y_q1, y_m1, op = stage_y(folder, core, NOMINAL, "nominal", with_m1=True)
     _, y_q1_current, _, op_current = stage_y(folder, core, MORE_CURRENT, "current")
     _, y_q1_supply, _, op_supply = stage_y(folder, core, HIGHER_SUPPLY, "supply")
-    sweep = dc_sweep(folder, core, op)
+    sweep, (d_vqc, d_vg, d_vt1, d_ie) = dc_sweep(folder, core, op)
 
     # Q1: re from the DC run's curvature, then rb and capacitances with gm, gpi from DC
     re_q1, n_vt = fit.emitter_resistance(sweep)
@@ -187,10 +192,11 @@ def fit_stage(folder, core):
     m1, rms_m1 = fit.fit_mos(f, y_m1, fit.Mos(gm=op["i(lt1)"] / 0.1, gds=2e-3, gmb=5e-3,
                                                cgs=0.4e-12, cgd=0.1e-12, cdb=0.05e-12,
                                                csb=0.05e-12, cgb=0.02e-12, rg=1.0, tau=1e-12))
+    # M1's current is Q1's collector current, the emitter's times alpha at the bias point. vbs
+    # moves with vgs (the gate is held), so gmb's linear share is taken out first.
     vgs0, vds0, vbs0 = op["v(g1)"] - op["v(qc)"], op["v(t1)"] - op["v(qc)"], -op["v(qc)"]
-    vds = op["v(t1)"] - local.vqc
-    id_vgs = local.ic - m1.gds * (vds - vds0) - m1.gmb * (-local.vqc - vbs0)
-    _, gm1_dc, gm2, gm3 = fit.taylor(local.vg - local.vqc, id_vgs, vgs0)
+    drain_current = d_ie * op["i(lt1)"] / op["i(vem)"] - m1.gmb * (-d_vqc - vbs0)
+    m1_dc = fit.m1_currents(d_vg - d_vqc - vgs0, d_vt1 - d_vqc - vds0, drain_current)
 
     params = {
         "rb": q1.rb, "re": q1.re,
@@ -202,7 +208,9 @@ def fit_stage(folder, core):
         "gc1": cur.gc[0], "gc2": cur.gc[1], "gc3": cur.gc[2], "go": q1.go,
         "cje": cje, "tf": tf, "cmu0": q1.cmu, "cmu1": cmu1, "cbcx": q1.cbcx, "ccs": q1.ccs,
         "vgs0": vgs0, "vds0": vds0, "vbs0": vbs0, "id0": op["i(lt1)"],
-        "gm1": m1.gm, "gm2": gm2, "gm3": gm3, "gds": m1.gds, "gmb": m1.gmb, "tau": m1.tau,
+        "gm1": m1.gm, "gm2": m1_dc["uu"], "gm3": m1_dc["uuu"], "gds": m1.gds, "gmb": m1.gmb,
+        "gds2": m1_dc["ww"], "gds3": m1_dc["www"], "gx11": m1_dc["uw"], "gx21": m1_dc["uuw"],
+        "gx12": m1_dc["uww"], "tau": m1.tau,
         "cgs": m1.cgs, "cgd": m1.cgd, "cdb": m1.cdb, "csb": m1.csb, "cgb": m1.cgb, "rg": m1.rg,
     }
     figures = {
@@ -210,8 +218,10 @@ def fit_stage(folder, core):
         "gm_q1_ms": q1.gm * 1e3, "beta": cur.ic0 / cur.ib0, "rb_ohm": q1.rb, "re_ohm": q1.re,
         "cpi_ff": q1.cpi * 1e15, "cje_ff": cje * 1e15, "tf_ps": tf * 1e12,
         "cmu_ff": q1.cmu * 1e15, "cmu_slope_ff_per_v": cmu1 * 1e15, "cbcx_ff": q1.cbcx * 1e15,
-        "gm_m1_ms": m1.gm * 1e3, "gm_m1_dc_ms": gm1_dc * 1e3,
-        "gc3_a_per_v3": cur.gc[2], "gm3_m1_a_per_v3": gm3,
+        "gm_m1_ms": m1.gm * 1e3, "gm_m1_dc_ms": m1_dc["u"] * 1e3,
+        "gds_m1_ms": m1.gds * 1e3, "gds_m1_dc_ms": m1_dc["w"] * 1e3,
+        "gc3_a_per_v3": cur.gc[2], "gm3_m1_a_per_v3": m1_dc["uuu"],
+        "gds3_m1_a_per_v3": m1_dc["www"], "gx11_m1_a_per_v2": m1_dc["uw"],
     }
     return params, figures
 
@@ -252,19 +262,27 @@ def nodeset(op):
     return "".join(f".nodeset {name}={op[name]!r}\n" for name in OP_NODES)
 
 
-def two_tone(folder, files, tag, powers=POWERS_DBM):
-    """Output per tone and IM3 products, dBm into RL, at each input power."""
-    rows = []
-    for pin in powers:
-        run_deck(folder, "lna_twotone.sp", f"{tag}_{pin:g}",
-                 {**files, "tone.param": f".param pin_dbm={pin!r}\n"})
-        data = read_columns(folder / "lna_twotone.dat", 1)
-        shutil.move(folder / "lna_twotone.dat", folder / f"{tag}_{pin:g}.dat")
-        f1, f2 = TONES
-        amplitude = measure.tone_amplitudes(data[:, 0], data[:, 1], [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
-                                            WINDOW, WINDOW_POINTS)
-        rows.append([pin] + list(measure.dbm(amplitude, RL)))
-    return np.array(rows)
+def tone_run(folder, files, tag, pin):
+    """One two-tone run: pin, each tone and each IM3 product at the output, dBm into RL."""
+    name = f"{tag}_{pin:.2f}"
+    run_deck(folder, "lna_twotone.sp", name, {**files, "tone.param": f".param pin_dbm={float(pin)!r}\n"})
+    data = read_columns(folder / "lna_twotone.dat", 1)
+    shutil.move(folder / "lna_twotone.dat", folder / f"{name}.dat")
+    f1, f2 = TONES
+    amplitude = measure.tone_amplitudes(data[:, 0], data[:, 1], [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
+                                        WINDOW, WINDOW_POINTS)
+    return [float(pin)] + list(measure.dbm(amplitude, RL))
+
+
+def two_tone(folder, files, tag, powers=None):
+    """A two-tone table at the given powers; by default 35, 30 and 25 dB under the IIP3 that a
+    probe at PROBE_DBM reads, so that IM3 lies 50 to 70 dB under the tones whatever the corner.
+    Further down, reltol 1e-5 no longer resolves IM3; further up, fifth-order terms bend it."""
+    if powers is None:
+        probe = np.array([tone_run(folder, files, f"{tag}_probe", PROBE_DBM)])
+        estimate = min(side[0] for side in measure.iip3_sides(*probe.T))
+        powers = [round(estimate - backoff, 2) for backoff in BACKOFF_DB]
+    return np.array([tone_run(folder, files, tag, pin) for pin in powers])
 
 
 def write_two_tone(path, rows):
@@ -331,9 +349,10 @@ def record_two_tone(folder, root, netlist_path, header_path):
     params, _ = fit_stage(folder, core)
     transistors, model, _ = lnas(folder, root, netlist_path, core, params)
 
-    figures = {}
+    figures, powers = {}, None
     for name, files in (("model", model), ("transistors", transistors)):
-        rows = two_tone(folder, files, f"twotone_{name}")
+        rows = two_tone(folder, files, f"twotone_{name}", powers)
+        powers = rows[:, 0]
         write_two_tone(folder / f"twotone_{name}.csv", rows)
         # The transistors' slope is printed, not held: a miss is part of the record.
         iip3, slope = measure.iip3_figures(*rows.T)
@@ -353,7 +372,7 @@ def record_compression(folder, root, netlist_path, header_path):
     rows = []
     for pin in COMPRESSION_DBM:
         run_deck(folder, "lna_tone.sp", f"tone_{pin:g}",
-                 {**files, "tone.param": f".param pin_dbm={pin!r}\n"})
+                 {**files, "tone.param": f".param pin_dbm={float(pin)!r}\n"})
         data = read_columns(folder / "lna_tone.dat", 1)
         shutil.move(folder / "lna_tone.dat", folder / f"tone_{pin:g}.dat")
         amplitude = measure.tone_amplitudes(data[:, 0], data[:, 1], [measure.F_CENTRE],

@@ -47,6 +47,11 @@ module iguma_stage(b, e, c, d, g, s);
     parameter real gm2   = 0;                      // A/V^2
     parameter real gm3   = 0;                      // A/V^3
     parameter real gds   = 0;                      // A/V
+    parameter real gds2  = 0;                      // A/V^2
+    parameter real gds3  = 0;                      // A/V^3
+    parameter real gx11  = 0;                      // A/V^2, d2Id / dvgs dvds
+    parameter real gx21  = 0;                      // A/V^3, vgs^2 vds
+    parameter real gx12  = 0;                      // A/V^3, vgs vds^2
     parameter real gmb   = 0;                      // A/V
     parameter real ulim  = 0.1    from (0:inf);    // V, range of the limited gate voltage
     parameter real tau   = 0;                      // s, delay of gm1
@@ -59,7 +64,7 @@ module iguma_stage(b, e, c, d, g, s);
     parameter real cgb   = 0;                      // F
     parameter real rg    = 1      from (0:inf);    // ohm, gate
 
-    real v, u, ul, vbc, icx;
+    real v, u, ul, w, vbc, icx;
 
     analog begin
         // access resistances
@@ -84,9 +89,12 @@ module iguma_stage(b, e, c, d, g, s);
         // far from the bias point the current stays monotonic, and the operating point unique.
         u  = V(gi, c) - vgs0;
         ul = ulim * tanh(u / ulim);
+        w  = V(d, c) - vds0;
         I(g, gi)  <+ V(g, gi) / rg;
         I(d, c)   <+ id0 + gm1 * ul + gm2 * ul * ul + (gm3 + gm1 / (3 * ulim * ulim)) * ul * ul * ul
-                     + gds * (V(d, c) - vds0) + gmb * (V(s, c) - vbs0);
+                     + gds * w + gds2 * w * w + gds3 * w * w * w
+                     + gx11 * ul * w + gx21 * ul * ul * w + gx12 * ul * w * w
+                     + gmb * (V(s, c) - vbs0);
         I(d, c)   <+ ddt(-tau * gm1 * V(gi, c));
 
         // M1 capacitances

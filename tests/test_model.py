@@ -251,3 +251,20 @@ def test_compression_point_of_a_known_gain_curve():
 def test_compression_point_refuses_bad_input(pin, gain):
     with pytest.raises(measure.MeasureError):
         measure.compression_point(pin, gain)
+
+
+def test_m1_currents_recover_a_polynomial_of_two_voltages():
+    u, w = np.meshgrid(np.linspace(-0.05, 0.05, 13), np.linspace(-0.25, 0.25, 21))
+    u, w = u.ravel(), w.ravel()
+    known = {"u": 0.049, "w": 2.6e-3, "uu": 0.16, "uw": 0.014, "ww": -1e-3, "uuu": 0.055,
+             "uuw": 0.03, "uww": -0.013, "www": 1.2e-3}
+    current = 5.6e-3 + sum(c * u ** k.count("u") * w ** k.count("w") for k, c in known.items())
+    current = current + 0.3 * u ** 4 - 0.002 * w ** 4 + 0.08 * u ** 3 * w
+    found = fit.m1_currents(u, w, current)
+    assert found == pytest.approx(known, rel=1e-6)
+
+
+def test_m1_currents_refuse_a_sweep_that_holds_vds():
+    u = np.linspace(-0.05, 0.05, 60)
+    with pytest.raises(fit.FitError):
+        fit.m1_currents(u, np.zeros_like(u), 5e-3 + 0.05 * u)

@@ -27,8 +27,9 @@ RS     emf     rfin 50
 RL     rfout   0    50
 XDUT   rfin    rfout  en  iref  vdd  0  iguma
 
-* IM3 at -40 dBm lies 75 dB under the tones. Trapezoidal steps of 2.5 ps at reltol 1e-5 give
-* the IIP3 of 1.25 ps or reltol 1e-6 within 0.2 dB; gear or 4-5 ps steps move IM3 by 3 dB.
+* IM3 lies 50 to 70 dB under the tones. Trapezoidal steps of 2.5 ps at reltol 1e-5 give the
+* IIP3 of 1.25 ps or reltol 1e-6 within 0.2 dB there; gear or 4-5 ps steps move IM3 by 3 dB,
+* and 80 dB under the tones reltol 1e-5 is 1 dB off.
 .options method=trap reltol=1e-5
 
 * The bias starts from its operating point, and the base's bias network settles the tones'

@@ -7,9 +7,9 @@ network whose capacitive tap matches the output to 50 ohm, and biased by a repli
 enable pin from a 100 uA reference. The circuits are hand-written SPICE on the kit's devices, with
 the package (bond wires and their mutual inductance), the RF pads and the lumped coils around the
 core. The core is drawn with the kit's PCells by a klayout.db script, and every row is judged on
-its extracted netlist. The Verilog-A model is not built yet (see signoff/pending). Iguma has no
-logic: EN drives transistor switches, so no logic bench, Icarus reset test or OpenROAD flow
-applies.
+its extracted netlist; IIP3 is judged on a Verilog-A model of the stage, fitted on the extracted
+core at each corner. The datasheet is doc/datasheet.rst. Iguma has no logic: EN drives
+transistor switches, so no logic bench, Icarus reset test or OpenROAD flow applies.
 
 ## Block diagram
 
@@ -48,10 +48,15 @@ The circuits, the layout and the sign-off configurations are listed below.
 | layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2 and M1; resistor array, loop and enable; MIMs |
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
 | benches/*.sp | sparam, noise, function, enable, kick, loop: plain ngspice decks |
-| iguma/measure.py | S-parameter and noise-figure measurement (scikit-rf), the benches' post |
+| benches/model/*.sp | the model bench's decks: the stage's DC and S-parameter runs, the model LNA's S21, two-tone and single tone |
+| model/iguma_stage.va | the Verilog-A stage: Q1 and M1 as cubics, charges and access resistances |
+| iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
+| iguma/model.py, fit.py, netlist.py | the model bench: the stage found in the extracted core, de-embedded, fitted, and run in the package |
+| iguma/datasheet.py, sweeps.py | `make datasheet` (curves, Touchstone files, results tables) and the table of `make sweeps` |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
 | signoff/iguma.toml | the packaged LNA on the extracted core (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
+| sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
 
 ngspice takes every node named GND as its reference unless `set no_auto_gnd`; the core's GND is its
 own node behind the ground downbonds, so a plain ngspice run of these netlists needs that line in its
@@ -113,22 +118,31 @@ at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB a
 
 ## Commands
 
-- `make`: installs what the project imports (requirements.txt), draws the core, and runs every
-  bench at the typical corner (`signoff sim signoff/iguma.toml BENCH --corner tt`).
+- `make`: installs what the project imports (requirements.txt), draws the core, compiles the
+  model, and runs every bench at the typical corner (`signoff sim signoff/iguma.toml BENCH
+  --corner tt`).
 - `make test`: the measurement and rule code's tests (pytest), then the whole sign-off of each
   configuration: `signoff run signoff/iguma_core.toml` (DRC, LVS, extraction, the core's row and
   own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
   corners on the extracted core, the mismatch samples and the circuit fault). This is the test
   command that CI (.ci/run) runs.
+- `make model`: compiles model/iguma_stage.va with OpenVAF into build/model/ (CI does so before
+  the sign-off).
+- `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
+  build/datasheet/.
+- `make sweeps`: the transistor two-tone at the five corners beside the model's, and input
+  compression at tt and ss_hot; the table goes to doc/sweeps.rst.
 - `make layout`, `make picture`, `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice
-45, KLayout, Magic, Netgen and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict,
+45, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its curves and the results at every corner.
+- doc/sweeps.rst: the records of `make sweeps` (generated).
 - doc/design_notes.rst: each design failure met, with its cause and fix.
 - doc/design_review.rst: each design-review finding, its fix and the test or run that covers it,
   and the crossings.
