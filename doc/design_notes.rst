@@ -230,6 +230,47 @@ README.md with the run that made them.
   -4.3 dBm as fifth-order terms arrive.
 - Fixed in: 16ed04f.
 
+19. The emitter tied to the core's ground does not move IIP3 past its limit
+--------------------------------------------------------------------------
+- Seen: the planted slip (EMIT wired to the core's ground net in circuits/iguma.spice,
+  ``signoff run signoff/iguma.toml --only faults`` at 16ed04f) gave the model's IIP3 -4.3 to
+  -5.6 dBm over the corners against -0.8 to -2.8 dBm without it: spec:iip3 (at least -12 dBm)
+  cannot fail. S21 rose 2.4-4 dB and S11 went to about -2 dB.
+- Cause: the architecture's estimate, IIP3 about 8 (w0 Ic Le)^2 / Rs, holds only while the input
+  stays matched. With Le gone (0.315 nH to the ground wires' share of about 0.1 nH), the input's
+  real part collapses, most of the source's power is reflected, and the voltage across Q1's
+  base-emitter rises far less than the lost degeneration suggests. Wiring EMIT straight to the
+  package ground (no inductance at all) gave -6.2 dBm at tt on the same model.
+- Fix: none in the design, which is not weakened to catch a fault. The fault stays in CI against
+  spec:iip3 as a listed miss (signoff/pending), and the same patch is planted a second time against
+  spec:s11_max, which it fails at every corner (S11 -2.3 to +0.8 dB).
+- Fixed in: not fixed; listed at 1b8a8a9.
+
+20. The model's IIP3 stood up to 5.2 dB above the transistors'
+---------------------------------------------------------------
+- Seen: the first ``make sweeps`` (16ed04f): model IIP3 -1.93, -2.30, -2.76, -0.78 and -1.00 dBm
+  at tt, ss_cold, ss_hot, ff_cold and ff_hot against the transistors' -4.17, -2.84, -4.40, -4.15
+  and -6.18 dBm; the model was optimistic by 0.5 to 5.2 dB, outside the 1 dB of the record at four
+  corners. The transistors' IM3 also rose 3.05-3.38 dB per dB against about 3.0 for the model.
+- Cause: M1's drain current was a cubic of vgs alone with a linear gds, while T1 swings 0.14 V
+  per tone at -30 dBm (model LNA at tt), against 52 mV at RFOUT. A two-way DC sweep at tt (base and T1) gives d2Id/dvgs dvds
+  14 mA/V^2, d3Id/dvds^3 / 6 1.2 mA/V^3 and cross terms of 0.03 A/V^3. Self-heating is not the
+  cause: the transistors with Q1 at ``selft=0`` moved by at most 0.2 dB (-3.54 against -3.71 dBm
+  at -40 dBm per tone). On the first model at tt, dropping Q1's base-current cubic raised IIP3
+  by 2.3 dB and dropping M1's vgs cubic by 2-3 dB, while a linear Cpi (tf 0) moved it by 0.1 dB.
+- Fix, in part: M1's drain current is a cubic of vgs and vds with its cross terms, fitted from a
+  second DC sweep that moves T1 by +-0.25 V against the supply. At tt the model then read -3.30
+  and -4.08 dBm at -40 and -30 dBm per tone against the transistors' -3.71 and -4.72 dBm. The IM3
+  slope of both stays above 3 (3.1-3.3) at 25-35 dB under the intercept, so the model bench holds
+  it to 3 within 0.3 and places its tones by a probe at -40 dBm. ``make sweeps`` at 1b8a8a9 then
+  gave the model 0.98 to 1.97 dB above the transistors (within 1 dB at ss_hot only); at the
+  lowest power the lower IM3 side is 0.96-1.28 dB apart and the upper side 0.56-1.03 dB.
+- A third step was tried and not kept: Cdb and Cgd of M1 given a slope against their voltages
+  (-20 to +20 fF/V) moved the model's IIP3 at tt by at most 0.2 dB. Self-heating, the diffusion
+  charge and Cmu's slope were each ruled out above. The remaining dB, larger on the lower IM3
+  side, is not explained; the record lists it as a miss.
+- Fixed in: 1b8a8a9, in part. The agreement over the five corners is in doc/sweeps.rst.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The enable bench's probe of Q1's collector, ``v(xdut.xcore.xst.qc)``, names a node inside the

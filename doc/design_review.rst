@@ -64,16 +64,22 @@ The table lists the eleven findings of the architecture review.
        row holds.
    * - DR-7: nothing checked the model's nonlinearity
      - medium
-     - The Verilog-A model with polynomial base and collector currents and re, and the transistor
-       two-tone record of ``make sweeps``.
-     - Open: the model bench and the sweeps are not built yet (signoff/pending).
+     - model/iguma_stage.va: Ib and Ic as cubics of the internal vbe from a DC sweep of the
+       extracted core with Q1 isothermal, re from the curvature of ln Ic, the real bias block
+       around it; the transistor two-tone of ``make sweeps`` at all five corners (design notes
+       15 and 20).
+     - Row iip3 on the model: -2.26 to -5.05 dBm (ff_hot). ``make sweeps`` at 1b8a8a9
+       (doc/sweeps.rst): the model is 0.98 to 1.97 dB above the transistors, within 1 dB at
+       ss_hot only. Recorded as a miss; self-heating moves the transistors' IIP3 by at most
+       0.2 dB.
    * - DR-8: the model fit could not reach the stage in the extracted core
      - medium
      - The core's top cell labels B, QC, VCAS and X on metal; QC is a port of the stage, so the
        extracted netlist names the nets ``b``, ``qc``, ``vcas`` and ``xbi_x`` as the schematic does.
-     - ``signoff run signoff/iguma_core.toml``: LVS matched with the labels in place; the enable
-       bench reads ``v(xdut.xcore.qc)`` on the extracted core (vbc_q1_v 0.372 V at
-       ss_cold). The model's use of them comes with the model bench.
+     - ``signoff run signoff/iguma_core.toml``: LVS matched with the labels in place. The model
+       bench puts ports on ``b``, ``qc``, M1's gate and T1 of the extracted netlist and takes Q1
+       and M1 out in turn to de-embed them: Y misfit 0.7-1.0 % for Q1 and 0.16-0.26 % for M1,
+       row model_s21 at most 0.014 dB (ss_hot).
    * - DR-9: the settling budget ignored the exponential
      - medium
      - Each pole in the base path at most 45 ns, estimated in iguma_bias.spice; enable run at
@@ -113,8 +119,9 @@ The table lists the two cases of the second review.
      - Placement fixed in circuits/iguma.spice: ground wires perpendicular to the emitter wires and
        at least 0.5 mm away; k 0.02 a pair as an allowance in the netlist.
      - sparam at tt on the schematic at commit ce03c0b, the 18 emitter-to-ground couplings set to
-       0, 0.02 and 0.18: S21 at 5.5 GHz 16.11, 16.17 and 16.53 dB. The model's part (IIP3 with the
-       mutual inductance) is open, listed in signoff/pending.
+       0, 0.02 and 0.18: S21 at 5.5 GHz 16.11, 16.17 and 16.53 dB. The model LNA carries the same
+       package: at tt and -32.62 dBm per tone the model's IIP3 (worse side) read -3.29, -3.32 and
+       -3.76 dBm with the couplings at 0, 0.02 and 0.18 (model fitted in the CI run at 1b8a8a9).
 
 3. Review of the first cut
 ==========================
@@ -157,9 +164,11 @@ The table lists the review of the first cut, whose cases were found on the schem
        (design notes 10).
    * - R-5: a model of Q1's base-emitter terms alone can miss the stage's IM3
      - medium
-     - The model is to be fitted on the stage at the labels B, QC and VCAS, with Cmu's voltage
-       dependence, and held to the transistor two-tone within 1 dB.
-     - Open: the model bench and ``make sweeps`` are not built yet (signoff/pending).
+     - The model is fitted on the stage (Q1 and M1) at B, QC, T1 and M1's gate, with Cmu's slope
+       against vbc and M1's drain current as a cubic of vgs and vds (design notes 20).
+     - ``make sweeps`` at 1b8a8a9: model 0.98 to 1.97 dB above the transistors over the five
+       corners, a miss at four of them, recorded in doc/sweeps.rst. Dropping M1's vds terms
+       had put the model 0.5 to 5.2 dB above.
 
 4. Crossings
 ============

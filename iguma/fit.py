@@ -72,6 +72,15 @@ class Hbt:
         return np.array([getattr(self, f.name) for f in fields(self)])
 
 
+def _branch(y, n1, n2, value):
+    """Stamp an admittance between nodes n1 and n2 (None for ground)."""
+    y[n1, n1] += value
+    if n2 is not None:
+        y[n2, n2] += value
+        y[n1, n2] -= value
+        y[n2, n1] -= value
+
+
 def _reduce(y, keep):
     """Admittance at the nodes in keep, the others eliminated (Kron reduction)."""
     drop = [i for i in range(y.shape[0]) if i not in keep]
@@ -89,20 +98,13 @@ def hbt_y(q, f):
     for w in 2 * np.pi * np.asarray(f, dtype=float):
         y = np.zeros((4, 4), dtype=complex)
 
-        def branch(n1, n2, g):
-            y[n1, n1] += g
-            if n2 is not None:
-                y[n2, n2] += g
-                y[n1, n2] -= g
-                y[n2, n1] -= g
-
-        branch(b, bi, 1 / q.rb)
-        branch(ei, None, 1 / q.re)
-        branch(bi, ei, q.gpi + 1j * w * q.cpi)
-        branch(c, ei, q.go)
-        branch(bi, c, 1j * w * q.cmu)
-        branch(b, c, 1j * w * q.cbcx)
-        branch(c, None, 1j * w * q.ccs)
+        _branch(y, b, bi, 1 / q.rb)
+        _branch(y, ei, None, 1 / q.re)
+        _branch(y, bi, ei, q.gpi + 1j * w * q.cpi)
+        _branch(y, c, ei, q.go)
+        _branch(y, bi, c, 1j * w * q.cmu)
+        _branch(y, b, c, 1j * w * q.cbcx)
+        _branch(y, c, None, 1j * w * q.ccs)
 
         # gm v(bi, ei) from collector to emitter
         y[c, bi] += q.gm
@@ -281,20 +283,13 @@ def mos_y(m, f):
     for w in 2 * np.pi * np.asarray(f, dtype=float):
         y = np.zeros((4, 4), dtype=complex)
 
-        def branch(n1, n2, value):
-            y[n1, n1] += value
-            if n2 is not None:
-                y[n2, n2] += value
-                y[n1, n2] -= value
-                y[n2, n1] -= value
-
-        branch(g, gi, 1 / m.rg)
-        branch(gi, s, 1j * w * m.cgs)
-        branch(gi, d, 1j * w * m.cgd)
-        branch(d, None, 1j * w * m.cdb)
-        branch(s, None, 1j * w * m.csb)
-        branch(gi, None, 1j * w * m.cgb)
-        branch(d, s, m.gds)
+        _branch(y, g, gi, 1 / m.rg)
+        _branch(y, gi, s, 1j * w * m.cgs)
+        _branch(y, gi, d, 1j * w * m.cgd)
+        _branch(y, d, None, 1j * w * m.cdb)
+        _branch(y, s, None, 1j * w * m.csb)
+        _branch(y, gi, None, 1j * w * m.cgb)
+        _branch(y, d, s, m.gds)
 
         # gm (1 - jw tau) v(gi, s) + gmb v(body, s) from drain to source
         gm = m.gm * (1 - 1j * w * m.tau)

@@ -332,6 +332,12 @@ def noise_figures(path):
     return noise_figure_db(*read_noise(path))
 
 
+def print_figures(figures):
+    """Figures as signoff reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")
+
+
 # ---- command ---------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iguma.measure",
@@ -354,8 +360,7 @@ def main(argv=None):
         print(f"iguma.measure {args.bench}: error: {e}", file=sys.stderr)
         return 2
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
+    print_figures(figures)
     return 0
 
 

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +30,7 @@ DRAIN_SPAN     = 0.012                 # V either side, the base in M1's two-way
 
 # ---- two-tone --------------------------------------------------------------------------------
 TONES          = (5.49e9, 5.51e9)      # Hz
-WINDOW         = (100e-9, 200e-9)      # s, ten beat periods of 10 MHz bins
+WINDOW         = (100e-9, 200e-9)      # s, two beat periods, 10 MHz bins
 WINDOW_POINTS  = 40000
 PROBE_DBM      = -40.0                 # per tone, the first run, which places the others
 BACKOFF_DB     = (35.0, 30.0, 25.0)    # the tones under the probe's IIP3
@@ -74,8 +73,9 @@ def run_deck(folder, deck, tag, files):
     if result.returncode != 0 or bad:
         raise ModelError(f"{deck} ({tag}) failed: {bad[0] if bad else f'exit {result.returncode}'}"
                          f"; see {log}")
+    number = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
     return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^(\S+) = (\S+)$", text, re.M)}
+            for m in re.finditer(rf"^(\S+) = ({number})$", text, re.M)}
 
 
 def read_columns(path, count):
@@ -407,8 +407,7 @@ def main(argv=None):
         print(f"iguma.model: error: {e}", file=sys.stderr)
         return 2
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
+    measure.print_figures(figures)
     return 0
 
 
