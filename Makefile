@@ -73,8 +73,8 @@ datasheet: layout model
 # ---- records outside CI: transistor two-tone at five corners, compression; table in doc/ ---------
 sweeps: layout model
 	signoff sim $(SWEEPS) twotone --samples 0 -j 5
-	signoff sim $(SWEEPS) compression --corner tt,ss_hot --samples 0 -j 2
-	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot > build/sweeps.rst
+	signoff sim $(SWEEPS) compression --corner tt,ss_hot,ff_cold,ff_hot --samples 0 -j 4
+	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot,ff_cold,ff_hot > build/sweeps.rst
 	mv build/sweeps.rst doc/sweeps.rst
 
 clean:

@@ -243,7 +243,9 @@ README.md with the run that made them.
   package ground (no inductance at all) gave -6.2 dBm at tt on the same model.
 - Fix: none in the design, which is not weakened to catch a fault. The fault stays in CI against
   spec:iip3 as a listed miss (signoff/pending), and the same patch is planted a second time against
-  spec:s11_max, which it fails at every corner (S11 -2.3 to +0.8 dB).
+  spec:s11_max, which it fails at every corner (S11 -2.3 to +0.8 dB). With the model of note 20
+  (1b8a8a9, the patch applied to a clone, ``signoff sim signoff/iguma.toml model``) the slip gives
+  -4.31 to -8.53 dBm (ff_hot) against -2.26 to -5.05 dBm without it.
 - Fixed in: not fixed; listed at 1b8a8a9.
 
 20. The model's IIP3 stood up to 5.2 dB above the transistors'

@@ -2,16 +2,19 @@
 Iguma design review
 ======================
 
-The design was reviewed three times: the architecture before any circuit (DR-1 to DR-11), the
-specification and the architecture (cases 1 and 2), and the first cut before the core was drawn (R-1 to
-R-5). Each finding is listed below with its severity, the fix or the reason for none, and the
-test or run that covers it. Severities for DR-1 to DR-11 and the second review are assigned here
-from the failing case's effect on a row; R-1 to R-5 carry the review's own.
+The design was reviewed four times: the architecture before any circuit (DR-1 to DR-11), the
+specification and the architecture (cases 1 and 2), the first cut before the core was drawn (R-1 to
+R-5), and the model with its bench once built (M-1 to M-3). Each finding is listed below with its
+severity, the fix or the reason for none, and the test or run that covers it. Severities for DR-1
+to DR-11, the second review and M-1 to M-3 are assigned here from the failing case's effect on a
+row; R-1 to R-5 carry the review's own.
 
 Unless named otherwise, figures come from the whole CI run, ``bash .ci/run`` in a clean clone at
-commit 85bdfc2 (``make test``: ``signoff run signoff/iguma_core.toml``, then
+commit 3ee6f48 (``make test``: ``signoff run signoff/iguma_core.toml``, then
 ``signoff run signoff/iguma.toml``), on the **extracted** core at the five corners, with the
-corner named. Per-corner values are in ``build/signoff/iguma/spec/values.csv`` of that run.
+corner named; iip3 and model_s21 come from the **model** fitted in that run. The transistor
+figures are the same as in the CI run at 85bdfc2. Per-corner values are in
+``build/signoff/iguma/spec/values.csv`` of that run and in the datasheet.
 
 1. Architecture review
 ======================
@@ -259,3 +262,38 @@ The enable bench at the five supply and passive crossings settled within 0.158-0
 power 6.15-7.26 mW, Q1 at 52.96-54.75 times IREF, and Q1's Vbc at most 0.358 V (ss_bcs_cold).
 The thinnest margins are K 1.029 and mu 1.037 at ff_wcs_cold, and S11 -7.03 dB with mu 1.012 at
 ff_cold with the emitter wires 20 % long.
+
+5. Review of the model and its bench
+====================================
+
+The model, its bench and the planted fault that belongs to them were reviewed against the
+transistors once built. The table lists what that review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M-1: at fixed tone powers the IM3 slope left 3 at some corners (3.38 at ff_cold at -40 to
+       -30 dBm), because fifth-order terms from M1's drain bend IM3 and reltol 1e-5 loses IM3 80
+       dB under the tones
+     - medium
+     - A probe at -40 dBm places the three tones 35, 30 and 25 dB under its intercept; the slope
+       is held to 3 within 0.3 (design notes 18 and 20).
+     - Model bench in CI: slopes 3.19 to 3.28 over the five corners.
+   * - M-2: the emitter tied to the core's ground cannot fail iip3
+     - medium
+     - None in the design, which is not weakened to catch a fault. The fault stays against
+       spec:iip3 as a listed miss, and the same patch is planted against spec:s11_max (design
+       notes 19).
+     - CI: emitter_to_core_ground_match fails s11_max at every corner (S11 -2.30 to +0.76 dB);
+       emitter_to_core_ground is open in signoff/pending.
+   * - M-3: the model's IIP3 stands above the transistors' by more than the record's 1 dB
+     - medium
+     - M1's drain current as a cubic of vgs and vds; drain capacitance slopes tried and not kept.
+       The rest is not explained and is recorded as a miss (design notes 20).
+     - ``make sweeps`` at 1b8a8a9: 0.98 to 1.97 dB (doc/sweeps.rst); signoff/pending row
+       model_two_tone.

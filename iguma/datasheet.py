@@ -477,6 +477,9 @@ MODEL_FIGURES = [
     ("gc3_a_per_v3",       "Q1 gc3 (A/V3)",         "{:.1f}"),
     ("gm_m1_ms",           "M1 gm (mS)",            "{:.1f}"),
     ("gm3_m1_a_per_v3",    "M1 gm3 (A/V3)",         "{:.3f}"),
+    ("gds_m1_ms",          "M1 gds (mS)",           "{:.2f}"),
+    ("gx11_m1_a_per_v2",   "M1 d2Id/dvgs dvds (A/V2)", "{:.4f}"),
+    ("gds3_m1_a_per_v3",   "M1 gds3 (A/V3)",        "{:.4f}"),
     ("q1_fit_rms",         "Q1 Y misfit (rms)",     "{:.4f}"),
     ("m1_fit_rms",         "M1 Y misfit (rms)",     "{:.4f}"),
 ]

@@ -361,7 +361,7 @@ def record_two_tone(folder, root, netlist_path, header_path):
     return figures
 
 
-COMPRESSION_DBM = np.arange(-30.0, 2.0, 2.0)    # single tone, until the gain is 1 dB down
+COMPRESSION_DBM = np.r_[-30.0, np.arange(-20.0, 2.0, 2.0)]   # one tone; -30 dBm sets the gain
 
 
 def record_compression(folder, root, netlist_path, header_path):

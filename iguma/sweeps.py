@@ -81,8 +81,9 @@ def table(two_tone_corners, compression_corners, made_at):
                 detail)
 
     out += ["", "Compression", "-----------", "",
-            "One tone at 5.5 GHz on the transistors, in 2 dB steps until the gain has fallen "
-            "by more than 1 dB; P1dB is interpolated.", ""]
+            "One tone at 5.5 GHz on the transistors: the small-signal gain at -30 dBm, then 2 dB "
+            "steps from -20 dBm until the gain has fallen by more than 1.5 dB; P1dB is "
+            "interpolated.", ""]
     body = []
     for corner in compression_corners:
         folder = RUNS / "iguma_sweeps.sim.compression" / "spec" / "compression" / corner
@@ -105,7 +106,7 @@ def grid(header, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iguma.sweeps",
                                      description="The records of make sweeps as an RST table.")
-    parser.add_argument("--compression", default="tt,ss_hot",
+    parser.add_argument("--compression", default="tt,ss_hot,ff_cold,ff_hot",
                         help="corners of the compression run, with commas")
     parser.add_argument("--commit", help="the commit that the runs were made at (default: HEAD, "
                                          "marked when the tree has changes)")

@@ -79,11 +79,13 @@ LU.b and 0 wide-metal spacing violations.
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-85bdfc2), on the **extracted** core. Worst is over the five corners: tt 1.20 V 27 C; ss_cold
-1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and ff_hot
-1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were SIGNOFF PASS
-for signoff/iguma_core.toml and SIGNOFF OPEN for signoff/iguma.toml, whose open rows are the
-model's (signoff/pending); both planted faults were caught. No figure below comes from the model.
+3ee6f48), on the **extracted** core, except iip3 and model_s21, which come from the **model**
+fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V 27 C;
+ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and
+ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were SIGNOFF
+PASS for signoff/iguma_core.toml and SIGNOFF OPEN for signoff/iguma.toml, whose one open item is
+a planted fault that its row cannot catch (signoff/pending); the other three planted faults were
+caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -93,15 +95,15 @@ model's (signoff/pending); both planted faults were caught. No figure below come
 | core_s21: the same, core configuration | at least 12 dB | 14.27 dB | 12.94 dB (ss_hot) | met |
 | s21_ripple | at most 2 dB | 0.18 dB | 0.48 dB (ss_hot) | met |
 | s11_max | at most -7 dB | -9.29 dB | -7.94 dB (ff_cold) | met |
-| k_min, 0.1-20 GHz | above 1 | 1.178 | 1.064 (ss_cold) | met |
-| mu_min, 0.1-20 GHz | above 1 | 1.072 | 1.061 (ff_cold) | met |
+| k_min, 0.1-20 GHz | at least 1 | 1.178 | 1.064 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | at least 1 | 1.072 | 1.061 (ff_cold) | met |
 | s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 14.24 dB (sample 9) | met |
 | nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.32 dB | 1.93 dB (ss_hot) | met |
 | nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.25 dB | (tt only) | met |
 | settle: bias settling after EN | at most 1 us | 0.181 us | 0.221 us (ss_cold) | met |
 | power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.75 mW | (tt only) | met |
-| iip3, from the model | at least -12 dBm | - | - | not built yet |
-| model_s21, model against transistors | at most 0.5 dB | - | - | not built yet |
+| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.43 dBm | -5.05 dBm (ff_hot) | met |
+| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.005 dB | 0.014 dB (ss_hot) | met |
 | s22_max (project row) | at most -10 dB | -12.41 dB | -11.01 dB (ss_cold) | met |
 | ring (project row): kicks into T1 and VCAS | at most -40 dB | -82.2 dB | -77.5 dB (ss_cold) | met |
 | core_ground (project row) | at least 1 mV | 20.0 mV | 19.7 mV (ss_hot) | met |
@@ -109,12 +111,21 @@ model's (signoff/pending); both planted faults were caught. No figure below come
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
 
-Other figures of the same run (enable bench, every corner): Q1 at 5.33-5.61 mA (53.5-54.6
-times IREF), IREF pin 0.489-0.722 V with EN high and 0.031-0.046 V with EN low, Q1's Vbc at most
-0.372 V (ss_cold), supply current with EN low at most 0.093 uA (ff_hot). S21
-at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB at
-0.9 GHz and -6.67 dB at 2.44 GHz at tt. The whole CI run took 15 min 37 s on this machine's
-8 cores. The crossings, run outside CI, are in doc/design_review.rst.
+The transistor figures are the same as in the CI runs at 85bdfc2 and 1b8a8a9; no circuit or
+layout has changed since. Other figures of the same run (enable bench, every corner): Q1 at
+5.33-5.61 mA (53.5-54.6 times IREF), IREF pin 0.489-0.722 V with EN high and 0.031-0.046 V with
+EN low, Q1's Vbc at most 0.372 V (ss_cold), supply current with EN low at most 0.093 uA
+(ff_hot). S21 at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB at
+0.9 GHz and -6.67 dB at 2.44 GHz at tt.
+
+The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
+cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
+s11_max but not iip3, which stays above -12 dBm with it (a listed miss, doc/design_notes.rst,
+note 19). The transistor two-tone of `make sweeps` puts the model's IIP3 0.98 to 1.97 dB above
+the transistors' (doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20).
+
+The CI run at 3ee6f48 took 39 min 38 s on this machine's 8 cores, with other simulations sharing
+them; the model bench and its fault make up most of the time added since 85bdfc2.
 
 ## Commands
 
@@ -131,7 +142,7 @@ at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB a
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
   build/datasheet/.
 - `make sweeps`: the transistor two-tone at the five corners beside the model's, and input
-  compression at tt and ss_hot; the table goes to doc/sweeps.rst.
+  compression at tt, ss_hot, ff_cold and ff_hot; the table goes to doc/sweeps.rst.
 - `make layout`, `make picture`, `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice
