@@ -177,7 +177,7 @@ README.md with the run that made them.
 - Fixed in: a99ae0f.
 
 15. A free fit of Q1 traded re against gm, then self-heating skewed the cubics
------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 - Seen: the first fit of Q1's de-embedded Y (1-12 GHz, tt) with rb, re and gm all free gave
   re 1.42 ohm and gm 248 mS, above Ic/Vt (216 mS), at 0.8 % rms misfit. With gm tied to the DC
   sweep's first derivative it gave re 2.63 ohm, gm 355 mS and a collector cubic of 2498 A/V^3
@@ -231,7 +231,7 @@ README.md with the run that made them.
 - Fixed in: 16ed04f.
 
 19. The emitter tied to the core's ground does not move IIP3 past its limit
---------------------------------------------------------------------------
+---------------------------------------------------------------------------
 - Seen: the planted slip (EMIT wired to the core's ground net in circuits/iguma.spice,
   ``signoff run signoff/iguma.toml --only faults`` at 16ed04f) gave the model's IIP3 -4.3 to
   -5.6 dBm over the corners against -0.8 to -2.8 dBm without it: spec:iip3 (at least -12 dBm)
@@ -249,7 +249,7 @@ README.md with the run that made them.
 - Fixed in: not fixed; listed at 1b8a8a9.
 
 20. The model's IIP3 stood up to 5.2 dB above the transistors'
----------------------------------------------------------------
+--------------------------------------------------------------
 - Seen: the first ``make sweeps`` (16ed04f): model IIP3 -1.93, -2.30, -2.76, -0.78 and -1.00 dBm
   at tt, ss_cold, ss_hot, ff_cold and ff_hot against the transistors' -4.17, -2.84, -4.40, -4.15
   and -6.18 dBm; the model was optimistic by 0.5 to 5.2 dB, outside the 1 dB of the record at four

@@ -10,7 +10,7 @@ to DR-11, the second review and M-1 to M-3 are assigned here from the failing ca
 row; R-1 to R-5 carry the review's own.
 
 Unless named otherwise, figures come from the whole CI run, ``bash .ci/run`` in a clean clone at
-commit 3ee6f48 (``make test``: ``signoff run signoff/iguma_core.toml``, then
+commit f7a7f2d (``make test``: ``signoff run signoff/iguma_core.toml``, then
 ``signoff run signoff/iguma.toml``), on the **extracted** core at the five corners, with the
 corner named; iip3 and model_s21 come from the **model** fitted in that run. The transistor
 figures are the same as in the CI run at 85bdfc2. Per-corner values are in
@@ -96,8 +96,9 @@ The table lists the eleven findings of the architecture review.
      - medium
      - Q1 as 11 units of Nx 5, function step T/32 with RFOUT saved only from 0.999 us, one
        analysis a bench.
-     - The CI run took 15 min 37 s on this machine's 8 cores. The extracted core's function bench
-       dominates it (design notes, tool traps).
+     - The CI run took 29 min 53 s on this machine's 8 cores, one or two other simulations
+       sharing them. The extracted core's function bench and the model bench, run again by the
+       emitter-tie fault, dominate it (design notes, tool traps).
 
 2. Review of the specification and the architecture
 ===================================================
@@ -124,7 +125,7 @@ The table lists the two cases of the second review.
      - sparam at tt on the schematic at commit ce03c0b, the 18 emitter-to-ground couplings set to
        0, 0.02 and 0.18: S21 at 5.5 GHz 16.11, 16.17 and 16.53 dB. The model LNA carries the same
        package: at tt and -32.62 dBm per tone the model's IIP3 (worse side) read -3.29, -3.32 and
-       -3.76 dBm with the couplings at 0, 0.02 and 0.18 (model fitted in the CI run at 1b8a8a9).
+       -3.76 dBm with the couplings at 0, 0.02 and 0.18 (model fitted in the CI run at 1b8a8a9, the same as at f7a7f2d).
 
 3. Review of the first cut
 ==========================

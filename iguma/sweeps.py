@@ -81,9 +81,8 @@ def table(two_tone_corners, compression_corners, made_at):
                 detail)
 
     out += ["", "Compression", "-----------", "",
-            "One tone at 5.5 GHz on the transistors: the small-signal gain at -30 dBm, then 2 dB "
-            "steps from -20 dBm until the gain has fallen by more than 1.5 dB; P1dB is "
-            "interpolated.", ""]
+            "One tone at 5.5 GHz on the transistors, the small-signal gain taken at -30 dBm, then "
+            "2 dB steps until the gain has fallen by more than 1.5 dB; P1dB is interpolated.", ""]
     body = []
     for corner in compression_corners:
         folder = RUNS / "iguma_sweeps.sim.compression" / "spec" / "compression" / corner

@@ -79,7 +79,7 @@ LU.b and 0 wide-metal spacing violations.
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-3ee6f48), on the **extracted** core, except iip3 and model_s21, which come from the **model**
+f7a7f2d), on the **extracted** core, except iip3 and model_s21, which come from the **model**
 fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V 27 C;
 ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and
 ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were SIGNOFF
@@ -111,8 +111,8 @@ caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
 
-The transistor figures are the same as in the CI runs at 85bdfc2 and 1b8a8a9; no circuit or
-layout has changed since. Other figures of the same run (enable bench, every corner): Q1 at
+The transistor figures are the same as in the CI runs at 85bdfc2, 1b8a8a9 and 3ee6f48; no circuit
+or layout has changed since. Other figures of the same run (enable bench, every corner): Q1 at
 5.33-5.61 mA (53.5-54.6 times IREF), IREF pin 0.489-0.722 V with EN high and 0.031-0.046 V with
 EN low, Q1's Vbc at most 0.372 V (ss_cold), supply current with EN low at most 0.093 uA
 (ff_hot). S21 at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB at
@@ -124,8 +124,10 @@ s11_max but not iip3, which stays above -12 dBm with it (a listed miss, doc/desi
 note 19). The transistor two-tone of `make sweeps` puts the model's IIP3 0.98 to 1.97 dB above
 the transistors' (doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20).
 
-The CI run at 3ee6f48 took 39 min 38 s on this machine's 8 cores, with other simulations sharing
-them; the model bench and its fault make up most of the time added since 85bdfc2.
+The CI run at f7a7f2d took 29 min 53 s on this machine's 8 cores, with one or two other
+simulations sharing them; the model bench and its fault make up most of the time added since
+85bdfc2. Input 1-dB compression at 5.5 GHz on the transistors (`make sweeps`) is -15.29 dBm at tt
+and -15.74 dBm at worst (ff_cold).
 
 ## Commands
 
