@@ -96,9 +96,9 @@ The table lists the eleven findings of the architecture review.
      - medium
      - Q1 as 11 units of Nx 5, function step T/32 with RFOUT saved only from 0.999 us, one
        analysis a bench.
-     - The CI run took 29 min 53 s on this machine's 8 cores, one or two other simulations
-       sharing them. The extracted core's function bench and the model bench, run again by the
-       emitter-tie fault, dominate it (design notes, tool traps).
+     - The CI run at db54882 took 30 min 57 s on this machine's 8 cores with nothing else
+       running, just over the aim. The extracted core's function bench and the model bench, run
+       again by the emitter-tie fault, dominate it (design notes, tool traps).
 
 2. Review of the specification and the architecture
 ===================================================

@@ -125,8 +125,10 @@ note 19). The transistor two-tone of `make sweeps` puts the model's IIP3 0.98 to
 the transistors' (doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20).
 
 The CI run at f7a7f2d took 29 min 53 s on this machine's 8 cores, with one or two other
-simulations sharing them; the model bench and its fault make up most of the time added since
-85bdfc2. Input 1-dB compression at 5.5 GHz on the transistors (`make sweeps`) is -15.29 dBm at tt
+simulations sharing them. The last CI run, at db54882 (documents and the sweeps table changed,
+not the circuits, model or benches), gave the same figures and verdicts in 30 min 57 s with
+nothing else running, just over the 30-minute aim; the model bench and its fault make up most of
+the time added since 85bdfc2. Input 1-dB compression at 5.5 GHz on the transistors (`make sweeps`) is -15.29 dBm at tt
 and -15.74 dBm at worst (ff_cold).
 
 ## Commands
