@@ -4,6 +4,7 @@
 PYTHON     ?= python3
 CONFIG     := signoff/iguma.toml
 CORE       := signoff/iguma_core.toml
+PADS       := signoff/iguma_pad.toml
 CROSSINGS  := crossings/iguma_crossings.toml
 SWEEPS     := sweeps/iguma_sweeps.toml
 BENCHES    := sparam noise function enable kick loop model
@@ -14,21 +15,30 @@ CROSS_SPARAM := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low \
                 ss_hot_le_long ss_hot_le_short ff_cold_le_long ff_cold_le_short
 CROSS_ENABLE := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low
 
-.PHONY: all install layout picture model sim test pytest signoff crossings datasheet sweeps clean
+.PHONY: all install layout lef picture model sim test pytest signoff crossings datasheet sweeps esd clean
 
 all: install layout model sim
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ---- the drawn core ------------------------------------------------------------------------------
+# ---- the drawn core and pads, the pads' own netlists -----------------------------------------------
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) layout/iguma_core.py
+	$(KLAYOUT) layout/iguma_pad.py
+	$(PYTHON) layout/pad_netlist.py iguma_pad iguma_pad_in
 
 # picture of the drawn core for doc/
 picture: layout
 	$(KLAYOUT) layout/snapshot.py
+
+# ---- LEF abstracts of the drawn cells ------------------------------------------------------------
+lef: layout
+	mkdir -p build/lef
+	$(PYTHON) layout/lef.py build/gds/iguma_core.gds iguma_core build/lef/iguma_core.lef
+	$(PYTHON) layout/lef.py build/gds/iguma_pad.gds iguma_pad build/lef/iguma_pad.lef
+	$(PYTHON) layout/lef.py build/gds/iguma_pad_in.gds iguma_pad_in build/lef/iguma_pad_in.lef
 
 # ---- the Verilog-A stage, compiled from source ---------------------------------------------------
 model:
@@ -45,8 +55,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: lef model
 	signoff run $(CORE)
+	signoff run $(PADS)
 	signoff run $(CONFIG)
 
 # ---- crossings, outside CI: values of every run in build/crossings/values.csv --------------------

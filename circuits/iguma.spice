@@ -5,6 +5,7 @@
 * IREF wires belong to the board and are not modelled.
 .include iguma_coil.spice
 .include iguma_core.spice
+.include iguma_pad.spice
 
 * Emitter downbonds' inductance against their nominal length (crossings set 0.8 and 1.2)
 .param le_scale=1
@@ -12,15 +13,14 @@
 .subckt iguma RFIN RFOUT EN IREF VDD GND
 Xcore  IN EMIT T1 T2 RFOUT EN IREF vddc gndc  iguma_core
 
-* ---- RF pads (estimate) ----------------------------------------------------------------------
-* 80 um octagonal pads of TopMetal2 over TopMetal1: 5302 um2 at 5.649 aF/um2 plus 265 um of edge
-* at 37.4 aF/um (the kit's extraction coefficients for TopMetal1 to substrate), about 40 fF each.
-* The kit's bondpad model is empty, so the estimate stands in until pads are drawn.
-XCpi   RFIN  gndc  cparasitic c=40f
-XCpo   RFOUT gndc  cparasitic c=40f
+* ---- RF pads ---------------------------------------------------------------------------------
+* The drawn pads with the kit's 2 kV diodes, about 140 fF each at 5.5 GHz; their diodes return to
+* the core's rails behind the bond wires. EN and IREF still reach the core without a pad cell.
+XPi    RFIN  vddc gndc        iguma_pad
+XPo    RFOUT vddc gndc        iguma_pad
 
 * ---- coils -----------------------------------------------------------------------------------
-XLg    RFIN IN     iguma_coil l=1.75n q=12
+XLg    RFIN IN     iguma_coil l=2.0n  q=12
 XL1    vddc T1     iguma_coil l=2.0n  q=12
 XL2    vddc T2     iguma_coil l=2.04n q=12
 XLvdd  VDD  vddc   iguma_coil l=1n    q=30

@@ -19,10 +19,11 @@ XC1    T1 VDD          cap_cmim w=5.5u l=5.5u
 XCc    T1 T2           cap_cmim w=10.8u l=10.8u
 
 * ---- output tap ------------------------------------------------------------------------------
-* 0.68 pF over 0.25 pF transforms 50 ohm up to tank 2's level. Ct2 returns through the core's
-* ground and its downbonds, and was sized with them and with the output pad's 40 fF in place.
+* Ct1 over Ct2 and the output pad in parallel transforms 50 ohm up to tank 2's level. Ct2 returns
+* through the core's ground and its downbonds, and was sized with them and with the drawn pad's
+* 140 fF in place.
 XCt1   T2 RFOUT        cap_cmim w=21.3u l=21.3u
-XCt2   RFOUT GND       cap_cmim w=13u l=13u
+XCt2   RFOUT GND       cap_cmim w=8u l=8u
 
 * About 490 ohm to ground: a DC path for the pad, and loss where the tap leaves the output almost
 * reactive. With no shunt mu fell to 1.0001 at 0.1 GHz, where S21 is small and mu tends to

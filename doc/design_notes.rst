@@ -273,8 +273,44 @@ README.md with the run that made them.
   side, is not explained; the record lists it as a miss.
 - Fixed in: 1b8a8a9, in part. The agreement over the five corners is in doc/sweeps.rst.
 
+21. The drawn RF pads detuned both ports: S21 at 5.5 GHz fell 0.40 dB
+---------------------------------------------------------------------
+- Seen: with iguma_pad at RFIN and RFOUT in place of the 40 fF estimates, ``signoff sim
+  signoff/iguma.toml sparam --corner tt`` gave S21 at 5.5 GHz 14.05 dB against 14.45 dB, S11 at
+  most -8.62 dB and an output impedance near 44 - j19 ohm at 5.5 GHz.
+- Cause: each extracted pad holds about 141 fF at 5.5 GHz (pad_c, signoff/iguma_pad.toml), 86 fF of
+  pad and wiring and 55 fF of the two diodes, where the architecture expected about 100 fF.
+- Fix, in part: Ct2 went from 13 to 8 um, so that Ct2 and the output pad together keep the tap's
+  ratio, and Lg from 1.75 to 2.0 nH, which centres the input's reactance on the band: at tt it
+  runs from -11 to +13 ohm across 5.15-5.85 GHz, and ff_cold's S11 is -7.52 dB where 1.9 nH gave
+  -6.97 dB. S21 at 5.5 GHz is 14.11 dB at tt, 0.34 dB under the figure without pads against a
+  budget of 0.2 dB; NF at 5.5 GHz rose 0.09 dB. Emitter wires 10 % longer raised the input's real
+  part by only 0.5 ohm and cost 0.28 dB of S21, and were not kept. The budget stays a listed miss
+  (signoff/pending, pad_s21_budget).
+- Fixed in: the commit that adds the pad cells, in part.
+
+22. The kit's antenna diodes are no clamps and stalled the enable transient at 85 C
+---------------------------------------------------------------------------------
+- Seen: with iguma_pad_in at EN and IREF (secondary stage of rppd, dantenna and dpantenna), the
+  enable bench at ss_hot and ff_hot had not finished after 12 minutes, where it takes about 2.5;
+  ngspice reported a NaN in the npn13G2 temperature limiter. Without the dantenna both corners
+  ran, and with the two diodes replaced by the drain junctions of a gate-tied sg13_lv_nmos (to the
+  core's ground) and sg13_lv_pmos (to VDD) the bench met settle and power at both corners.
+- Cause: the dantenna's model has a 0.7 us transit time and, like the dpantenna's, a series
+  resistance of about 2e5 ohm um2, 43-55 kohm for a 2 x 2 um diode. Such a diode carries no
+  zap current; the models are written for the reverse direction only.
+- Fix: none in the package yet. The control pad stays out of circuits/iguma.spice and the
+  diode from EMIT to B is not drawn, both listed in signoff/pending (pads_control, base_clamp);
+  the MOS junctions for the pad and a diode-connected npn13G2 for the base are their
+  replacements.
+- Fixed in: not fixed.
+
 Tool traps met (not design failures)
 ------------------------------------
+- The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with
+  ESD diodes: a schematic line ``XP PAD bondpad`` made LVS stop on an unknown subcircuit. The pad
+  cells' schematics leave it out; the kit's bondpad model has no elements, so nothing changes
+  electrically.
 - The enable bench's probe of Q1's collector, ``v(xdut.xcore.xst.qc)``, names a node inside the
   stage's subcircuit, which the flat extracted netlist calls ``xst_qc``; QC is now a port of the
   stage, so the node is ``xdut.xcore.qc`` in both views.

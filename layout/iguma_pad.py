@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------------------------
+# iguma_pad.py: the RF and control pad cells with ESD
+# ----------------------------------------------------------------------------------------------
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iguma_pad.py
+# writes build/gds/iguma_pad.gds and build/gds/iguma_pad_in.gds (relative to the project's root).
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import label, new_layout, on_grid, pcell, place, rect, via, write  # noqa: E402
+
+FOLDER  = os.environ.get("IGUMA_GDS_DIR", "build/gds")
+OUTLINE = (189, 4)
+PIN     = 2              # datatype of the kit's pin shapes
+
+# ---- floorplan, um -----------------------------------------------------------------------------
+# The pad takes the west 80 um and the two diodes stand in a column east of it, PAD combs facing
+# the pad and rail combs on the east edge. The control pad adds a band below for its secondary
+# stage and is otherwise the same cell moved up.
+WIDTH        = 100.0
+HEIGHT       = 81.0
+BAND         = 19.0              # the control pad's secondary stage
+PAD_SIZE     = 80.0
+PAD_CENTRE   = (40.0, 40.5)
+PAD_FLAT     = 16.575            # half length of the octagon's straight sides
+PAD_RING     = 35.93             # inner half width of the pad's TopMetal1 ring
+
+# The kit recommends 11.2 um from the pad's passivation opening to any Activ (Pad.d1R), which puts
+# the diodes' Activ at x = 77.9 + 11.2 and their rail combs within 0.34 um of the east edge.
+DIODE_X      = 88.68
+DIODE_GAP    = 4.9
+EDGE         = 1.0               # below the lower diode and above the upper one
+
+# TopMetal1 leaves the pad across its straight east side only and runs on for 7 um (Pad.fR).
+# Across a slanted side it would leave a notch (TM1.b).
+EXIT_WIDTH   = 10.0
+
+# Both bars lie in the gap between the diodes. No rail runs over a PAD finger, which would add
+# its overlap to the pad's capacitance.
+BAR_INSET    = 0.5               # via stacks end short of a bar's ends
+BAR_STACK    = 5.8               # length of the GND bar's stack, clear of the VDD riser
+
+# ---- secondary stage of the control pad, um (in the band) -------------------------------------
+# Its Activ keeps 11.2 um from the pad's opening too, which puts the small diodes and both ties
+# south-east of the octagon's corner; Rs is poly and may sit closer.
+RS_W, RS_L   = 4.0, 6.0          # rppd, about 407 ohm
+RS_AT        = (48.0, 10.0)      # south-west corner of the body, laid east-west
+ANTENNA      = 2.0               # side of both small diodes
+DANTENNA_X   = 67.0
+DPANTENNA_X  = 72.0
+ANTENNA_Y    = 10.0
+WELL         = (71.5, 5.0, 77.0, 15.0)   # NWell around the dpantenna and its tie
+NTAP         = (75.5, 5.5, 14.5)         # x, y span of the NWell tie, 1 um wide
+PTAP         = (70.0, 16.5, 86.0, 18.5)
+PAD_TAP      = (38.0, 8.0, 46.0, 16.0)   # TopMetal1 down to Metal1 beside Rs
+CORE_PORT    = (55.0, 58.5)      # Metal3 to the south edge
+VDD_BAND     = (5.5, 9.0)        # Metal3 from the NWell tie to the VDD riser
+M1_GROW      = 0.05              # Metal1 around each small diode (M1.c1)
+
+
+def um(value):
+    return f"{on_grid(value):g}u"
+
+
+def outline(cell, width, height):
+    cell.shapes(cell.layout().layer(*OUTLINE)).insert(pya.DBox(0, 0, width, height))
+
+
+def boxes(child, number, datatype, trans):
+    """The merged shapes of one layer of a child placed with trans, in um, west to east."""
+    region = pya.Region(child.begin_shapes_rec(child.layout().layer(number, datatype)))
+    dbu = child.layout().dbu
+    found = [p.bbox().to_dtype(dbu).transformed(trans) for p in region.merged().each()]
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def diode(cell, model, y_bottom):
+    """An esd PCell flipped upside down with its foot at y_bottom: its pins in cell um."""
+    device = pcell(cell.layout(), "esd", model=model)
+    height = device.dbbox().height()
+    trans = pya.DTrans(0, True, pya.DVector(DIODE_X, y_bottom + height))
+    cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+    pad, rail = boxes(device, 10, PIN, trans)
+    bar, = boxes(device, 8, PIN, trans)
+    return {"pad": pad, "rail": rail, "bar": bar}
+
+
+# ----------------------------------------------------------------------------------------------
+# Pad and primary clamps, shared by both cells
+# ----------------------------------------------------------------------------------------------
+# Flipped, diodevdd has its GND bar at its top and diodevss its VDD bar at its foot.
+def draw_primary(cell, base):
+    layout = cell.layout()
+    centre = (PAD_CENTRE[0], PAD_CENTRE[1] + base)
+
+    # ---- pad and diodes --------------------------------------------------------------------
+    place(cell, pcell(layout, "bondpad", diameter=um(PAD_SIZE), bottomMetal="TM1"), *centre)
+    low = diode(cell, "diodevdd_2kv", base + EDGE)
+    high = diode(cell, "diodevss_2kv", low["bar"].top + DIODE_GAP)
+
+    # ---- PAD: both combs up to TopMetal1, joined to the pad's east side ----------------------
+    for comb in (low["pad"], high["pad"]):
+        via(cell, "Metal2", "TopMetal1", comb.left, comb.bottom, comb.right, comb.top)
+    rect(cell, "TopMetal1", low["pad"].left, low["pad"].bottom, low["pad"].right, high["pad"].top)
+    east = centre[0] + PAD_SIZE / 2
+    rect(cell, "TopMetal1", east, centre[1] - EXIT_WIDTH / 2, low["pad"].right, centre[1] + EXIT_WIDTH / 2)
+
+    # ---- VDD on Metal3: diodevdd's comb up a riser to diodevss's well bar --------------------
+    comb, bar = low["rail"], high["bar"]
+    via(cell, "Metal2", "Metal3", comb.left, comb.bottom, comb.right, comb.top)
+    via(cell, "Metal1", "Metal3", bar.left + BAR_INSET, bar.bottom, bar.right - BAR_INSET, bar.top)
+    rect(cell, "Metal3", bar.left + BAR_INSET, bar.bottom, WIDTH, bar.top)
+    rect(cell, "Metal3", comb.left, comb.bottom, WIDTH, bar.top)
+
+    # ---- GND on Metal4: diodevss's comb down a riser to diodevdd's substrate bar --------------
+    # The riser crosses the VDD riser with no via between them.
+    comb, bar = high["rail"], low["bar"]
+    via(cell, "Metal2", "Metal4", comb.left, comb.bottom, comb.right, comb.top)
+    stack = (bar.left + BAR_INSET, bar.bottom, bar.left + BAR_INSET + BAR_STACK, bar.top)
+    via(cell, "Metal1", "Metal4", *stack)
+    rect(cell, "Metal4", stack[0], bar.bottom, WIDTH, bar.top)
+    rect(cell, "Metal4", comb.left, bar.bottom, WIDTH, comb.top)
+
+    # ---- ports -----------------------------------------------------------------------------
+    vdd_at = (WIDTH - 0.5, low["rail"].center().y)
+    gnd_at = (WIDTH - 0.5, high["rail"].center().y)
+    label(cell, "TopMetal2", "PAD", *centre)
+    label(cell, "Metal3", "VDD", *vdd_at)
+    label(cell, "Metal4", "GND", *gnd_at)
+    ports = {"PAD": ("TopMetal2", centre), "VDD": ("Metal3", vdd_at), "GND": ("Metal4", gnd_at)}
+    return ports, low["rail"], high["rail"]
+
+
+# ----------------------------------------------------------------------------------------------
+# Secondary stage of the control pad: Rs, then a diode to each rail at CORE
+# ----------------------------------------------------------------------------------------------
+def draw_secondary(cell, vdd_comb, gnd_comb):
+    layout = cell.layout()
+
+    # ---- Rs, laid east-west ----------------------------------------------------------------
+    resistor = pcell(layout, "rppd", w=um(RS_W), l=um(RS_L))
+    trans = pya.DTrans(1, False, pya.DVector(RS_AT[0] + RS_L, RS_AT[1]))
+    cell.insert(pya.DCellInstArray(resistor.cell_index(), trans))
+    west, east = boxes(resistor, 8, 0, trans)
+
+    # ---- PAD: TopMetal1 from the pad's south side down to Metal1 at Rs's west head ------------
+    x1, y1, x2, y2 = PAD_TAP
+    rect(cell, "TopMetal1", x1, y1, x2, PAD_CENTRE[1] + BAND - PAD_RING)
+    via(cell, "Metal1", "TopMetal1", x1, y1, x2, y2)
+    rect(cell, "Metal1", x2 - 1.0, west.bottom, west.right, west.top)
+
+    # ---- CORE: Rs's east head, both small diodes, down to Metal3 ----------------------------
+    place(cell, pcell(layout, "dantenna", w=um(ANTENNA), l=um(ANTENNA)), DANTENNA_X, ANTENNA_Y)
+    place(cell, pcell(layout, "dpantenna", w=um(ANTENNA), l=um(ANTENNA)), DPANTENNA_X, ANTENNA_Y)
+    rect(cell, "Metal1", east.left, east.bottom, DPANTENNA_X + ANTENNA - 0.2 + M1_GROW, east.top)
+    for x in (DANTENNA_X, DPANTENNA_X):
+        rect(cell, "Metal1", x + 0.2 - M1_GROW, ANTENNA_Y + 0.2 - M1_GROW,
+             x + ANTENNA - 0.2 + M1_GROW, ANTENNA_Y + ANTENNA - 0.2 + M1_GROW)
+    via(cell, "Metal1", "Metal3", CORE_PORT[0], east.bottom, CORE_PORT[1], east.top)
+    rect(cell, "Metal3", CORE_PORT[0], 0.0, CORE_PORT[1], east.top)
+
+    # ---- VDD: the dpantenna's well, tied at its east end, to the VDD riser -------------------
+    x, y1, y2 = NTAP
+    place(cell, pcell(layout, "ntap1", w="1u", l=um(y2 - y1)), x, y1)
+    rect(cell, "NWell", *WELL)
+    via(cell, "Metal1", "Metal3", x, VDD_BAND[0], x + 1.0, VDD_BAND[1])
+    rect(cell, "Metal3", x, VDD_BAND[0], WIDTH, VDD_BAND[1])
+    rect(cell, "Metal3", vdd_comb.left, VDD_BAND[0], WIDTH, vdd_comb.bottom)
+
+    # ---- GND: a substrate tie north of the small diodes, to the GND riser --------------------
+    x1, y1, x2, y2 = PTAP
+    place(cell, pcell(layout, "ptap1", w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
+    via(cell, "Metal1", "Metal4", x1, y1, x2, y2)
+    rect(cell, "Metal4", x1, y1, WIDTH, y2)
+    rect(cell, "Metal4", gnd_comb.left, y1, WIDTH, gnd_comb.bottom)
+
+    core_at = (sum(CORE_PORT) / 2, 0.5)
+    label(cell, "Metal3", "CORE", *core_at)
+    return {"CORE": ("Metal3", core_at)}
+
+
+def draw(name):
+    layout = new_layout()
+    cell = layout.create_cell(name)
+    base = BAND if name == "iguma_pad_in" else 0.0
+    ports, vdd_comb, gnd_comb = draw_primary(cell, base)
+    if name == "iguma_pad_in":
+        ports.update(draw_secondary(cell, vdd_comb, gnd_comb))
+    outline(cell, WIDTH, HEIGHT + base)
+    return layout, cell, ports
+
+
+if __name__ == "__main__":
+    os.makedirs(FOLDER, exist_ok=True)
+    for name in ("iguma_pad", "iguma_pad_in"):
+        layout, cell, ports = draw(name)
+        path = os.path.join(FOLDER, f"{name}.gds")
+        write(layout, cell, path)
+        box = cell.dbbox()
+        pins = ", ".join(f"{net} {metal} ({x:.2f}, {y:.2f})" for net, (metal, (x, y)) in ports.items())
+        print(f"{name}: {box.width():.2f} um x {box.height():.2f} um, written to {path}; {pins}")
