@@ -23,7 +23,7 @@ XCc    T1 T2           cap_cmim w=10.8u l=10.8u
 * through the core's ground and its downbonds, and was sized with them and with the drawn pad's
 * 140 fF in place.
 XCt1   T2 RFOUT        cap_cmim w=21.3u l=21.3u
-XCt2   RFOUT GND       cap_cmim w=8u l=8u
+XCt2   RFOUT GND       cap_cmim w=8.5u l=8.5u
 
 * About 490 ohm to ground: a DC path for the pad, and loss where the tap leaves the output almost
 * reactive. With no shunt mu fell to 1.0001 at 0.1 GHz, where S21 is small and mu tends to

@@ -280,11 +280,12 @@ README.md with the run that made them.
   most -8.62 dB and an output impedance near 44 - j19 ohm at 5.5 GHz.
 - Cause: each extracted pad holds about 141 fF at 5.5 GHz (pad_c, signoff/iguma_pad.toml), 86 fF of
   pad and wiring and 55 fF of the two diodes, where the architecture expected about 100 fF.
-- Fix, in part: Ct2 went from 13 to 8 um, so that Ct2 and the output pad together keep the tap's
+- Fix, in part: Ct2 went from 13 to 8.5 um, so that Ct2 and the output pad together keep the tap's
   ratio, and Lg from 1.75 to 2.0 nH, which centres the input's reactance on the band: at tt it
   runs from -11 to +13 ohm across 5.15-5.85 GHz, and ff_cold's S11 is -7.52 dB where 1.9 nH gave
-  -6.97 dB. S21 at 5.5 GHz is 14.11 dB at tt, 0.34 dB under the figure without pads against a
-  budget of 0.2 dB; NF at 5.5 GHz rose 0.09 dB. Emitter wires 10 % longer raised the input's real
+  -6.97 dB. S21 at 5.5 GHz is 14.10 dB at tt, 0.35 dB under the figure without pads against a
+  budget of 0.2 dB; NF at 5.5 GHz rose 0.09 dB. Ct2 at 8 um left a Metal3 notch of its link under
+  0.21 um (M3.b) and failed the wide-metal spacing rule; 8.5 um is clean. Emitter wires 10 % longer raised the input's real
   part by only 0.5 ohm and cost 0.28 dB of S21, and were not kept. The budget stays a listed miss
   (signoff/pending, pad_s21_budget).
 - Fixed in: the commit that adds the pad cells, in part.

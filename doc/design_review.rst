@@ -264,6 +264,90 @@ power 6.15-7.26 mW, Q1 at 52.96-54.75 times IREF, and Q1's Vbc at most 0.358 V (
 The thinnest margins are K 1.029 and mu 1.037 at ff_wcs_cold, and S11 -7.03 dB with mu 1.012 at
 ff_cold with the emitter wires 20 % long.
 
+4.1 Sparam crossings with the drawn RF pads
+-------------------------------------------
+
+The sparam crossings were run again with the drawn RF pads and the retuned Ct2 and Lg, with
+``signoff sim crossings/iguma_crossings.toml sparam --corner CROSSING --samples 0`` on the
+circuits and layout of the commit that follows 9c18e72 (Ct2 8.5 um). The enable crossings were not run again. S11 holds at
+ss_hot with the emitter wires 20 % short (-7.24 dB), but misses -7 dB at ff_cold with the wires
+20 % long (-6.76 dB, signoff/pending row crossing_ff_cold_le_long). K and mu are thinnest at
+ff_wcs_cold. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - Ripple, dB
+     - S11 max, dB
+     - S22 max, dB
+     - K min
+     - mu min
+   * - ss_bcs_cold
+     - 14.35
+     - 0.26
+     - -8.12
+     - -12.72
+     - 1.144
+     - 1.100
+   * - ss_bcs_hot
+     - 13.04
+     - 0.16
+     - -9.15
+     - -13.78
+     - 1.275
+     - 1.094
+   * - ff_wcs_cold
+     - 14.75
+     - 0.28
+     - -8.51
+     - -12.46
+     - 1.004
+     - 1.006
+   * - ff_wcs_hot
+     - 13.00
+     - 0.45
+     - -8.38
+     - -13.38
+     - 1.157
+     - 1.077
+   * - ff_hot_low
+     - 13.12
+     - 0.15
+     - -8.70
+     - -13.99
+     - 1.276
+     - 1.095
+   * - ss_hot_le_long
+     - 12.43
+     - 0.30
+     - -9.54
+     - -11.80
+     - 1.098
+     - 1.072
+   * - ss_hot_le_short
+     - 12.95
+     - 0.76
+     - -7.24
+     - -14.65
+     - 1.337
+     - 1.079
+   * - ff_cold_le_long
+     - 13.58
+     - 0.55
+     - -6.76
+     - -11.78
+     - 1.045
+     - 1.071
+   * - ff_cold_le_short
+     - 15.33
+     - 0.14
+     - -8.04
+     - -13.74
+     - 1.196
+     - 1.110
+
 5. Review of the model and its bench
 ====================================
 
@@ -298,3 +382,66 @@ transistors once built. The table lists what that review found.
        The rest is not explained and is recorded as a miss (design notes 20).
      - ``make sweeps`` at 1b8a8a9: 0.98 to 1.97 dB (doc/sweeps.rst); signoff/pending row
        model_two_tone.
+
+6. Review of the built design and of the additions beyond the specification
+===========================================================================
+
+The built design was reviewed once more before the RF pads, the control pads, the LEF abstracts
+and the bypass mode were added. The table lists each finding with what has been done about it so
+far. Figures come from the runs named in each row, at the commit that follows 9c18e72 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B-1: the model's IIP3 row cannot fail on the one circuit fault planted for it
+     - medium
+     - Open. A second slip is still to be planted. The replica typed as Nx=5 in the stage's
+       layout was tried and shorted IREF to the substrate, so the model bench could not extract
+       the core, which is no catch.
+     - ``signoff sim signoff/iguma.toml model --corner ff_hot,tt`` on a patched copy: not
+       extracted. signoff/pending row iip3_fault.
+   * - B-2: the bondpad PCell's default stack from Metal3 has about three times the capacitance
+     - medium
+     - The RF pad is drawn with bottomMetal TM1 (layout/iguma_pad.py). The whole pad cell, with
+       its diodes and rail wiring, holds about 141 fF at 5.5 GHz, more than the 100 fF first
+       assumed, and the match was retuned for it (design notes 21).
+     - ``signoff run signoff/iguma_pad.toml``: pad_c 137.4 to 143.4 fF over the five corners,
+       at most 150 fF.
+   * - B-3: the CI time in the README was not reproduced
+     - low
+     - ``bash .ci/run`` is timed in a clean clone, and the README gives that time with its
+       commit.
+     - The README, section Results.
+   * - X-1: the bypass path cannot reach -7 dB of S11 with a plain series capacitor and switch
+     - high
+     - Open until the bypass mode is built.
+     - None yet.
+   * - X-2: in bypass Q1 turns on at the signal peaks, and M1 still feeds its collector
+     - high
+     - Open until the bypass mode is built.
+     - None yet.
+   * - X-3: thin-oxide gates and Q1's base-emitter junction face the pads directly
+     - high
+     - In part. RF pads with the kit's 2 kV diodes are in the package. The control pad with its
+       secondary stage is drawn, but its antenna diodes are no clamps (43-55 kohm of series
+       resistance) and stall the enable transient at 85 C, so it is not yet in the package; MOS
+       drain junctions simulate in their place. The diode from EMIT to B and the HBM record are
+       not built (design notes 22).
+     - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
+       signoff/pending rows pads_control, base_clamp and hbm_record.
+   * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
+     - medium
+     - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB
+       down at tt (budget 0.2 dB for the pads, 0.3 dB with the bypass path), which leaves no
+       room for the off path's capacitance.
+     - ``signoff sim signoff/iguma.toml sparam --corner tt``: S21 at 5.5 GHz 14.10 dB; signoff/pending
+       row pad_s21_budget.
+   * - X-5: the CI budget left no room for the mode's benches
+     - medium
+     - CI is timed in a clean clone with nothing else of the project running (B-3).
+     - The README, section Results.

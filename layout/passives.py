@@ -16,7 +16,7 @@ SIZES = {
     "C1":    {"kind": "cmim",  "w": 5.5,   "l": 5.5},
     "Cc":    {"kind": "cmim",  "w": 10.8,  "l": 10.8},
     "Ct1":   {"kind": "cmim",  "w": 21.3,  "l": 21.3},
-    "Ct2":   {"kind": "cmim",  "w": 8.0,  "l": 8.0},
+    "Ct2":   {"kind": "cmim",  "w": 8.5,  "l": 8.5},
     "Ro":    {"kind": "rppd",  "w": 2.0,   "l": 3.5},
     "Cd1":   {"kind": "cmim",  "w": 73.0,  "l": 73.0},
     "Cd2":   {"kind": "cmim",  "w": 73.0,  "l": 73.0},
