@@ -17,12 +17,12 @@ transistor switches, so no logic bench, Icarus reset test or OpenROAD flow appli
  VDD pin ─ Lvdd 1 nH ─ vddc ─┬──────────────┬──────────┬── 2 x 8 pF MIM ── core GND
                              L1 2.0 nH      L2 2.04 nH ├── 2 x 8 pF MIM ── Rdmp 9 ohm ── core GND
                              │  Rd, C1      │          Rc ── VCAS ── 2.4 pF MIM ── EMIT
-                             T1 ──── Cc ─── T2 ── Ct1 ──┬── RFOUT (50 ohm, 40 fF pad)
+                             T1 ──── Cc ─── T2 ── Ct1 ──┬── RFOUT pad (50 ohm, 2 kV diodes)
                              │                          Ct2, Ro ── core GND
                  M1 sg13_lv_nmos 256/0.25 um, gate VCAS (12 ohm)
                              │ QC
- RFIN ─ Lg 1.75 nH ─ IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
- (40 fF pad)                         │   │ EMIT
+ RFIN ─ Lg 2.0 nH ── IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
+ pad, 2 kV diodes                    │   │ EMIT
  IREF ─ Q2 replica + follower loop ─ Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
  EN ── inverter, IREF shunt              core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
 ```
@@ -37,7 +37,9 @@ The circuits, the layout and the sign-off configurations are listed below.
 
 | file | contents |
 |---|---|
-| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, Lg, L1, L2, bond wires, RF pads (estimate) |
+| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF pads, Lg, L1, L2, bond wires |
+| circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
+| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND`: the control pad, the same with an rppd and two diodes before CORE (drawn, not yet in the package) |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
@@ -47,14 +49,17 @@ The circuits, the layout and the sign-off configurations are listed below.
 | layout/iguma_core.py | the core's top cell: blocks placed, channel, buses, ports and labels |
 | layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2 and M1; resistor array, loop and enable; MIMs |
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
-| benches/*.sp | sparam, noise, function, enable, kick, loop: plain ngspice decks |
+| layout/iguma_pad.py, pad_netlist.py | the two pad cells, and their netlists with capacitance from the drawn metal (Magic cannot extract the kit's ESD diodes) |
+| layout/lef.py | LEF abstracts of the core and the pad cells, from their GDS, into build/lef/ |
+| benches/*.sp | sparam, noise, function, enable, kick, loop, pad_c: plain ngspice decks |
 | benches/model/*.sp | the model bench's decks: the stage's DC and S-parameter runs, the model LNA's S21, two-tone and single tone |
 | model/iguma_stage.va | the Verilog-A stage: Q1 and M1 as cubics, charges and access resistances |
 | iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
 | iguma/model.py, fit.py, netlist.py | the model bench: the stage found in the extracted core, de-embedded, fitted, and run in the package |
 | iguma/datasheet.py, sweeps.py | `make datasheet` (curves, Touchstone files, results tables) and the table of `make sweeps` |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
-| signoff/iguma.toml | the packaged LNA on the extracted core (kind models): every row, mismatch, circuit fault |
+| signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c |
+| signoff/iguma.toml | the packaged LNA on the extracted core and RF pads (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
 | sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
 
@@ -76,60 +81,67 @@ In the CI run at commit 85bdfc2, the kit's DRC deck found no violation, LVS matc
 and 9 ports, the extraction gave 757.1 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
+The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad
+(100 um x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east
+of it and the rails on Metal3 (VDD) and Metal4 (GND) at the east edge. The control pad
+iguma_pad_in (100 um x 100 um) adds the secondary stage below the pad, with CORE on Metal3 at the
+south edge. `make lef` writes the LEF abstracts of the three cells into build/lef/ (CLASS BLOCK,
+every port as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check
+judges them in both analog configurations.
+
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-f7a7f2d), on the **extracted** core, except iip3 and model_s21, which come from the **model**
-fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V 27 C;
-ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C and
-ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were SIGNOFF
-PASS for signoff/iguma_core.toml and SIGNOFF OPEN for signoff/iguma.toml, whose one open item is
-a planted fault that its row cannot catch (signoff/pending); the other three planted faults were
-caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
+b0e9086), on the **extracted** core and RF pads, except iip3 and model_s21, which come from the
+**model** fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V
+27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C
+and ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were
+SIGNOFF PASS for signoff/iguma_core.toml and signoff/iguma_pad.toml, and SIGNOFF OPEN for
+signoff/iguma.toml, whose one open item is a planted fault that its row cannot catch
+(signoff/pending); the other three planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 14.33 dB | 14.33 dB (tt) | met |
-| function: the same at every corner | at least 12 dB | 14.33 dB | 13.18 dB (ss_hot) | met |
-| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 14.27 dB | 12.94 dB (ss_hot) | met |
-| core_s21: the same, core configuration | at least 12 dB | 14.27 dB | 12.94 dB (ss_hot) | met |
-| s21_ripple | at most 2 dB | 0.18 dB | 0.48 dB (ss_hot) | met |
-| s11_max | at most -7 dB | -9.29 dB | -7.94 dB (ff_cold) | met |
-| k_min, 0.1-20 GHz | at least 1 | 1.178 | 1.064 (ss_cold) | met |
-| mu_min, 0.1-20 GHz | at least 1 | 1.072 | 1.061 (ff_cold) | met |
-| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 14.24 dB (sample 9) | met |
-| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.32 dB | 1.93 dB (ss_hot) | met |
-| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.25 dB | (tt only) | met |
+| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.97 dB | 13.97 dB (tt) | met |
+| function: the same at every corner | at least 12 dB | 13.97 dB | 12.95 dB (ss_hot) | met |
+| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.94 dB | 12.69 dB (ss_hot) | met |
+| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.11 dB | 12.57 dB (ss_hot) | met |
+| s21_ripple | at most 2 dB | 0.16 dB | 0.50 dB (ss_hot) | met |
+| s11_max | at most -7 dB | -9.15 dB | -7.57 dB (ff_cold) | met |
+| k_min, 0.1-20 GHz | at least 1 | 1.137 | 1.034 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | at least 1 | 1.087 | 1.047 (ss_cold) | met |
+| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.91 dB (sample 9) | met |
+| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.42 dB | 2.04 dB (ss_hot) | met |
+| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.34 dB | (tt only) | met |
 | settle: bias settling after EN | at most 1 us | 0.181 us | 0.221 us (ss_cold) | met |
 | power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.75 mW | (tt only) | met |
-| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.43 dBm | -5.05 dBm (ff_hot) | met |
-| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.005 dB | 0.014 dB (ss_hot) | met |
-| s22_max (project row) | at most -10 dB | -12.41 dB | -11.01 dB (ss_cold) | met |
-| ring (project row): kicks into T1 and VCAS | at most -40 dB | -82.2 dB | -77.5 dB (ss_cold) | met |
-| core_ground (project row) | at least 1 mV | 20.0 mV | 19.7 mV (ss_hot) | met |
+| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.84 dBm | -5.72 dBm (ff_hot) | met |
+| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.009 dB | 0.021 dB (ss_hot) | met |
+| s22_max (project row) | at most -10 dB | -12.91 dB | -12.30 dB (ss_cold) | met |
+| ring (project row): kicks into T1 and VCAS | at most -40 dB | -81.4 dB | -76.9 dB (ss_cold) | met |
+| core_ground (project row) | at least 1 mV | 19.2 mV | 19.1 mV (ss_hot) | met |
 | bias_loop (project row): kick into IREF | at most -40 dB | -126.0 dB | -82.3 dB (ss_hot) | met |
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
+| pad_c (project row): RF pad at 5.5 GHz, extracted | at most 150 fF | 140.7 fF | 143.4 fF (ss_hot) | met |
 
-The transistor figures are the same as in the CI runs at 85bdfc2, 1b8a8a9 and 3ee6f48; no circuit
-or layout has changed since. Other figures of the same run (enable bench, every corner): Q1 at
-5.33-5.61 mA (53.5-54.6 times IREF), IREF pin 0.489-0.722 V with EN high and 0.031-0.046 V with
-EN low, Q1's Vbc at most 0.372 V (ss_cold), supply current with EN low at most 0.093 uA
-(ff_hot). S21 at 5.5 GHz at tt 14.45 dB. Out of band (sparam, printed, no row): S21 -6.48 dB at
-0.9 GHz and -6.67 dB at 2.44 GHz at tt.
+The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
+(14.10 dB against 14.45 dB with the former 40 fF estimates) after Ct2 and Lg were retuned, over
+the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; both stand in signoff/pending and in
+doc/design_notes.rst (note 21). The control pad, the diode from EMIT to B, the HBM record and a
+second planted slip for iip3 are not built yet and are listed there too.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
-s11_max but not iip3, which stays above -12 dBm with it (a listed miss, doc/design_notes.rst,
-note 19). The transistor two-tone of `make sweeps` puts the model's IIP3 0.98 to 1.97 dB above
-the transistors' (doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20).
+s11_max but not iip3 (a listed miss, doc/design_notes.rst, note 19). The transistor two-tone of
+`make sweeps` at 1b8a8a9 put the model's IIP3 0.98 to 1.97 dB above the transistors'
+(doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20); it was not run again
+with the pads. Input 1-dB compression at 5.5 GHz on the transistors at 1b8a8a9 was -15.29 dBm at
+tt and -15.74 dBm at worst (ff_cold).
 
-The CI run at f7a7f2d took 29 min 53 s on this machine's 8 cores, with one or two other
-simulations sharing them. The last CI run, at db54882 (documents and the sweeps table changed,
-not the circuits, model or benches), gave the same figures and verdicts in 30 min 57 s with
-nothing else running, just over the 30-minute aim; the model bench and its fault make up most of
-the time added since 85bdfc2. Input 1-dB compression at 5.5 GHz on the transistors (`make sweeps`) is -15.29 dBm at tt
-and -15.74 dBm at worst (ff_cold).
+The CI run at b0e9086 took 17 min 1 s on this machine's 8 cores, in a clean clone with an empty
+HOME. It was not alone on the machine: for part of the run, up to four short ngspice runs of
+the HBM record that is still being built shared the cores.
 
 ## Commands
 
@@ -140,14 +152,16 @@ and -15.74 dBm at worst (ff_cold).
   configuration: `signoff run signoff/iguma_core.toml` (DRC, LVS, extraction, the core's row and
   own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
   corners on the extracted core, the mismatch samples and the circuit fault). This is the test
-  command that CI (.ci/run) runs.
+  command that CI (.ci/run) runs. Between the two, `signoff run signoff/iguma_pad.toml` signs off
+  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c).
 - `make model`: compiles model/iguma_stage.va with OpenVAF into build/model/ (CI does so before
   the sign-off).
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
   build/datasheet/.
 - `make sweeps`: the transistor two-tone at the five corners beside the model's, and input
   compression at tt, ss_hot, ff_cold and ff_hot; the table goes to doc/sweeps.rst.
-- `make layout`, `make picture`, `make crossings`.
+- `make layout` (core, pad cells and the pads' netlists), `make lef`, `make picture`,
+  `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice
 45, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict,
