@@ -88,5 +88,11 @@ sweeps: layout model
 	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot,ff_cold,ff_hot > build/sweeps.rst
 	mv build/sweeps.rst doc/sweeps.rst
 
+# ---- HBM record outside CI: every pin at +-2 kV, extracted core and RF pads at tt; doc/esd.rst ---
+esd: layout
+	signoff sim sweeps/iguma_esd.toml esd --corner tt --samples 0
+	$(PYTHON) -m iguma.esd table > build/esd.rst
+	mv build/esd.rst doc/esd.rst
+
 clean:
 	rm -rf build

@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------------------------
+# test_esd.py: known answers and bad inputs for iguma.esd
+# ----------------------------------------------------------------------------------------------
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from iguma import esd
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ---- waveforms -------------------------------------------------------------------------------
+def quiet_waves(n=2000, stop=400e-9):
+    """Every probed net at 0 V, time from 0 to stop."""
+    waves = {name: np.zeros(n) for name in esd.COLUMNS}
+    waves["time"] = np.linspace(0, stop, n)
+    return waves
+
+
+def write_waves(path, waves, names=esd.COLUMNS):
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.10e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---- peaks -----------------------------------------------------------------------------------
+@pytest.mark.parametrize("samples, expected", [
+    ([0.0, 3.0, -5.0, 1.0], -5.0),     # the negative peak is larger and comes second
+    ([0.0, -5.0, 3.0, 1.0], -5.0),     # and first
+    ([0.0, -3.0, 5.0, 1.0], 5.0),      # the positive peak is larger and comes second
+    ([0.0, 5.0, -3.0, 1.0], 5.0),      # and first
+])
+def test_extreme_keeps_the_sign_of_the_larger_peak(samples, expected):
+    assert esd.extreme(samples) == expected
+
+
+@pytest.mark.parametrize("samples, expected", [
+    ([-5.0, 1.0, 0.5], 1.0),
+    ([0.5, 1.0, -5.0], 1.0),
+])
+def test_peak_is_the_greatest_signed_sample(samples, expected):
+    assert esd.peak(samples) == expected
+
+
+@pytest.mark.parametrize("samples", [[], [0.0, np.nan, 1.0], [np.inf]])
+def test_peaks_refuse_garbled_samples(samples):
+    with pytest.raises(esd.EsdError):
+        esd.extreme(samples)
+    with pytest.raises(esd.EsdError):
+        esd.peak(samples)
+
+
+def test_gate_peak_takes_the_worst_terminal_at_any_time():
+    waves = quiet_waves()
+    waves[esd.NET["enc"]][100] = 2.5            # Mip's gate
+    waves[esd.NET["vddc"]][100] = 0.5           # 2.0 V to source and bulk
+    waves[esd.NET["enb"]][300] = -3.0           # 3.0 V to drain, later
+    value, terminal, k = esd.gate_peak(waves, "Mip")
+    assert (value, terminal, k) == (pytest.approx(3.0), "drain", 300)
+
+
+def test_figures_of_a_known_case():
+    waves = quiet_waves()
+    case = esd.Case("RFIN", -1, "floating")
+    waves["rfin"][50], waves["rfin"][60] = 4.0, -8.5
+    waves[esd.NET["b"]][70] = -2.0              # Q1 reverse 2.0 V, past the limit
+    waves[esd.NET["bq2"]][80] = 0.5             # Q2 forward only
+    waves[esd.NET["g1"]][90] = 1.2              # M1 1.2 V, within the limit
+    row = esd.figures(waves, case)
+    assert row["pad_v"] == -8.5
+    assert row["vbe_q1_v"] == pytest.approx(2.0)
+    assert row["vbe_q2_v"] == pytest.approx(0.0)
+    assert (row["worst_gate"], row["worst_gate_v"]) == ("M1", pytest.approx(1.2))
+    assert row["causes"].startswith("Q1 reverse base-emitter 2.00 V") and "M1" not in row["causes"]
+    assert not esd.passes(row) and row["at_end"] == ""
+
+
+def test_a_peak_at_the_end_of_the_run_is_named():
+    waves = quiet_waves()
+    waves[esd.NET["b"]][-1] = -1.0
+    row = esd.figures(waves, esd.Case("RFIN", +1, "grounded"))
+    assert row["at_end"] == "Q1 reverse base-emitter" and esd.passes(row)
+
+
+# ---- waveform file ---------------------------------------------------------------------------
+def test_read_waves_returns_each_column_by_name(tmp_path):
+    waves = quiet_waves()
+    waves["rfin"] = np.linspace(0, 1, len(waves["time"]))
+    read = esd.read_waves(write_waves(tmp_path / "hbm.dat", waves))
+    assert read["rfin"][-1] == pytest.approx(1.0) and set(read) == set(esd.COLUMNS)
+
+
+def test_read_waves_refuses_a_missing_file(tmp_path):
+    with pytest.raises(esd.EsdError, match="no such file"):
+        esd.read_waves(tmp_path / "hbm.dat")
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda lines: lines[:1] + [lines[1].replace("0.0000000000e+00", "nan", 1)] + lines[2:],
+     "not finite"),
+    (lambda lines: lines[:5] + ["0.0 garbled"] + lines[6:], "fields"),
+    (lambda lines: lines[:5] + [lines[5].replace("0.0000000000e+00", "x.y", 1)] + lines[6:],
+     "not a number"),
+    (lambda lines: [lines[0].replace("p_enb", "p_other")] + lines[1:], "lacks p_enb"),
+    (lambda lines: lines[:100], "rows"),
+    (lambda lines: lines[:1] + lines[1:][::-1], "time does not increase"),
+    (lambda lines: [], "empty"),
+])
+def test_read_waves_refuses_a_garbled_file(tmp_path, damage, words):
+    path = write_waves(tmp_path / "hbm.dat", quiet_waves())
+    path.write_text("\n".join(damage(path.read_text().splitlines())))
+    with pytest.raises(esd.EsdError, match=words):
+        esd.read_waves(path)
+
+
+# ---- netlists --------------------------------------------------------------------------------
+PACKAGE = """.include iguma_core.spice
+.include iguma_pad.spice
+.subckt iguma RFIN RFOUT EN IREF VDD GND
+Xcore  IN EMIT T1 T2 RFOUT enc IREF vddc gndc  iguma_core
+XPen   EN enc vddc gndc  iguma_pad_in
+.ends iguma
+"""
+SCHEMATIC = ".subckt iguma_stage B EMIT T1 VCAS QC GND\n.ends\n" \
+            ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND\n.ends iguma_core\n"
+EXTRACTED = ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND\n" \
+            "X2 qc xst_g1 T1 GND sg13_lv_nmos w=4u l=0.25u\n" \
+            "X3 xbi_enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u\n" \
+            "X4 xbi_x xbi_g VDD VDD sg13_lv_pmos w=4u l=0.5u\n" \
+            "X5 IREF xbi_bq2 GND GND npn13g2 nx=1\n" \
+            "X6 qc b EMIT GND npn13g2 nx=5\n.ends iguma_core\n"
+
+
+def probe_targets(lines):
+    return {line.split()[1]: line.split()[2] for line in lines.splitlines()[1:]}
+
+
+def test_probes_follow_the_package_and_the_core_view():
+    schematic = probe_targets(esd.probes(PACKAGE, SCHEMATIC))
+    assert schematic["p_enc"] == "xdut.enc"              # behind the pad cell
+    assert schematic["p_irefc"] == "iref"                # straight from the pin
+    assert schematic["p_gndc"] == "xdut.gndc"
+    assert schematic["p_g1"] == "xdut.xcore.xst.g1"
+    extracted = probe_targets(esd.probes(PACKAGE, EXTRACTED))
+    assert extracted["p_g1"] == "xdut.xcore.xst_g1" and extracted["p_bq2"] == "xdut.xcore.xbi_bq2"
+
+
+def test_an_extracted_core_without_a_probed_label_is_refused():
+    with pytest.raises(esd.EsdError, match="xbi_enb"):
+        esd.core_view(EXTRACTED.replace("xbi_enb", "net_7"))
+
+
+def test_package_leaves_out_the_cells_that_signoff_supplies(monkeypatch, tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "iguma.spice").write_text(PACKAGE)
+    monkeypatch.setattr(esd, "ROOT", tmp_path)
+    text = esd.package(SCHEMATIC + ".subckt iguma_pad PAD VDD GND\n.ends\n")
+    assert "* iguma_core.spice from signoff" in text and "* iguma_pad.spice from signoff" in text
+    text = esd.package(SCHEMATIC)
+    assert f".include {tmp_path / 'circuits' / 'iguma_pad.spice'}" in text
+
+
+def test_self_heating_is_turned_off_in_every_npn13g2():
+    text = esd.without_self_heating(EXTRACTED)
+    assert sum(line.endswith(" selft=0") for line in text.splitlines()) == 2
+    assert "sg13_lv_nmos w=4u l=0.25u selft" not in text
+    with pytest.raises(esd.EsdError):
+        esd.without_self_heating(".subckt x a b\n.ends\n")
+
+
+# ---- record ----------------------------------------------------------------------------------
+def write_record(folder, drop=None, garble=None):
+    rows = []
+    for case in esd.cases():
+        if not case.applies:
+            continue
+        row = esd.figures(quiet_waves(), case)
+        row.update(self_heating="on", first_stop_ns="")
+        rows.append(row)
+    rows = [r for r in rows if (r["pin"], r["polarity"], r["vdd"]) != drop]
+    if garble:
+        rows[0]["vbe_q1_v"] = garble
+    with open(folder / esd.RESULTS, "w", newline="") as out:
+        writer = csv.DictWriter(out, fieldnames=esd.FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    (folder / esd.RUN_NOTE).write_text(
+        "corner = tt\ncore = extracted\ncells = iguma_core (extracted by Magic)\ncommit = 0000000\n"
+        "changed = \ncases = 18\nfailed = 0\nseconds = 40\nparallel = 4\n")
+
+
+def test_a_quiet_record_passes_every_case(tmp_path):
+    write_record(tmp_path)
+    rows = esd.read_results(tmp_path / esd.RESULTS)
+    text = esd.table(rows, esd.read_note(tmp_path / esd.RUN_NOTE))
+    assert "Every case passes." in text and text.count("| pass ") == 18 and "not run" in text
+
+
+@pytest.mark.parametrize("drop, garble, words", [
+    (("EN", "-", "grounded"), None, "1 cases missing"),
+    (None, "garbled", "not a number"),
+])
+def test_an_incomplete_or_garbled_record_fails(tmp_path, drop, garble, words):
+    write_record(tmp_path, drop, garble)
+    with pytest.raises(esd.EsdError, match=words):
+        esd.read_results(tmp_path / esd.RESULTS)
+
+
+def test_the_table_command_fails_without_a_run(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "iguma.esd", "table", "--runs", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2 and run.stdout == "" and "no such file" in run.stderr
+
+
+def test_the_run_command_refuses_to_run_outside_signoff():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, "-m", "iguma.esd", "run"], cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2 and "runs under signoff" in run.stderr
+
+
+def test_a_miss_is_written_with_its_cause(tmp_path):
+    write_record(tmp_path)
+    path = tmp_path / esd.RESULTS
+    lines = path.read_text().splitlines()
+    rows = list(csv.DictReader(lines))
+    rows[0].update(vbe_q1_v="2.0000", causes="Q1 reverse base-emitter 2.00 V at 11.0 ns: emitter "
+                                             "+0.00 V, base -2.00 V")
+    with open(path, "w", newline="") as out:
+        writer = csv.DictWriter(out, fieldnames=esd.FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    text = esd.table(esd.read_results(path), esd.read_note(tmp_path / esd.RUN_NOTE))
+    assert "1 of 18 cases miss" in text and "  - Q1 reverse base-emitter 2.00 V at 11.0 ns" in text
+    assert text.count("| miss ") == 1
+
+
+def test_cell_views_name_each_cell_once():
+    text = "* iguma_core, extracted by Magic\n.subckt iguma_core\n.ends\n" \
+           "* iguma_pad, extracted by the project\n* iguma_pad\n.subckt iguma_pad\n.ends\n"
+    assert esd.cell_views(text) == "iguma_core (extracted by Magic), iguma_pad (extracted by the project)"
+    assert esd.cell_views("* iguma_core\n.subckt iguma_core\n.ends\n") == "iguma_core (schematic)"

@@ -57,6 +57,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
 | iguma/model.py, fit.py, netlist.py | the model bench: the stage found in the extracted core, de-embedded, fitted, and run in the package |
 | iguma/datasheet.py, sweeps.py | `make datasheet` (curves, Touchstone files, results tables) and the table of `make sweeps` |
+| iguma/esd.py, benches/esd/hbm.sp, sweeps/iguma_esd.toml | `make esd`: the HBM record of every pin at +-2 kV, outside CI (doc/esd.rst) |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
 | signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c |
 | signoff/iguma.toml | the packaged LNA on the extracted core and RF pads (kind models): every row, mismatch, circuit fault |
@@ -128,8 +129,9 @@ signoff/iguma.toml, whose one open item is a planted fault that its row cannot c
 The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
 (14.10 dB against 14.45 dB with the former 40 fF estimates) after Ct2 and Lg were retuned, over
 the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; both stand in signoff/pending and in
-doc/design_notes.rst (note 21). The control pad, the diode from EMIT to B, the HBM record and a
-second planted slip for iip3 are not built yet and are listed there too.
+doc/design_notes.rst (note 21). The control pad, the diode from EMIT to B and a second planted
+slip for iip3 are not built yet and are listed there too. The HBM record (`make esd`,
+doc/esd.rst) misses in 14 of its 18 cases, mostly because of those missing parts.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
