@@ -431,7 +431,7 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        secondary stage is drawn, but its antenna diodes are no clamps (43-55 kohm of series
        resistance) and stall the enable transient at 85 C, so it is not yet in the package; MOS
        drain junctions simulate in their place. The diode from EMIT to B is not built
-       (design notes 22). The HBM record shows the misses that follow.
+       (design notes 22). The HBM record (doc/esd.rst) lists what still misses.
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
        ``make esd`` at b0e9086 (doc/esd.rst): 14 of 18 cases miss; signoff/pending rows
        pads_control, base_clamp and hbm_record.
