@@ -156,9 +156,11 @@ def figures(waves, case):
         if value > GATE_MAX:
             gate, terminals = GATES[device]
             net = terminals[terminal]
+            rail = waves[NET["vddc"]][k] - waves[NET["gndc"]][k]
             causes.append(f"{device} gate to {terminal} {value:.2f} V {when(k)}: "
                           f"gate ({gate}) {waves[NET[gate]][k]:+.2f} V, {net} "
-                          f"{waves[NET[net]][k]:+.2f} V, zap {waves[ZAP_CURRENT][k]:+.2f} A")
+                          f"{waves[NET[net]][k]:+.2f} V, core rail {rail:+.2f} V, "
+                          f"zap {waves[ZAP_CURRENT][k]:+.2f} A")
     row["worst_gate"], row["worst_gate_v"] = worst
     row["at_end"] = "; ".join(at_end)
     row["causes"] = "; ".join(causes)
@@ -457,7 +459,7 @@ def grid(header, rows):
 
 
 NET_NAMES = [
-    ("vddc, gndc", "the core's supply and ground, behind the bond wires"),
+    ("vddc, gndc", "the core's supply and ground, behind the bond wires; core rail is vddc - gndc"),
     ("emit, b", "Q1's emitter and base"),
     ("bq2", "Q2's base (its emitter is gndc)"),
     ("g1, qc, t1", "M1's gate, source and drain"),
@@ -528,8 +530,8 @@ def table(rows, note):
             "The table gives each case's peaks. The pad voltage is the zapped pin's, with its "
             "sign. A reverse base-emitter voltage is the emitter's less the base's, so a figure "
             "at or below zero means that the junction was never reverse biased. The gate figure "
-            "is the largest magnitude of V(gate) - V(terminal) for any thin-oxide device (M1, M3, Mp1, Mp3, "
-            "Mip, Min, Msh) against its source, drain or bulk.", ""]
+            "is the largest magnitude of V(gate) - V(terminal) for any thin-oxide device (M1, M3, "
+            "Mp1, Mp3, Mip, Min, Msh) against its source, drain or bulk.", ""]
     body = []
     for c in cases():
         key = (c.pin, "+" if c.polarity > 0 else "-", c.vdd)

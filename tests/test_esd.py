@@ -245,5 +245,6 @@ def test_a_miss_is_written_with_its_cause(tmp_path):
 def test_cell_views_name_each_cell_once():
     text = "* iguma_core, extracted by Magic\n.subckt iguma_core\n.ends\n" \
            "* iguma_pad, extracted by the project\n* iguma_pad\n.subckt iguma_pad\n.ends\n"
-    assert esd.cell_views(text) == "iguma_core (extracted by Magic), iguma_pad (extracted by the project)"
+    assert esd.cell_views(text) == ("iguma_core (extracted by Magic), "
+                                    "iguma_pad (extracted by the project)")
     assert esd.cell_views("* iguma_core\n.subckt iguma_core\n.ends\n") == "iguma_core (schematic)"
