@@ -8,6 +8,7 @@ PADS       := signoff/iguma_pad.toml
 CROSSINGS  := crossings/iguma_crossings.toml
 SWEEPS     := sweeps/iguma_sweeps.toml
 BENCHES    := sparam noise function enable kick loop model
+JOBS       ?= $(shell nproc)
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # ---- crossings: each block's shortest bench beyond the five corners ------------------------------
@@ -45,9 +46,9 @@ model:
 	mkdir -p build/model
 	openvaf model/iguma_stage.va -o build/model/iguma_stage.osdi
 
-# ---- every bench at tt, extracted core -----------------------------------------------------------
+# ---- every bench at tt, extracted core, in one call that shares the cores ------------------------
 sim: layout model
-	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # ---- the test command: tests, then the whole sign-off of each configuration ----------------------
 test: pytest signoff
