@@ -6,18 +6,22 @@
 .include iguma_coil.spice
 .include iguma_core.spice
 .include iguma_pad.spice
+.include iguma_pad_in.spice
 
 * Emitter downbonds' inductance against their nominal length (crossings set 0.8 and 1.2)
 .param le_scale=1
 
 .subckt iguma RFIN RFOUT EN IREF VDD GND
-Xcore  IN EMIT T1 T2 RFOUT EN IREF vddc gndc  iguma_core
+Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core
 
-* ---- RF pads ---------------------------------------------------------------------------------
-* The drawn pads with the kit's 2 kV diodes, about 140 fF each at 5.5 GHz; their diodes return to
-* the core's rails behind the bond wires. EN and IREF still reach the core without a pad cell.
+* ---- pads ------------------------------------------------------------------------------------
+* The drawn pads with the kit's 2 kV diodes, about 140 fF each at 5.5 GHz on the RF ports; their
+* diodes return to the core's rails behind the bond wires. EN and IREF reach the core's gates
+* only through the control pad's Rs and secondary clamps.
 XPi    RFIN  vddc gndc        iguma_pad
 XPo    RFOUT vddc gndc        iguma_pad
+XPen   EN   enc   vddc gndc   iguma_pad_in
+XPir   IREF irefc vddc gndc   iguma_pad_in
 
 * ---- coils -----------------------------------------------------------------------------------
 XLg    RFIN IN     iguma_coil l=2.0n  q=12

@@ -43,21 +43,29 @@ BAR_INSET    = 0.5               # via stacks end short of a bar's ends
 BAR_STACK    = 5.8               # length of the GND bar's stack, clear of the VDD riser
 
 # ---- secondary stage of the control pad, um (in the band) -------------------------------------
-# Its Activ keeps 11.2 um from the pad's opening too, which puts the small diodes and both ties
-# south-east of the octagon's corner; Rs is poly and may sit closer.
+# Its Activ keeps 11.2 um from the pad's opening too, which puts both MOS devices and the ties
+# south-east of the octagon's corner; Rs is poly and may sit closer. The nmos stands north of the
+# CORE strip and the pmos south of it, each with its drains on the strip.
 RS_W, RS_L   = 4.0, 6.0          # rppd, about 407 ohm
 RS_AT        = (48.0, 10.0)      # south-west corner of the body, laid east-west
-ANTENNA      = 2.0               # side of both small diodes
-DANTENNA_X   = 67.0
-DPANTENNA_X  = 72.0
-ANTENNA_Y    = 10.0
-WELL         = (71.5, 5.0, 77.0, 15.0)   # NWell around the dpantenna and its tie
-NTAP         = (75.5, 5.5, 14.5)         # x, y span of the NWell tie, 1 um wide
+MOS_W, MOS_FINGERS = 10.0, 8
+MOS_L        = 0.13
+MOS_X        = 67.0              # west end of both devices' Activ
+NMOS_Y       = 14.2              # Activ's south edge, 0.22 um of Metal1 space above the strip
+PMOS_Y       = 8.45              # Activ's south edge, drains 0.32 um short of the strip
+FINGER_PITCH = 0.51              # of the kit's PCell at l 0.13 um
+POLY_BAR     = 0.42              # gates joined beyond their 0.18 um end cap
+CORE_STRIP_END = 71.6           # east end of the Metal1 from Rs's east head
+WELL         = (66.5, 5.0, 77.0, 10.5)   # NWell around the pmos and its tie
+NTAP         = (75.5, 5.5, 9.5)          # x, y span of the NWell tie, 1 um wide
 PTAP         = (70.0, 16.5, 86.0, 18.5)
 PAD_TAP      = (38.0, 8.0, 46.0, 16.0)   # TopMetal1 down to Metal1 beside Rs
 CORE_PORT    = (55.0, 58.5)      # Metal3 to the south edge
 VDD_BAND     = (5.5, 9.0)        # Metal3 from the NWell tie to the VDD riser
-M1_GROW      = 0.05              # Metal1 around each small diode (M1.c1)
+
+# Kept free for the 20-50 um sg13_lv_nmos from CORE to GND that a rail-clamp trigger will gate:
+# Activ may stand anywhere in this box, with its drains up to the CORE strip.
+TRIGGER_ROOM = (59.0, 1.0, 66.0, 9.7)
 
 
 def um(value):
@@ -134,8 +142,41 @@ def draw_primary(cell, base):
 
 
 # ----------------------------------------------------------------------------------------------
-# Secondary stage of the control pad: Rs, then a diode to each rail at CORE
+# Secondary stage of the control pad: Rs, then a gate-tied MOS device to each rail at CORE
 # ----------------------------------------------------------------------------------------------
+# The PCell's strips alternate source and drain from a source at its west end. The gates are
+# joined by a poly bar on the side away from CORE, contacted under a Metal1 bar that also joins
+# the sources; the drains run on in Metal1 to the CORE strip.
+def clamp(cell, kind, x, y, core_y):
+    layout = cell.layout()
+    place(cell, pcell(layout, kind, w=um(MOS_W), l=um(MOS_L), ng=str(MOS_FINGERS)), x, y)
+    height = MOS_W / MOS_FINGERS
+    north = core_y < y
+    if north:
+        bar = (y + height + 0.18, y + height + 0.18 + POLY_BAR)
+    else:
+        bar = (y - 0.18 - POLY_BAR, y - 0.18)
+    middle = (bar[0] + bar[1]) / 2
+
+    # ---- gates: poly bar, a contact over each finger ----------------------------------------
+    gates = [x + 0.34 + FINGER_PITCH * k for k in range(MOS_FINGERS)]
+    rect(cell, "GatPoly", gates[0] - 0.1, bar[0], gates[-1] + MOS_L + 0.1, bar[1])
+    for gate in gates:
+        centre = gate + MOS_L / 2
+        rect(cell, "Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+    rail = (middle - 0.14, middle + 0.14)
+    strips = [x + 0.07 + FINGER_PITCH * i for i in range(MOS_FINGERS + 1)]
+    rect(cell, "Metal1", strips[0], rail[0], strips[-1] + 0.16, rail[1])
+
+    # ---- sources to the bar, drains to the CORE strip ---------------------------------------
+    for i, strip in enumerate(strips):
+        if i % 2 == 0:
+            rect(cell, "Metal1", strip, y + height / 2, strip + 0.16, rail[0 if north else 1])
+        else:
+            rect(cell, "Metal1", strip, y + height / 2, strip + 0.16, core_y)
+    return (strips[0], rail[0], strips[-1] + 0.16, rail[1])
+
+
 def draw_secondary(cell, vdd_comb, gnd_comb):
     layout = cell.layout()
 
@@ -151,27 +192,29 @@ def draw_secondary(cell, vdd_comb, gnd_comb):
     via(cell, "Metal1", "TopMetal1", x1, y1, x2, y2)
     rect(cell, "Metal1", x2 - 1.0, west.bottom, west.right, west.top)
 
-    # ---- CORE: Rs's east head, both small diodes, down to Metal3 ----------------------------
-    place(cell, pcell(layout, "dantenna", w=um(ANTENNA), l=um(ANTENNA)), DANTENNA_X, ANTENNA_Y)
-    place(cell, pcell(layout, "dpantenna", w=um(ANTENNA), l=um(ANTENNA)), DPANTENNA_X, ANTENNA_Y)
-    rect(cell, "Metal1", east.left, east.bottom, DPANTENNA_X + ANTENNA - 0.2 + M1_GROW, east.top)
-    for x in (DANTENNA_X, DPANTENNA_X):
-        rect(cell, "Metal1", x + 0.2 - M1_GROW, ANTENNA_Y + 0.2 - M1_GROW,
-             x + ANTENNA - 0.2 + M1_GROW, ANTENNA_Y + ANTENNA - 0.2 + M1_GROW)
+    # ---- CORE: Rs's east head along a Metal1 strip between the devices, down to Metal3 --------
+    rect(cell, "Metal1", east.left, east.bottom, CORE_STRIP_END, east.top)
     via(cell, "Metal1", "Metal3", CORE_PORT[0], east.bottom, CORE_PORT[1], east.top)
     rect(cell, "Metal3", CORE_PORT[0], 0.0, CORE_PORT[1], east.top)
+    ground_rail = clamp(cell, "nmos", MOS_X, NMOS_Y, east.top)
+    supply_rail = clamp(cell, "pmos", MOS_X, PMOS_Y, east.bottom)
 
-    # ---- VDD: the dpantenna's well, tied at its east end, to the VDD riser -------------------
+    # ---- VDD: the pmos's well, tied at its east end, to the VDD riser ------------------------
+    # pSD covers the pmos's poly bar, which would otherwise cross the PCell's pSD edge.
     x, y1, y2 = NTAP
     place(cell, pcell(layout, "ntap1", w="1u", l=um(y2 - y1)), x, y1)
     rect(cell, "NWell", *WELL)
+    rect(cell, "pSD", MOS_X - 0.18, supply_rail[1] - 0.25, MOS_X + FINGER_PITCH * MOS_FINGERS + 0.18,
+         PMOS_Y + MOS_W / MOS_FINGERS + 0.3)
+    rect(cell, "Metal1", supply_rail[2] - 0.2, supply_rail[1], x + 0.2, supply_rail[3])
     via(cell, "Metal1", "Metal3", x, VDD_BAND[0], x + 1.0, VDD_BAND[1])
     rect(cell, "Metal3", x, VDD_BAND[0], WIDTH, VDD_BAND[1])
     rect(cell, "Metal3", vdd_comb.left, VDD_BAND[0], WIDTH, vdd_comb.bottom)
 
-    # ---- GND: a substrate tie north of the small diodes, to the GND riser --------------------
+    # ---- GND: a substrate tie north of the nmos, to the GND riser -----------------------------
     x1, y1, x2, y2 = PTAP
     place(cell, pcell(layout, "ptap1", w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
+    rect(cell, "Metal1", x1 + 0.3, ground_rail[1], ground_rail[2], y1 + 0.3)
     via(cell, "Metal1", "Metal4", x1, y1, x2, y2)
     rect(cell, "Metal4", x1, y1, WIDTH, y2)
     rect(cell, "Metal4", gnd_comb.left, y1, WIDTH, gnd_comb.bottom)

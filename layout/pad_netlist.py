@@ -3,7 +3,8 @@
 # pad_netlist.py: extracted netlists of the pad cells from their GDS
 # ----------------------------------------------------------------------------------------------
 # Magic cannot extract the kit's ESD diodes, so the pad cells are extracted here: devices are
-# recognised by the kit's marker layers and capacitances are worked out from the drawn metal with
+# recognised by the kit's marker layers, MOS devices by their gates, and capacitances are worked
+# out from the drawn metal with
 # the nominal coefficients of the kit's Magic rules, in Magic's manner (area to the first
 # conductor below, fringe beside each edge, coupling between neighbours on one layer).
 import argparse
@@ -19,12 +20,13 @@ TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
 # ---- layers (GDS layer, datatype) -------------------------------------------------------------
 ACTIV          = (1, 0)
+GATPOLY        = (5, 0)
 CONT           = (6, 0)
 PSD            = (14, 0)
 NWELL          = (31, 0)
+THICK_OXIDE    = (44, 0)
 POLY_RES       = (128, 0)
 RECOG_ESD      = (99, 30)
-RECOG_DIODE    = (99, 31)
 TEXT_DATATYPE  = 25
 
 # metals from the bottom up: name, layer, via to the next, name in the Magic rules
@@ -119,19 +121,26 @@ class Drawing:
             return l2n.make_layer(self.layout.layer(*spec), f"layer{spec[0]}_{spec[1]}")
 
         # ---- diffusion and wells: the n+ in an NWell ties it, other diffusion is an island ----
+        # A gate splits the diffusion under it into source and drain.
         activ, psd = drawn(ACTIV), drawn(PSD)
+        self.poly = drawn(GATPOLY)
+        self.psd = psd
+        self.thick_oxide = drawn(THICK_OXIDE)
         self.nwell = drawn(NWELL)
+        self.gate = activ & self.poly
         self.tie = activ & self.nwell - psd
-        self.diffusion = activ - self.tie
+        self.diffusion = activ - self.tie - self.poly
         self.substrate_tie = activ & psd - self.nwell
+        l2n.register(self.gate, "gate")
         l2n.register(self.tie, "tie")
         l2n.register(self.diffusion, "diffusion")
         contact = drawn(CONT)
-        for layer in (self.nwell, self.tie, self.diffusion, contact):
+        for layer in (self.nwell, self.tie, self.diffusion, self.poly, contact):
             l2n.connect(layer)
         l2n.connect(self.tie, self.nwell)
         l2n.connect(self.tie, contact)
         l2n.connect(self.diffusion, contact)
+        l2n.connect(self.poly, contact)
 
         # ---- metals, their labels and vias ----------------------------------------------
         self.metals = []
@@ -219,21 +228,51 @@ def resistors(drawing, substrate):
     return found
 
 
-def antenna_diodes(drawing, substrate):
-    """dpantenna is p+ in an NWell (anode, well), dantenna n+ on the substrate (substrate, n+)."""
-    found = []
-    for polygon in drawing.marker(RECOG_DIODE).each():
-        marked = db.Region(polygon.bbox())
-        diffusion = (drawing.diffusion & marked).bbox()
-        point = db.DPoint(um(diffusion.center().x), um(diffusion.center().y))
-        net = drawing.net_at(drawing.diffusion, point)
-        if (drawing.nwell & marked).is_empty():
-            nodes, model = [substrate, net], "dantenna"
+def mos_devices(drawing, substrate):
+    """Gate poly over Activ: sg13_lv_pmos inside an NWell (under pSD), sg13_lv_nmos outside.
+    The fingers of one Activ island that share their gate and their two diffusion nets are one
+    device, with w their sum and ng their count; a diffusion net that is also the bulk is the
+    source. Terminals in the kit's order d g s b."""
+    fingers = defaultdict(list)
+    for polygon in drawing.gate.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise ExtractionError(f"the gate at {box.center().to_dtype(DBU)} um is not a rectangle")
+        centre = box.center()
+        at = db.DPoint(um(centre.x), um(centre.y))
+        spot = db.Region(db.Box(centre, centre).enlarged(1, 1))
+        if not (spot & drawing.thick_oxide).is_empty():
+            raise ExtractionError(f"the gate at {at} um is thick oxide, which this extraction does not know")
+        if (spot & drawing.nwell).is_empty():
+            model, bulk = "sg13_lv_nmos", substrate
+        elif (spot & drawing.psd).is_empty():
+            raise ExtractionError(f"the gate at {at} um stands in an NWell without pSD")
         else:
-            nodes, model = [net, drawing.net_at(drawing.nwell, point)], "dpantenna"
-        if None in nodes:
-            raise ExtractionError(f"the terminals of the {model} at {point} um were not found")
-        found.append((nodes, model, {"w": um(diffusion.width()), "l": um(diffusion.height())}))
+            model, bulk = "sg13_lv_pmos", drawing.net_at(drawing.nwell, at)
+
+        # the channel runs across the gate, between diffusion on two opposite sides
+        step = 10
+        across_x = [db.DPoint(um(box.left - step), at.y), db.DPoint(um(box.right + step), at.y)]
+        across_y = [db.DPoint(at.x, um(box.bottom - step)), db.DPoint(at.x, um(box.top + step))]
+        for points, length, width in ((across_x, box.width(), box.height()), (across_y, box.height(), box.width())):
+            sides = [drawing.net_at(drawing.diffusion, point) for point in points]
+            if all(sides):
+                break
+        else:
+            raise ExtractionError(f"the gate at {at} um has no source and drain on opposite sides")
+        gate = drawing.net_at(drawing.poly, at)
+        if not (gate and bulk):
+            raise ExtractionError(f"the gate or bulk of the {model} at {at} um was not found")
+        key = (model, gate, bulk, frozenset(sides), length)
+        fingers[key].append(width)
+
+    found = []
+    for (model, gate, bulk, sides, length), widths in sorted(fingers.items(), key=lambda item: str(item[0])):
+        if len(sides) != 2:
+            raise ExtractionError(f"the {model} on gate {gate} has its source tied to its drain")
+        source, drain = sorted(sides, key=lambda net: (net != bulk, net != gate, net))
+        size = {"w": um(sum(widths)), "l": um(length), "ng": len(widths)}
+        found.append(([drain, gate, source, bulk], model, size))
     return found
 
 
@@ -311,7 +350,7 @@ def ports_of(schematic, name):
 def extract(gds, name, schematic, rules):
     drawing = Drawing(gds, name)
     substrate = substrate_net(drawing)
-    found = esd_diodes(drawing) + resistors(drawing, substrate) + antenna_diodes(drawing, substrate)
+    found = esd_diodes(drawing) + resistors(drawing, substrate) + mos_devices(drawing, substrate)
     ports = ports_of(schematic, name)
     labelled = {drawing.name(net) for net in drawing.nets}
     if missing := [port for port in ports if port not in labelled]:
@@ -321,7 +360,7 @@ def extract(gds, name, schematic, rules):
 
 
 def write(path, gds, name, ports, found, caps):
-    prefixes = {"rppd": "XR", "dantenna": "XA", "dpantenna": "XA"}
+    prefixes = {"rppd": "XR", "sg13_lv_nmos": "XM", "sg13_lv_pmos": "XM"}
     counts = defaultdict(int)
     lines = [f"* {name}, generated by layout/pad_netlist.py from {gds}: do not edit",
              "* devices from the kit's markers; capacitance from the drawn metal with the nominal",
@@ -330,7 +369,7 @@ def write(path, gds, name, ports, found, caps):
     for nodes, model, size in found:
         prefix = prefixes.get(model, "XD")
         counts[prefix] += 1
-        sizes = " ".join(f"{key}={value:.4g}u" for key, value in size.items())
+        sizes = " ".join(f"{key}={value}" if key == "ng" else f"{key}={value:.4g}u" for key, value in size.items())
         lines.append(f"{prefix}{counts[prefix]:<3} {' '.join(nodes):<20} {model} {sizes}".rstrip())
     lines += ["", "* ---- wiring capacitance"]
     total = 0.0

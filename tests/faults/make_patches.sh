@@ -46,8 +46,8 @@ collector in the stage, is left out of the core's layout script, a slip a design
 when editing the channel. The replica's collector is then open, and lvs must fail."
 
 # ---- the emitter tied to the core's ground ------------------------------------------------------
-plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT EN IREF vddc gndc  iguma_core' \
-'Xcore  IN gndc T1 T2 RFOUT EN IREF vddc gndc  iguma_core' emitter_to_core_ground \
+plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core' \
+'Xcore  IN gndc T1 T2 RFOUT enc irefc vddc gndc  iguma_core' emitter_to_core_ground \
 "The core's EMIT port is tied to the core's ground net in the package netlist, a slip a designer
 could make when wiring the core: Q1's emitter then returns through the six ground downbonds that
 it shares with everything else, and the three emitter downbonds hang from an open net. Le, the

@@ -37,9 +37,9 @@ The circuits, the layout and the sign-off configurations are listed below.
 
 | file | contents |
 |---|---|
-| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF pads, Lg, L1, L2, bond wires |
+| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, Lg, L1, L2, bond wires |
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
-| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND`: the control pad, the same with an rppd and two diodes before CORE (drawn, not yet in the package) |
+| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
@@ -60,7 +60,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | iguma/esd.py, benches/esd/hbm.sp, sweeps/iguma_esd.toml | `make esd`: the HBM record of every pin at +-2 kV, outside CI (doc/esd.rst) |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
 | signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c |
-| signoff/iguma.toml | the packaged LNA on the extracted core and RF pads (kind models): every row, mismatch, circuit fault |
+| signoff/iguma.toml | the packaged LNA on the extracted core and pads (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
 | sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
 
@@ -85,10 +85,12 @@ LU.b and 0 wide-metal spacing violations.
 The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad
 (100 um x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east
 of it and the rails on Metal3 (VDD) and Metal4 (GND) at the east edge. The control pad
-iguma_pad_in (100 um x 100 um) adds the secondary stage below the pad, with CORE on Metal3 at the
-south edge. `make lef` writes the LEF abstracts of the three cells into build/lef/ (CLASS BLOCK,
-every port as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check
-judges them in both analog configurations.
+iguma_pad_in (100 um x 100 um) adds the secondary stage below the pad, Rs and the two MOS clamps
+on either side of a Metal1 CORE strip, with CORE on Metal3 at the south edge; the band keeps room
+west of the pmos for a third device. layout/pad_netlist.py recognises the ESD diodes and the rppd
+by the kit's markers and the MOS devices by their gates. `make lef` writes the LEF abstracts of
+the three cells into build/lef/ (CLASS BLOCK, every port as a PIN on its labelled metal, the rest
+of the metal under OBS); signoff's lef check judges them in both analog configurations.
 
 ## Results
 
