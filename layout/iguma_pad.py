@@ -9,7 +9,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import label, new_layout, on_grid, pcell, place, rect, via, write  # noqa: E402
+from common import LAYERS, label, new_layout, on_grid, pcell, place, rect, via, write  # noqa: E402
 
 FOLDER  = os.environ.get("IGUMA_GDS_DIR", "build/gds")
 OUTLINE = (189, 4)
@@ -48,14 +48,15 @@ BAR_STACK    = 5.8               # length of the GND bar's stack, clear of the V
 # CORE strip and the pmos south of it, each with its drains on the strip.
 RS_W, RS_L   = 4.0, 6.0          # rppd, about 407 ohm
 RS_AT        = (48.0, 10.0)      # south-west corner of the body, laid east-west
-MOS_W, MOS_FINGERS = 10.0, 8
+MOS_W        = 10.0              # both devices, circuits/iguma_pad_in.spice
 MOS_L        = 0.13
+MOS_FINGERS  = 8
 MOS_X        = 67.0              # west end of both devices' Activ
 NMOS_Y       = 14.2              # Activ's south edge, 0.22 um of Metal1 space above the strip
 PMOS_Y       = 8.45              # Activ's south edge, drains 0.32 um short of the strip
 FINGER_PITCH = 0.51              # of the kit's PCell at l 0.13 um
 POLY_BAR     = 0.42              # gates joined beyond their 0.18 um end cap
-CORE_STRIP_END = 71.6           # east end of the Metal1 from Rs's east head
+STRIP_END    = 71.6              # east end of the CORE strip from Rs's east head
 WELL         = (66.5, 5.0, 77.0, 10.5)   # NWell around the pmos and its tie
 NTAP         = (75.5, 5.5, 9.5)          # x, y span of the NWell tie, 1 um wide
 PTAP         = (70.0, 16.5, 86.0, 18.5)
@@ -193,7 +194,7 @@ def draw_secondary(cell, vdd_comb, gnd_comb):
     rect(cell, "Metal1", x2 - 1.0, west.bottom, west.right, west.top)
 
     # ---- CORE: Rs's east head along a Metal1 strip between the devices, down to Metal3 --------
-    rect(cell, "Metal1", east.left, east.bottom, CORE_STRIP_END, east.top)
+    rect(cell, "Metal1", east.left, east.bottom, STRIP_END, east.top)
     via(cell, "Metal1", "Metal3", CORE_PORT[0], east.bottom, CORE_PORT[1], east.top)
     rect(cell, "Metal3", CORE_PORT[0], 0.0, CORE_PORT[1], east.top)
     ground_rail = clamp(cell, "nmos", MOS_X, NMOS_Y, east.top)
@@ -231,6 +232,10 @@ def draw(name):
     ports, vdd_comb, gnd_comb = draw_primary(cell, base)
     if name == "iguma_pad_in":
         ports.update(draw_secondary(cell, vdd_comb, gnd_comb))
+        activ = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
+        room = pya.Region(pya.DBox(*TRIGGER_ROOM).to_itype(layout.dbu))
+        if not (activ & room).is_empty():
+            raise RuntimeError(f"Activ stands in the room kept for the trigger's nmos {TRIGGER_ROOM}")
     outline(cell, WIDTH, HEIGHT + base)
     return layout, cell, ports
 
