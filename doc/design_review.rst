@@ -427,14 +427,13 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - None yet.
    * - X-3: thin-oxide gates and Q1's base-emitter junction face the pads directly
      - high
-     - In part. RF pads with the kit's 2 kV diodes are in the package. The control pad with its
-       secondary stage is drawn, but its antenna diodes are no clamps (43-55 kohm of series
-       resistance) and stall the enable transient at 85 C, so it is not yet in the package; MOS
-       drain junctions simulate in their place. The diode from EMIT to B is not built
-       (design notes 22). The HBM record (doc/esd.rst) lists what still misses.
+     - In part. RF pads with the kit's 2 kV diodes are in the package, and so are the control
+       pads at EN and IREF, whose secondary clamps are gate-tied MOS devices in place of the
+       antenna diodes (43-55 kohm of series resistance, design notes 22). The diode from EMIT
+       to B is not built. The HBM record (doc/esd.rst) lists what still misses.
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
-       ``make esd`` at b0e9086 (doc/esd.rst): 14 of 18 cases miss; signoff/pending rows
-       pads_control, base_clamp and hbm_record.
+       ``make esd`` at b0e9086 (doc/esd.rst): 14 of 18 cases miss, and at 7997a8e with the
+       control pads 10; signoff/pending rows base_clamp and hbm_record.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
      - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB

@@ -131,9 +131,10 @@ signoff/iguma.toml, whose one open item is a planted fault that its row cannot c
 The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
 (14.10 dB against 14.45 dB with the former 40 fF estimates) after Ct2 and Lg were retuned, over
 the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; both stand in signoff/pending and in
-doc/design_notes.rst (note 21). The control pad, the diode from EMIT to B and a second planted
-slip for iip3 are not built yet and are listed there too. The HBM record (`make esd`,
-doc/esd.rst) misses in 14 of its 18 cases, mostly because of those missing parts.
+doc/design_notes.rst (note 21). The control pads at EN and IREF were put in the package after
+this run. The diode from EMIT to B and a second planted slip for iip3 are not built yet and are
+listed there too. The HBM record (`make esd`, doc/esd.rst) misses in 14 of its 18 cases, mostly
+because of those missing parts.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
