@@ -300,10 +300,47 @@ README.md with the run that made them.
 - Cause: the dantenna's model has a 0.7 us transit time and, like the dpantenna's, a series
   resistance of about 2e5 ohm um2, 43-55 kohm for a 2 x 2 um diode. Such a diode carries no
   zap current; the models are written for the reverse direction only.
-- Fix: none in the package yet. The control pad stays out of circuits/iguma.spice and the
-  diode from EMIT to B is not drawn, both listed in signoff/pending (pads_control, base_clamp);
-  the MOS junctions for the pad and a diode-connected npn13G2 for the base are their
-  replacements.
+- Fix, for the control pad: the secondary clamps are a gate-tied sg13_lv_nmos (CORE to GND) and
+  sg13_lv_pmos (CORE to VDD), each 10 um in eight fingers at 0.13 um. In one-device DC runs at
+  25 mA they hold CORE 0.95-1.06 V past its rail from ff at 85 C to ss at -40 C; 20 um gains at
+  most 30 mV, and four fingers at the same width lose about 25 mV. Together they add about 11 fF,
+  and at ff_hot about 40 nA of leakage each, which raises off_ua there from 0.093 to 0.17 uA. With
+  both control pads extracted in the package the enable bench met settle and power at all five
+  corners (settle at most 0.223 us, ss_cold). layout/pad_netlist.py recognises the MOS devices
+  by their gates. The diode from EMIT to B is note 24.
+- Fixed in: aa5f0f3 for the control pad.
+
+23. No second slip moves the model's IIP3 under -12 dBm
+-------------------------------------------------------
+- Seen: seven slips were planted in clones at a250491, each judged by ``signoff sim
+  signoff/iguma.toml model --corner ff_hot --samples 0``, the corner with the least margin
+  (-5.72 dBm in the CI run at b0e9086), and at tt and ss_cold where named:
+
+  - the replica Q2 typed Nx=2 in its schematic and layout, which puts Q1 at about 3.7 mA: the
+    bench refused the corner because IM3 rose 3.40 dB per dB, and its lowest pair of tones gave
+    about -2.6 dBm, above the figure without the slip;
+  - the input pad's rails swapped in the package, so that its diodevss conducts from the core
+    rail into RFIN: the bench refused the corner, because the model's operating point at B
+    differed from the transistors' (0.6636 V against 0.6452 V);
+  - tank 1's coil typed Q 120 for 12: -7.42 dBm;
+  - Cc typed 1.8 um for 10.8 um (the slip planted against s21_min): -5.78 dBm, with S21 at
+    -18.3 dB;
+  - the cascode gate's feed Rc taken from the bias node X instead of VDD, in the schematic and
+    the layout, which leaves VCAS near 0.85 V and Q1 near saturation: -2.40 dBm at tt and
+    -2.50 dBm at ss_cold, while ff_hot's DC sweep stopped on a time step too small;
+  - Rd drawn 52 um long for 5.2 um: the resistor ran into the supply wiring, and the core could
+    not be extracted (VDD shorted to GND);
+  - the VCAS MIM typed 4 um for 40 um: the stage's operating point failed (time step too small).
+
+- Cause: IIP3 is set at the input, by Q1's exponential under Le's feedback with the input
+  matched. A slip that shortens Le or detunes the match also reflects the source's power, so the
+  voltage across Q1's base-emitter junction rises far less than the lost degeneration suggests
+  (note 19). The load and the cascode do not set it: with Cc at 5 fF and T1 unloaded by tank 2,
+  IIP3 stayed where it was, and Q1 near saturation raised it. Less current in Q1 raised it too.
+  A slip that moves the package's DC state away from the core's, in which the stage is fitted,
+  is refused by the bench's operating-point check, and a run that gives no value is no catch.
+- Fix: none. The design is not weakened so that a fault is caught; signoff/pending keeps
+  iip3_fault with these attempts, and the emitter-tie slip stays a listed miss.
 - Fixed in: not fixed.
 
 Tool traps met (not design failures)
