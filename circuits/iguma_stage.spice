@@ -29,4 +29,12 @@ XM1    T1 G1 QC GND    sg13_lv_nmos w=256u l=0.25u ng=64
 * Gate resistor, about 12 ohm. Small on purpose: at 100 ohm the gate was no RF ground, T1's swing
 * reached the base through Cgd, QC and Q1's Cbc, and K fell to 0.29 (design notes 2).
 XRg    VCAS G1 GND     rppd w=20u l=0.77u
+
+* ---- base clamp ------------------------------------------------------------------------------
+* Diode-connected npn13G2, collector and base on EMIT, emitter on B. A negative zap on RFIN pulls B
+* down through Cdc; the clamp takes the displacement current (6.7 mA for about 0.1 ns at the zap's
+* first edge, a few mA after it) and holds Q1's reverse Vbe to 1.12 V, where it reached 5.6 V.
+* In operation it is reverse biased by Q1's Vbe and adds about 2 fF of junction to B. Nx=1: Nx=2
+* and Nx=4 lower the peak only to 1.02 and 0.94 V, for 0.01 and 0.025 dB more loss of S21.
+XQclamp EMIT EMIT B GND npn13G2 Nx=1
 .ends iguma_stage

@@ -53,6 +53,8 @@ def read_core(text):
     for line in inner:
         words = line.split()
         lowered = [w.lower() for w in words]
+        # The base clamp is an npn13g2 on emit, emit and b: it is no Q1 unit and stays in the
+        # body, with the wiring, in every variant of the core.
         if len(words) >= 6 and lowered[5] == "npn13g2" and lowered[1:4] == ["qc", "b", "emit"]:
             q1.append(line)
             if "nx=5" not in lowered:

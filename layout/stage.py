@@ -29,6 +29,8 @@ ROW_Y        = 19.4
 UNITS        = 13       # eleven Q1 units between two dummies
 REPLICA_Y    = 7.5
 REPLICA_PAD  = (1.6, 3.9)
+CLAMP_X      = 38.0     # base clamp, west of the B strap and outside the ring
+CLAMP_NX     = 1        # the clamp's leads are drawn for Nx=1 only
 MOS_Y        = 37.6     # M1's Activ, bottom edge
 RG_Y         = 44.0
 RG_X         = 11.0
@@ -88,6 +90,7 @@ def draw(layout):
     cell = layout.create_cell(CELL_NAME)
     unit = pcell(layout, "npn13G2", Nx=5)
     replica = pcell(layout, "npn13G2", Nx=1)
+    clamp = pcell(layout, "npn13G2", Nx=CLAMP_NX)
     mos = pcell(layout, "nmos", w="256u", l="0.25u", ng=MOS_FINGERS)
     gate_resistor = pcell(layout, "rppd", w="20u", l="0.77u")
     pins = {}
@@ -187,6 +190,25 @@ def draw(layout):
     ring_y1, ring_y2 = RING_SOUTH + 0.3, RING_SOUTH + RING_WIDTH - 0.3
     rect(cell, "Metal2", centre + EMITTER_X[0], REPLICA_Y + 0.925, centre + EMITTER_X[1], ring_y2)
     via(cell, "Metal1", "Metal2", centre + EMITTER_X[0], ring_y1, centre + EMITTER_X[1], ring_y2)
+
+    # ------------------------------------------------------------------------------------------
+    # Base clamp west of the B strap
+    # ------------------------------------------------------------------------------------------
+    # Turned as the replica is. The south ring's ptap, about 4 um north, is its substrate tie.
+    place(cell, clamp, CLAMP_X, REPLICA_Y, rotation=90)
+
+    # collector and base bars joined north of the device, up to the EMIT sheet on Metal3
+    anode_y = (REPLICA_Y + 1.6, REPLICA_Y + 3.0)
+    rect(cell, "Metal1", CLAMP_X - 1.25, REPLICA_Y + 0.6, CLAMP_X - 1.01, anode_y[0])
+    rect(cell, "Metal1", CLAMP_X + 1.02, REPLICA_Y + 0.6, CLAMP_X + 1.26, anode_y[0])
+    rect(cell, "Metal1", CLAMP_X - 1.25, anode_y[0], CLAMP_X + 1.26, anode_y[1])
+    via(cell, "Metal1", "Metal3", CLAMP_X - 1.25, anode_y[0], CLAMP_X + 1.26, anode_y[1])
+    rect(cell, "Metal3", CLAMP_X - 1.0, anode_y[0], CLAMP_X + 1.0, EMIT_Y[0] + 1.0)
+
+    # emitter strap east on Metal2 into the B strap
+    cathode_y = (REPLICA_Y - 0.925, REPLICA_Y + 0.925)
+    rect(cell, "Metal2", CLAMP_X + EMITTER_X[0], cathode_y[0], B_SOUTH_X[1], cathode_y[1])
+    via(cell, "Metal2", "Metal3", B_SOUTH_X[0], cathode_y[0], B_SOUTH_X[1], cathode_y[1])
 
     # ------------------------------------------------------------------------------------------
     # Substrate ring and GND

@@ -223,6 +223,14 @@ def test_read_core_finds_the_stage():
     assert "npn13g2" not in probed and probed.count("sg13_lv_nmos") == 64
 
 
+def test_read_core_keeps_the_base_clamp_out_of_q1():
+    clamp = "Xst_XQclamp EMIT EMIT b GND npn13g2 nx=1"
+    core = netlist.read_core(core_text(extra=clamp))
+    assert len(core.q1) == 11 and clamp not in core.q1 and core.body[-1] == clamp
+    assert clamp in netlist.with_model(core, "iguma_core", "NSTAGE b EMIT qc T1 xst_g1 GND card")
+    assert clamp in netlist.probed(core, "probed", keep_q1=False)
+
+
 @pytest.mark.parametrize("text", [
     core_text(q1_units=10),                    # a unit lost
     core_text(fingers=63),                     # M1 short of its width
