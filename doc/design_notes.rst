@@ -300,11 +300,14 @@ README.md with the run that made them.
 - Cause: the dantenna's model has a 0.7 us transit time and, like the dpantenna's, a series
   resistance of about 2e5 ohm um2, 43-55 kohm for a 2 x 2 um diode. Such a diode carries no
   zap current; the models are written for the reverse direction only.
-- Fix: none in the package yet. The control pad stays out of circuits/iguma.spice and the
-  diode from EMIT to B is not drawn, both listed in signoff/pending (pads_control, base_clamp);
-  the MOS junctions for the pad and a diode-connected npn13G2 for the base are their
-  replacements.
-- Fixed in: not fixed.
+- Fix, in part: the diode from EMIT to B is a diode-connected npn13G2 (Nx 1, collector and base
+  on EMIT, emitter on B), drawn in the stage west of the B strap. ``make esd`` at a06c0e2 gives
+  Q1 a reverse Vbe of at most 1.12 V on RFIN at -2 kV (5.6 V before) and 0.80 V on RFIN at +2 kV
+  with VDD grounded (3.06 V before, in the zap's tail). With Nx 2 and 4 put into the extracted
+  netlist in its place, the peak was 1.02 and 0.94 V for 0.01 and 0.025 dB more loss of S21 at
+  tt, so Nx 1 was kept. The control pad stays out of circuits/iguma.spice
+  (pads_control in signoff/pending); the MOS junctions are its diodes' replacements.
+- Fixed in: a06c0e2 for the base; the control pad is not fixed.
 
 Tool traps met (not design failures)
 ------------------------------------

@@ -430,11 +430,12 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - In part. RF pads with the kit's 2 kV diodes are in the package. The control pad with its
        secondary stage is drawn, but its antenna diodes are no clamps (43-55 kohm of series
        resistance) and stall the enable transient at 85 C, so it is not yet in the package; MOS
-       drain junctions simulate in their place. The diode from EMIT to B is not built
-       (design notes 22). The HBM record (doc/esd.rst) lists what still misses.
+       drain junctions simulate in their place. The diode from EMIT to B is a diode-connected
+       npn13G2 (Nx 1) drawn in the stage, which holds Q1's reverse Vbe to 1.12 V on a -2 kV
+       RFIN zap (design notes 22). The HBM record (doc/esd.rst) lists what still misses.
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
-       ``make esd`` at b0e9086 (doc/esd.rst): 14 of 18 cases miss; signoff/pending rows
-       pads_control, base_clamp and hbm_record.
+       ``make esd`` at a06c0e2: 11 of 18 cases miss, none of them on Q1; signoff/pending rows
+       pads_control and hbm_record.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
      - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB

@@ -41,13 +41,13 @@ The circuits, the layout and the sign-off configurations are listed below.
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
 | circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND`: the control pad, the same with an rppd and two diodes before CORE (drawn, not yet in the package) |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
-| circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor |
+| circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor, base clamp |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
 | circuits/iguma_load.spice | the double-tuned load: Rd, C1, Cc, Ct1, Ct2, Ro |
 | circuits/iguma_bias.spice | replica Q2, Rb, the replica's follower loop, EN switches, VCAS feed |
 | circuits/iguma_coil.spice | lumped coil: L with the series loss that gives Q at 5.5 GHz |
 | layout/iguma_core.py | the core's top cell: blocks placed, channel, buses, ports and labels |
-| layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2 and M1; resistor array, loop and enable; MIMs |
+| layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2, M1 and the base clamp; resistor array, loop and enable; MIMs |
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
 | layout/iguma_pad.py, pad_netlist.py | the two pad cells, and their netlists with capacitance from the drawn metal (Magic cannot extract the kit's ESD diodes) |
 | layout/lef.py | LEF abstracts of the core and the pad cells, from their GDS, into build/lef/ |
@@ -129,9 +129,10 @@ signoff/iguma.toml, whose one open item is a planted fault that its row cannot c
 The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
 (14.10 dB against 14.45 dB with the former 40 fF estimates) after Ct2 and Lg were retuned, over
 the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; both stand in signoff/pending and in
-doc/design_notes.rst (note 21). The control pad, the diode from EMIT to B and a second planted
-slip for iip3 are not built yet and are listed there too. The HBM record (`make esd`,
-doc/esd.rst) misses in 14 of its 18 cases, mostly because of those missing parts.
+doc/design_notes.rst (note 21). The control pad and a second planted slip for iip3 are not built
+yet and are listed there too. The base clamp, a diode-connected npn13G2 from EMIT to B, is drawn
+in the stage. The HBM record (`make esd`) at a06c0e2 misses in 11 of its 18 cases,
+mostly because the control pads and a rail clamp are missing.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
