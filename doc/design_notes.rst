@@ -307,8 +307,15 @@ README.md with the run that made them.
   and at ff_hot about 40 nA of leakage each, which raises off_ua there from 0.093 to 0.17 uA. With
   both control pads extracted in the package the enable bench met settle and power at all five
   corners (settle at most 0.223 us, ss_cold). layout/pad_netlist.py recognises the MOS devices
-  by their gates. The diode from EMIT to B is note 24.
-- Fixed in: aa5f0f3 for the control pad.
+  by their gates.
+- Fix, for the base: the diode from EMIT to B is a diode-connected npn13G2 (Nx 1, collector and
+  base on EMIT, emitter on B), drawn in the stage west of the B strap. The HBM record at a06c0e2
+  (before the control pads) gives Q1 a reverse Vbe of at most 1.12 V on RFIN at -2 kV (5.6 V
+  before) and 0.80 V on RFIN at +2 kV with VDD grounded (3.06 V before, in the zap's tail). With
+  Nx 2 and 4 put into the extracted netlist in its place, the peak was 1.02 and 0.94 V for 0.01
+  and 0.025 dB more loss of S21 at tt, so Nx 1 was kept; it costs about 0.02 dB of S21 and at
+  most 0.005 dB of NF at tt, ss_hot and ff_cold.
+- Fixed in: aa5f0f3 for the control pad, a06c0e2 for the base.
 
 23. No second slip moves the model's IIP3 under -12 dBm
 -------------------------------------------------------
