@@ -350,6 +350,22 @@ README.md with the run that made them.
   iip3_fault with these attempts, and the emitter-tie slip stays a listed miss.
 - Fixed in: not fixed.
 
+24. The base clamp's self-heating stopped the model bench's DC sweep at ff_hot
+----------------------------------------------------------------------------
+- Seen: the clean-clone CI run at 6a809da, the first with the base clamp, gave no iip3 and no
+  model_s21 at ff_hot: the model bench's two-way DC sweep (stage_dc.sp, base and T1 moved)
+  stopped with "Transient op failed, timestep too small" after the kit's npn13G2 reported a NaN
+  in its temperature limiter. The other four corners and every other bench ran.
+- Cause: the clamp is reverse biased by Q1's Vbe and carries no current, and the kit's npn13G2
+  self-heating stalls at zero current (the same trap as an enable transient that starts with the
+  stage off). The sweep already held Q1 isothermal; the clamp kept its thermal node. The same
+  deck run by hand in that run's folder finished in 4 s with ``selft=0`` on the clamp alone.
+- Fix: the model bench's isothermal core (``netlist.isothermal``) sets ``selft=0`` on the base
+  clamp as on Q1. A clamp with no current has no heat to model, so no figure moves: iip3 at
+  ff_hot is -5.62 dBm and model_s21 0.013 dB (``signoff sim signoff/iguma.toml model --corner
+  ff_hot``).
+- Fixed in: the commit that follows 6a809da.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

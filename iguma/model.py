@@ -136,10 +136,8 @@ def stage_y(folder, core, condition, name, with_m1=False):
 
 def dc_sweep(folder, core, op):
     """Base swept, Q1 isothermal: the small-signal tones see Q1 at its operating temperature."""
-    isothermal = netlist.Core(core.head, core.body, [line + " selft=0" for line in core.q1],
-                              core.m1, core.gate)
     vb0 = op["v(b)"]
-    files = {"core.spice": netlist.probed(isothermal, PROBED),
+    files = {"core.spice": netlist.probed(netlist.isothermal(core), PROBED),
              "fit.param": f".param supply_step=0 iref_step=0 vb0={vb0!r}\n"
                           f".csparam vb_low={vb0 + DC_SPAN[0]!r} vb_high={vb0 + DC_SPAN[1]!r}\n"
                           f".csparam vb_near_low={vb0 - DRAIN_SPAN!r} vb_near_high={vb0 + DRAIN_SPAN!r}\n"}

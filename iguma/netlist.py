@@ -78,6 +78,21 @@ def read_core(text):
     return Core(head, body, q1, m1, gates.pop())
 
 
+def is_base_clamp(line):
+    """The diode-connected npn13G2 from EMIT (collector and base) to B (emitter)."""
+    words = [w.lower() for w in line.split()]
+    return len(words) >= 6 and words[5] == "npn13g2" and words[1:4] == ["emit", "emit", "b"]
+
+
+def isothermal(core):
+    """The core with Q1 and the base clamp at selft=0.
+
+    The clamp carries no current in operation, and the kit's npn13G2 self-heating stalls there:
+    with it on, the two-way DC sweep at ff_hot stopped on a time step too small."""
+    body = [line + " selft=0" if is_base_clamp(line) else line for line in core.body]
+    return Core(core.head, body, [line + " selft=0" for line in core.q1], core.m1, core.gate)
+
+
 # ---- variants of the core --------------------------------------------------------------------
 def _probed_head(core, name):
     return f".subckt {name} {' '.join(PORTS)} b qc {core.gate} vcas"

@@ -231,6 +231,15 @@ def test_read_core_keeps_the_base_clamp_out_of_q1():
     assert clamp in netlist.probed(core, "probed", keep_q1=False)
 
 
+def test_isothermal_core_cools_q1_and_the_clamp_but_not_the_replica():
+    clamp = "Xst_XQclamp EMIT EMIT b GND npn13g2 nx=1"
+    replica = "Xbi_XQ2 IREF xbi_bq2 GND GND npn13g2 nx=1"
+    core = netlist.isothermal(netlist.read_core(core_text(extra=f"{clamp}\n{replica}")))
+    assert all(line.endswith(" selft=0") for line in core.q1) and len(core.q1) == 11
+    assert f"{clamp} selft=0" in core.body and replica in core.body
+    assert not any(line.endswith("selft=0") for line in core.m1)
+
+
 @pytest.mark.parametrize("text", [
     core_text(q1_units=10),                    # a unit lost
     core_text(fingers=63),                     # M1 short of its width
