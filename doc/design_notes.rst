@@ -291,7 +291,7 @@ README.md with the run that made them.
 - Fixed in: the commit that adds the pad cells, in part.
 
 22. The kit's antenna diodes are no clamps and stalled the enable transient at 85 C
----------------------------------------------------------------------------------
+-----------------------------------------------------------------------------------
 - Seen: with iguma_pad_in at EN and IREF (secondary stage of rppd, dantenna and dpantenna), the
   enable bench at ss_hot and ff_hot had not finished after 12 minutes, where it takes about 2.5;
   ngspice reported a NaN in the npn13G2 temperature limiter. Without the dantenna both corners
@@ -351,7 +351,7 @@ README.md with the run that made them.
 - Fixed in: not fixed.
 
 24. The base clamp's self-heating stopped the model bench's DC sweep at ff_hot
-----------------------------------------------------------------------------
+------------------------------------------------------------------------------
 - Seen: the clean-clone CI run at 6a809da, the first with the base clamp, gave no iip3 and no
   model_s21 at ff_hot: the model bench's two-way DC sweep (stage_dc.sp, base and T1 moved)
   stopped with "Transient op failed, timestep too small" after the kit's npn13G2 reported a NaN
