@@ -319,7 +319,8 @@ README.md with the run that made them.
 
 23. No second slip moves the model's IIP3 under -12 dBm
 -------------------------------------------------------
-- Seen: seven slips were planted in clones at a250491, each judged by ``signoff sim
+- Seen: nine slips were planted in clones, at a250491 for the first seven and at 28d20c4 (with the
+  control pads and the base clamp) for the last two, each judged by ``signoff sim
   signoff/iguma.toml model --corner ff_hot --samples 0``, the corner with the least margin
   (-5.72 dBm in the CI run at b0e9086), and at tt and ss_cold where named:
 
@@ -337,7 +338,12 @@ README.md with the run that made them.
     -2.50 dBm at ss_cold, while ff_hot's DC sweep stopped on a time step too small;
   - Rd drawn 52 um long for 5.2 um: the resistor ran into the supply wiring, and the core could
     not be extracted (VDD shorted to GND);
-  - the VCAS MIM typed 4 um for 40 um: the stage's operating point failed (time step too small).
+  - the VCAS MIM typed 4 um for 40 um: the stage's operating point failed (time step too small);
+  - the cascode's gate resistor Rg drawn as rhigh for rppd, about five times the 12 ohm: K fell to
+    0.88 and S11 to -3.4 dB at ss_cold, while IIP3 rose to -2.09 dBm at tt and +2.20 dBm at
+    ss_cold and stayed at -5.69 dBm at ff_hot;
+  - the bondpad PCell left at its default stack from Metal3, about 50 fF more on each RF pad:
+    -3.79 dBm at tt and -2.39 dBm at ss_cold (ff_hot gave no value, the clamp's trap of note 24).
 
 - Cause: IIP3 is set at the input, by Q1's exponential under Le's feedback with the input
   matched. A slip that shortens Le or detunes the match also reflects the source's power, so the
