@@ -2,9 +2,10 @@
 Iguma design review
 ======================
 
-The design was reviewed four times: the architecture before any circuit (DR-1 to DR-11), the
+The design was reviewed five times: the architecture before any circuit (DR-1 to DR-11), the
 specification and the architecture (cases 1 and 2), the first cut before the core was drawn (R-1 to
-R-5), and the model with its bench once built (M-1 to M-3). Each finding is listed below with its
+R-5), the model with its bench once built (M-1 to M-3), and the built design with the additions
+beyond the specification (B-1 to B-3, X-1 to X-5, section 6). Each finding is listed below with its
 severity, the fix or the reason for none, and the test or run that covers it. Severities for DR-1
 to DR-11, the second review and M-1 to M-3 are assigned here from the failing case's effect on a
 row; R-1 to R-5 carry the review's own.
@@ -348,6 +349,97 @@ ff_wcs_cold. The table gives the figures.
      - 1.196
      - 1.110
 
+4.2 Crossings with the control pads and the base clamp
+------------------------------------------------------
+
+Both crossing sets were run again at commit 4a343a1, with the control pads at EN and IREF and the
+base clamp in place: ``signoff sim crossings/iguma_crossings.toml sparam --corner CROSSINGS
+--samples 0 -j 8`` over the nine sparam crossings and the same with ``enable`` over the five
+supply and passive crossings (``make crossings`` runs the same benches one corner at a time). The
+sparam figures moved from section 4.1 by at most 0.05 dB in S21, 0.09 dB in S11 and 0.003 in
+K. S11 still misses -7 dB
+at ff_cold with the emitter wires 20 % long (-6.78 dB, signoff/pending row
+crossing_ff_cold_le_long), and K and mu stay thinnest at ff_wcs_cold (1.003 and 1.004). The table
+gives the sparam figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - Ripple, dB
+     - S11 max, dB
+     - S22 max, dB
+     - K min
+     - mu min
+   * - ss_bcs_cold
+     - 14.31
+     - 0.26
+     - -8.14
+     - -12.71
+     - 1.143
+     - 1.102
+   * - ss_bcs_hot
+     - 13.01
+     - 0.16
+     - -9.15
+     - -13.77
+     - 1.278
+     - 1.096
+   * - ff_wcs_cold
+     - 14.71
+     - 0.28
+     - -8.46
+     - -12.45
+     - 1.003
+     - 1.004
+   * - ff_wcs_hot
+     - 12.96
+     - 0.45
+     - -8.31
+     - -13.37
+     - 1.155
+     - 1.079
+   * - ff_hot_low
+     - 13.09
+     - 0.15
+     - -8.70
+     - -13.97
+     - 1.273
+     - 1.097
+   * - ss_hot_le_long
+     - 12.38
+     - 0.30
+     - -9.45
+     - -11.79
+     - 1.096
+     - 1.075
+   * - ss_hot_le_short
+     - 12.90
+     - 0.76
+     - -7.18
+     - -14.62
+     - 1.337
+     - 1.080
+   * - ff_cold_le_long
+     - 13.55
+     - 0.55
+     - -6.78
+     - -11.77
+     - 1.042
+     - 1.067
+   * - ff_cold_le_short
+     - 15.30
+     - 0.14
+     - -8.05
+     - -13.72
+     - 1.194
+     - 1.111
+
+The enable bench at the five supply and passive crossings, with both control pads in the package,
+settled within 0.159-0.211 us (ff_wcs_cold the slowest), with power 6.11-7.23 mW, Q1 at
+52.96-54.76 times IREF, and Q1's Vbc at most 0.357 V (ss_bcs_cold).
+
 5. Review of the model and its bench
 ====================================
 
@@ -400,11 +492,13 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - Test or run
    * - B-1: the model's IIP3 row cannot fail on the one circuit fault planted for it
      - medium
-     - Open. A second slip is still to be planted. The replica typed as Nx=5 in the stage's
-       layout was tried and shorted IREF to the substrate, so the model bench could not extract
-       the core, which is no catch.
-     - ``signoff sim signoff/iguma.toml model --corner ff_hot,tt`` on a patched copy: not
-       extracted. signoff/pending row iip3_fault.
+     - Open after ten attempts. The replica typed as Nx=5 shorted IREF to the substrate, so the
+       core could not be extracted; nine more slips (design notes 23) gave at lowest -7.42 dBm,
+       or a run with no value, which is no catch. IIP3 is set at Q1's input under Le's feedback
+       with the input matched, and a slip that lowers the degeneration also reflects the
+       source's power. The design is not weakened to catch a fault.
+     - ``signoff sim signoff/iguma.toml model --corner ff_hot --samples 0`` on a patched clone for
+       each slip (tt and ss_cold for three); signoff/pending row iip3_fault.
    * - B-2: the bondpad PCell's default stack from Metal3 has about three times the capacitance
      - medium
      - The RF pad is drawn with bottomMetal TM1 (layout/iguma_pad.py). The whole pad cell, with

@@ -22,9 +22,11 @@ transistor switches, so no logic bench, Icarus reset test or OpenROAD flow appli
                  M1 sg13_lv_nmos 256/0.25 um, gate VCAS (12 ohm)
                              │ QC
  RFIN ─ Lg 2.0 nH ── IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
- pad, 2 kV diodes                    │   │ EMIT
- IREF ─ Q2 replica + follower loop ─ Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
- EN ── inverter, IREF shunt              core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
+ pad, 2 kV diodes                    │ ├─ base clamp, npn13G2 Nx=1 diode from EMIT
+                                     │ │ EMIT
+ IREF pad ─ Q2 replica + follower ── Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
+ EN pad ─── inverter, IREF shunt         core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
+ (control pads: 2 kV diodes, 410 ohm, gate-tied nmos and pmos clamps)
 ```
 
 Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. Both RF ports
@@ -78,8 +80,8 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit 85bdfc2, the kit's DRC deck found no violation, LVS matched 55 devices
-and 9 ports, the extraction gave 757.1 fF of wiring capacitance, and layout/rules.py counted 0
+In the CI run at commit 060d06b, the kit's DRC deck found no violation, LVS matched 56 devices
+and 9 ports, the extraction gave 759.5 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
 The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad
@@ -95,62 +97,71 @@ of the metal under OBS); signoff's lef check judges them in both analog configur
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-b0e9086), on the **extracted** core and RF pads, except iip3 and model_s21, which come from the
+060d06b), on the **extracted** core and pads, except iip3 and model_s21, which come from the
 **model** fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V
 27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C
 and ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were
 SIGNOFF PASS for signoff/iguma_core.toml and signoff/iguma_pad.toml, and SIGNOFF OPEN for
 signoff/iguma.toml, whose one open item is a planted fault that its row cannot catch
-(signoff/pending); the other three planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
+(signoff/pending); the other three planted faults were caught. The datasheet (doc/datasheet.rst)
+gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.97 dB | 13.97 dB (tt) | met |
-| function: the same at every corner | at least 12 dB | 13.97 dB | 12.95 dB (ss_hot) | met |
-| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.94 dB | 12.69 dB (ss_hot) | met |
-| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.11 dB | 12.57 dB (ss_hot) | met |
+| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.94 dB | 13.94 dB (tt) | met |
+| function: the same at every corner | at least 12 dB | 13.94 dB | 12.90 dB (ss_hot) | met |
+| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.91 dB | 12.64 dB (ss_hot) | met |
+| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.07 dB | 12.52 dB (ss_hot) | met |
 | s21_ripple | at most 2 dB | 0.16 dB | 0.50 dB (ss_hot) | met |
-| s11_max | at most -7 dB | -9.15 dB | -7.57 dB (ff_cold) | met |
-| k_min, 0.1-20 GHz | at least 1 | 1.137 | 1.034 (ss_cold) | met |
-| mu_min, 0.1-20 GHz | at least 1 | 1.087 | 1.047 (ss_cold) | met |
-| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.91 dB (sample 9) | met |
+| s11_max | at most -7 dB | -9.16 dB | -7.59 dB (ff_cold) | met |
+| k_min, 0.1-20 GHz | at least 1 | 1.135 | 1.033 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | at least 1 | 1.090 | 1.045 (ss_cold) | met |
+| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.88 dB (sample 9) | met |
 | nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.42 dB | 2.04 dB (ss_hot) | met |
-| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.34 dB | (tt only) | met |
-| settle: bias settling after EN | at most 1 us | 0.181 us | 0.221 us (ss_cold) | met |
-| power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.75 mW | (tt only) | met |
-| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.84 dBm | -5.72 dBm (ff_hot) | met |
-| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.009 dB | 0.021 dB (ss_hot) | met |
-| s22_max (project row) | at most -10 dB | -12.91 dB | -12.30 dB (ss_cold) | met |
-| ring (project row): kicks into T1 and VCAS | at most -40 dB | -81.4 dB | -76.9 dB (ss_cold) | met |
-| core_ground (project row) | at least 1 mV | 19.2 mV | 19.1 mV (ss_hot) | met |
-| bias_loop (project row): kick into IREF | at most -40 dB | -126.0 dB | -82.3 dB (ss_hot) | met |
+| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.35 dB | (tt only) | met |
+| settle: bias settling after EN | at most 1 us | 0.183 us | 0.223 us (ss_cold) | met |
+| power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.72 mW | (tt only) | met |
+| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.79 dBm | -5.62 dBm (ff_hot) | met |
+| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.010 dB | 0.021 dB (ss_hot) | met |
+| s22_max (project row) | at most -10 dB | -12.90 dB | -12.29 dB (ss_cold) | met |
+| ring (project row): kicks into T1 and VCAS | at most -40 dB | -86.7 dB | -76.9 dB (ss_cold) | met |
+| core_ground (project row) | at least 1 mV | 19.0 mV | 19.0 mV (ss_hot) | met |
+| bias_loop (project row): kick into IREF | at most -40 dB | -125.2 dB | -84.0 dB (ss_hot) | met |
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
 | pad_c (project row): RF pad at 5.5 GHz, extracted | at most 150 fF | 140.7 fF | 143.4 fF (ss_hot) | met |
 
 The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
-(14.10 dB against 14.45 dB with the former 40 fF estimates) after Ct2 and Lg were retuned, over
-the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; both stand in signoff/pending and in
-doc/design_notes.rst (note 21). The control pads at EN and IREF and the base clamp, a
-diode-connected npn13G2 from EMIT to B, were put in after this run.
+after Ct2 and Lg were retuned, over the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; the control
+pads and the base clamp cost about 0.04 dB more (14.06 dB at tt against 14.45 dB before any pad).
+The budget stands in signoff/pending and in doc/design_notes.rst (note 21). With the control
+pads the IREF pin sits at 0.53-0.76 V when enabled, 40 mV higher for the pad's 410 ohm, and the
+supply current with EN low is at most 0.17 uA (ff_hot), from the pads' pmos clamps.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
-s11_max but not iip3 (a listed miss, doc/design_notes.rst, note 19). The transistor two-tone of
-`make sweeps` at 1b8a8a9 put the model's IIP3 0.98 to 1.97 dB above the transistors'
-(doc/sweeps.rst), a miss of the record's 1 dB at four corners (note 20); it was not run again
-with the pads. Input 1-dB compression at 5.5 GHz on the transistors at 1b8a8a9 was -15.29 dBm at
-tt and -15.74 dBm at worst (ff_cold).
+s11_max but not iip3 (a listed miss, doc/design_notes.rst, note 19). No second slip that the
+model bench can judge moves its IIP3 under -12 dBm: nine were tried, the lowest at -7.42 dBm
+(note 23), and the part stays in signoff/pending. The transistor two-tone of `make sweeps` at
+1b8a8a9 put the model's IIP3 0.98 to 1.97 dB above the transistors' (doc/sweeps.rst), a miss of
+the record's 1 dB at four corners (note 20); it was not run again with the pads. Input 1-dB
+compression at 5.5 GHz on the transistors at 1b8a8a9 was -15.29 dBm at tt and -15.74 dBm at
+worst (ff_cold).
 
-The CI run at b0e9086 took 17 min 1 s on this machine's 8 cores, in a clean clone with an empty
-HOME. It was not alone on the machine: for part of the run, up to four short ngspice runs of
-the HBM record that is still being built shared the cores.
+The HBM record (`make esd` at 4a343a1, doc/esd.rst and the datasheet's section 10) zaps every
+pin at +-2 kV. The base clamp holds Q1's reverse Vbe to 1.12 V, and every negative zap passes;
+7 of its 18 cases miss, each because the unpowered core rail rises to 1.3-3.8 V over the core's
+ground in a positive zap. The IP has no rail clamp of its own yet, and that stays in
+signoff/pending.
+
+The CI run at 060d06b took 17 min 51 s on this machine's 8 cores, in a clean clone with an empty
+HOME and nothing else of the project running.
 
 ## Commands
 
-- `make`: installs what the project imports (requirements.txt), draws the core, compiles the
-  model, and runs every bench at the typical corner (`signoff sim signoff/iguma.toml BENCH
-  --corner tt`).
+- `make`: installs what the project imports (requirements.txt), draws the core and pads,
+  compiles the model, and runs every bench at the typical corner in one call that shares the
+  cores (`signoff sim signoff/iguma.toml BENCHES --corner tt -j N`, N the machine's cores).
 - `make test`: the measurement and rule code's tests (pytest), then the whole sign-off of each
   configuration: `signoff run signoff/iguma_core.toml` (DRC, LVS, extraction, the core's row and
   own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
@@ -175,6 +186,7 @@ signoff/pending with its reason.
 
 - doc/datasheet.rst: the datasheet, with its curves and the results at every corner.
 - doc/sweeps.rst: the records of `make sweeps` (generated).
+- doc/esd.rst: the HBM record of `make esd` (generated).
 - doc/design_notes.rst: each design failure met, with its cause and fix.
 - doc/design_review.rst: each design-review finding, its fix and the test or run that covers it,
   and the crossings.
