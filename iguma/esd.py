@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from iguma.sweeps import grid
+
 ROOT        = Path(__file__).resolve().parent.parent
 DECK        = ROOT / "benches" / "esd" / "hbm.sp"
 RUNS        = ROOT / "build" / "signoff" / "iguma_esd.sim.esd" / "spec" / "esd"
@@ -446,16 +448,6 @@ def read_results(path):
         raise EsdError(f"{path}: {len(wanted - found)} cases missing, "
                        f"{len(found - wanted)} unknown")
     return rows
-
-
-def grid(header, rows):
-    widths = [max(len(str(c)) for c in column) for column in zip(header, *rows)]
-    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
-
-    def line(cells):
-        return "| " + " | ".join(str(c).ljust(w) for c, w in zip(cells, widths)) + " |"
-
-    return [rule, line(header), rule.replace("-", "="), *[x for r in rows for x in (line(r), rule)]]
 
 
 NET_NAMES = [
