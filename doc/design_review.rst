@@ -527,7 +527,9 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        to B is a diode-connected npn13G2 (Nx 1) drawn in the stage. The HBM record
        (doc/esd.rst) lists what still misses.
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
-       ``make esd`` (doc/esd.rst); signoff/pending row hbm_record.
+       ``make esd`` at 4a343a1 (doc/esd.rst, tt): Q1's reverse Vbe at most 1.12 V, every
+       negative zap passes, 7 of 18 cases miss on the unclamped core rail; signoff/pending row
+       hbm_record.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
      - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB
