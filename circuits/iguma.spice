@@ -20,8 +20,8 @@ Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core
 * only through the control pad's Rs and secondary clamps.
 XPi    RFIN  vddc gndc        iguma_pad
 XPo    RFOUT vddc gndc        iguma_pad
-XPen   EN   enc   vddc gndc   iguma_pad_in
-XPir   IREF irefc vddc gndc   iguma_pad_in
+XPen   EN   enc   vddc gndc trig   iguma_pad_in
+XPir   IREF irefc vddc gndc trig   iguma_pad_in
 
 * ---- coils -----------------------------------------------------------------------------------
 XLg    RFIN IN     iguma_coil l=2.0n  q=12

@@ -372,6 +372,30 @@ README.md with the run that made them.
   ff_hot``).
 - Fixed in: the commit that follows 6a809da.
 
+25. The control pad's trigger pull-down, planned at 20-50 um, saturated under Rs's current
+------------------------------------------------------------------------------------------
+- Seen: DC runs of the control pad's schematic with TRIG and VDD at 1.2 V, the least gate drive
+  that the clamped rail gives, and 25 mA forced into CORE (one-off decks, not kept): with a 50 um
+  TRIG-gated sg13_lv_nmos CORE stood at 2.12 V over GND at ss and 85 C and 1.93 V at tt, hardly
+  under the 2.17-2.26 V of the pad without it. 70 um still gave 1.44 V at ss and 85 C, and 80 um
+  0.52 V. With TRIG at 1.5 V, 50 um gave 0.64 V.
+- Cause: the 20-50 um estimate took the rail clamp's 0.58 mA/um at a 1.5 V gate. At a 1.2 V gate
+  an sg13_lv_nmos at ss and 85 C carries 0.33 mA/um at 1 V and saturates near 0.35 mA/um, so
+  50 um sinks at most about 17.5 mA. The rest of Rs's current lifts CORE until the gate-tied pmos
+  conducts, about 1 V over the rail. Because the device saturates, CORE does not rise gradually
+  as the width falls but jumps to the pmos clamp once Rs's current exceeds the saturation current.
+- Fix: 100 um in 16 fingers of 6.25 um, drawn south of the CORE strip with its own substrate tie
+  (the room for it widened west to x = 53.5 um, the cell still 100 x 100 um). ``signoff sim
+  signoff/iguma_pad.toml pad_trig --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on
+  the extracted cell gives CORE at 0.16-0.28 V at 25 mA (row pad_trig_v, at most 1.0 V), at
+  0.20-0.48 V at 30 mA (Rs at its low corner) and at 0.12-0.16 V with TRIG at 1.5 V, the worst
+  at ss_hot each time. In operation, with TRIG low, it adds 62-79 fF at CORE, wiring included,
+  and about 0.30 uA of leakage at ff_hot with CORE at the supply (5 nA at tt), which the IREF
+  pin's 100 uA barely notices. A copy of the enable bench's generated deck with TRIG tied to the
+  core's ground gave, against the same copy with the former pad, settle within 2 ns, power within
+  0.011 mW and Q1's current 0.15 % lower at ff_hot (tt, ss_hot and ff_hot run).
+- Fixed in: the commit that follows aa5baf4.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

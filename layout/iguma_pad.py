@@ -64,9 +64,20 @@ PAD_TAP      = (38.0, 8.0, 46.0, 16.0)   # TopMetal1 down to Metal1 beside Rs
 CORE_PORT    = (55.0, 58.5)      # Metal3 to the south edge
 VDD_BAND     = (5.5, 9.0)        # Metal3 from the NWell tie to the VDD riser
 
-# Kept free for the 20-50 um sg13_lv_nmos from CORE to GND that a rail-clamp trigger will gate:
-# Activ may stand anywhere in this box, with its drains up to the CORE strip.
-TRIGGER_ROOM = (59.0, 1.0, 66.0, 9.7)
+# ---- trigger pull-down of the control pad, um (in the band, under Rs's east end) -------------
+# The 100 um device stands south of the CORE strip and west of the pmos's well, its drains up to
+# the strip and its gates joined by a poly bar to the south. Its sources join on Metal2, which
+# also takes the tie to its west and runs north-east to the GND tie; TRIG leaves on Metal3 for
+# the south edge, east of CORE. Each Activ must stand inside TRIGGER_ROOM.
+TRIGGER_ROOM     = (53.5, 1.0, 66.0, 9.7)
+TRIGGER_W        = 100.0         # circuits/iguma_pad_in.spice
+TRIGGER_FINGERS  = 16
+TRIGGER_AT       = (56.0, 3.2)   # south-west corner of its Activ
+TRIGGER_TIE      = (54.0, 3.2, 55.0, 8.8)
+SOURCE_BAR       = (3.6, 4.8)    # Metal2 across the sources
+GND_RISER        = (65.0, 66.0)  # Metal2 north, x span
+GND_RUN          = (17.0, 18.0)  # Metal2 east into the GND tie's stack, y span
+TRIG_STACK       = (64.7, 1.8, 66.0, 3.1)
 
 
 def um(value):
@@ -222,7 +233,53 @@ def draw_secondary(cell, vdd_comb, gnd_comb):
 
     core_at = (sum(CORE_PORT) / 2, 0.5)
     label(cell, "Metal3", "CORE", *core_at)
-    return {"CORE": ("Metal3", core_at)}
+    trig_at = draw_trigger(cell, east.bottom)
+    return {"CORE": ("Metal3", core_at), "TRIG": ("Metal3", trig_at)}
+
+
+# ----------------------------------------------------------------------------------------------
+# Trigger pull-down: CORE to GND, gated by the rail clamp's TRIG
+# ----------------------------------------------------------------------------------------------
+def draw_trigger(cell, core_y):
+    layout = cell.layout()
+    x, y = TRIGGER_AT
+    place(cell, pcell(layout, "nmos", w=um(TRIGGER_W), l=um(MOS_L), ng=str(TRIGGER_FINGERS)), x, y)
+    height = TRIGGER_W / TRIGGER_FINGERS
+    strips = [x + 0.07 + FINGER_PITCH * i for i in range(TRIGGER_FINGERS + 1)]
+    gates = [x + 0.34 + FINGER_PITCH * k for k in range(TRIGGER_FINGERS)]
+
+    # ---- TRIG: poly bar to the south, its Metal1 east to a stack and down to the edge --------
+    bar = (y - 0.18 - POLY_BAR, y - 0.18)
+    middle = (bar[0] + bar[1]) / 2
+    rect(cell, "GatPoly", gates[0] - 0.1, bar[0], gates[-1] + MOS_L + 0.1, bar[1])
+    for gate in gates:
+        centre = gate + MOS_L / 2
+        rect(cell, "Cont", centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+    x1, y1, x2, y2 = TRIG_STACK
+    rect(cell, "Metal1", strips[0], middle - 0.14, (x1 + x2) / 2, middle + 0.14)
+    via(cell, "Metal1", "Metal3", x1, y1, x2, y2)
+    rect(cell, "Metal3", x1, 0.0, x2, y2)
+
+    # ---- drains up to the CORE strip, sources down through Via1 to the Metal2 bar ------------
+    low, high = SOURCE_BAR
+    for i, strip in enumerate(strips):
+        if i % 2:
+            rect(cell, "Metal1", strip, y + height / 2, strip + 0.16, core_y)
+        else:
+            via(cell, "Metal1", "Metal2", strip, low, strip + 0.16, high)
+
+    # ---- GND: the tie to the west, the bar, and a riser to the GND tie's Metal2 --------------
+    x1, y1, x2, y2 = TRIGGER_TIE
+    place(cell, pcell(layout, "ptap1", w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
+    via(cell, "Metal1", "Metal2", x1, low, x2, high)
+    west, east = GND_RISER
+    rect(cell, "Metal2", x1, low, east, high)
+    rect(cell, "Metal2", west, low, east, GND_RUN[1])
+    rect(cell, "Metal2", west, GND_RUN[0], PTAP[0] + 1.0, GND_RUN[1])
+
+    trig_at = (sum(TRIG_STACK[::2]) / 2, 0.5)
+    label(cell, "Metal3", "TRIG", *trig_at)
+    return trig_at
 
 
 def draw(name):
@@ -234,8 +291,8 @@ def draw(name):
         ports.update(draw_secondary(cell, vdd_comb, gnd_comb))
         activ = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
         room = pya.Region(pya.DBox(*TRIGGER_ROOM).to_itype(layout.dbu))
-        if not (activ & room).is_empty():
-            raise RuntimeError(f"Activ stands in the room kept for the trigger's nmos {TRIGGER_ROOM}")
+        if not (activ.interacting(room) - room).is_empty():
+            raise RuntimeError(f"Activ crosses the edge of the trigger's room {TRIGGER_ROOM}")
     outline(cell, WIDTH, HEIGHT + base)
     return layout, cell, ports
 

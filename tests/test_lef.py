@@ -118,3 +118,16 @@ def test_missing_gds_fails(tmp_path):
     assert result.returncode != 0
     assert "absent.gds" in result.stderr
     assert not (tmp_path / "block.lef").exists()
+
+
+# ---- the drawn control pad -------------------------------------------------------------------
+# Needs build/gds/iguma_pad_in.gds from make layout; without it the abstract fails.
+def test_control_pad_has_trig_on_its_south_edge():
+    ports = lef.read_ports(ROOT / "circuits" / "iguma_pad_in.spice", "iguma_pad_in")
+    assert ports == ["PAD", "CORE", "VDD", "GND", "TRIG"]
+    text = lef.abstract(ROOT / "build" / "gds" / "iguma_pad_in.gds", "iguma_pad_in", ports)
+    assert re.findall(r"PIN (\S+)", text) == ports
+    pins = {port: shapes(section(text, f"PIN {port}", f"END {port}")) for port in ("CORE", "TRIG")}
+    for port, found in pins.items():
+        assert list(found) == ["Metal3"], port
+        assert min(rect[1] for rect in found["Metal3"]) == 0.0, port

@@ -128,3 +128,40 @@ def test_gate_without_drain_fails(tmp_path):
     gds = draw(tmp_path / "dut.gds", boxes + PTAP + PTAP_TO_S, LABELS)
     with pytest.raises(pad_netlist.ExtractionError, match="no source and drain"):
         pad_netlist.extract(gds, "dut", schematic(tmp_path / "dut.spice", ["D", "G", "S"]), rules())
+
+
+# ---- the drawn control pad against its schematic ---------------------------------------------
+# Needs build/gds/iguma_pad_in.gds from make layout; without it the extraction fails.
+def schematic_devices(path, name):
+    """(nodes, model, sizes) of each instance inside .subckt name, sizes in um."""
+    text = Path(path).read_text()
+    body = text.split(f".subckt {name}", 1)[1].split(f".ends {name}", 1)[0]
+    found = []
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        sizes = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=")
+                sizes[key] = int(value) if key == "ng" else float(value.rstrip("u"))
+        found.append((nodes[:-1], nodes[-1], sizes))
+    return found
+
+
+def test_control_pad_matches_its_schematic():
+    schematic = ROOT / "circuits" / "iguma_pad_in.spice"
+    gds = ROOT / "build" / "gds" / "iguma_pad_in.gds"
+    ports, found, _ = pad_netlist.extract(gds, "iguma_pad_in", schematic, rules())
+    assert ports == ["PAD", "CORE", "VDD", "GND", "TRIG"]
+
+    def key(device):
+        nodes, model, sizes = device
+        return (model, tuple(nodes), tuple(sorted((k, round(v, 3)) for k, v in sizes.items())))
+
+    drawn = sorted(map(key, found))
+    assert drawn == sorted(map(key, schematic_devices(schematic, "iguma_pad_in")))
+    trigger = [device for device in found if device[0][1] == "TRIG"]
+    assert len(trigger) == 1 and trigger[0][0] == ["CORE", "TRIG", "GND", "GND"]

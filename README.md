@@ -41,7 +41,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 |---|---|
 | circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, Lg, L1, L2, bond wires |
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
-| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE |
+| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 100 um sg13_lv_nmos from CORE to GND gated by the rail clamp's TRIG |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor, base clamp |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
@@ -53,7 +53,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
 | layout/iguma_pad.py, pad_netlist.py | the two pad cells, and their netlists with capacitance from the drawn metal (Magic cannot extract the kit's ESD diodes) |
 | layout/lef.py | LEF abstracts of the core and the pad cells, from their GDS, into build/lef/ |
-| benches/*.sp | sparam, noise, function, enable, kick, loop, pad_c: plain ngspice decks |
+| benches/*.sp | sparam, noise, function, enable, kick, loop, pad_c, pad_trig: plain ngspice decks |
 | benches/model/*.sp | the model bench's decks: the stage's DC and S-parameter runs, the model LNA's S21, two-tone and single tone |
 | model/iguma_stage.va | the Verilog-A stage: Q1 and M1 as cubics, charges and access resistances |
 | iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
@@ -61,7 +61,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | iguma/datasheet.py, sweeps.py | `make datasheet` (curves, Touchstone files, results tables) and the table of `make sweeps` |
 | iguma/esd.py, benches/esd/hbm.sp, sweeps/iguma_esd.toml | `make esd`: the HBM record of every pin at +-2 kV, outside CI (doc/esd.rst) |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
-| signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c |
+| signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c, pad_trig_v |
 | signoff/iguma.toml | the packaged LNA on the extracted core and pads (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
 | sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
@@ -84,15 +84,16 @@ In the CI run at commit 060d06b, the kit's DRC deck found no violation, LVS matc
 and 9 ports, the extraction gave 759.5 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
-The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad
-(100 um x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east
-of it and the rails on Metal3 (VDD) and Metal4 (GND) at the east edge. The control pad
-iguma_pad_in (100 um x 100 um) adds the secondary stage below the pad, Rs and the two MOS clamps
-on either side of a Metal1 CORE strip, with CORE on Metal3 at the south edge; the band keeps room
-west of the pmos for a third device. layout/pad_netlist.py recognises the ESD diodes and the rppd
-by the kit's markers and the MOS devices by their gates. `make lef` writes the LEF abstracts of
-the three cells into build/lef/ (CLASS BLOCK, every port as a PIN on its labelled metal, the rest
-of the metal under OBS); signoff's lef check judges them in both analog configurations.
+The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad (100 um
+x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east of it and
+the rails on Metal3 (VDD) and Metal4 (GND) at the east edge. The control pad iguma_pad_in (100 um x
+100 um) adds the secondary stage below the pad, Rs and the two MOS clamps on either side of a
+Metal1 CORE strip, with CORE on Metal3 at the south edge. The TRIG-gated pull-down stands south of
+the strip and west of the pmos, with its own substrate tie, and TRIG leaves on Metal3 at the south
+edge, east of CORE. layout/pad_netlist.py recognises the ESD diodes and the rppd by the kit's
+markers and the MOS devices by their gates. `make lef` writes the LEF abstracts of the three cells
+into build/lef/ (CLASS BLOCK, every port as a PIN on its labelled metal, the rest of the metal
+under OBS); signoff's lef check judges them in both analog configurations.
 
 ## Results
 
@@ -167,7 +168,7 @@ HOME and nothing else of the project running.
   own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
   corners on the extracted core, the mismatch samples and the circuit fault). This is the test
   command that CI (.ci/run) runs. Between the two, `signoff run signoff/iguma_pad.toml` signs off
-  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c).
+  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c, pad_trig_v).
 - `make model`: compiles model/iguma_stage.va with OpenVAF into build/model/ (CI does so before
   the sign-off).
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
