@@ -26,9 +26,11 @@ XQ1k   QC B EMIT GND   npn13G2 Nx=5
 * under +0.4 V, where 0.13 um gave +0.44 V (design notes 7).
 XM1    T1 G1 QC GND    sg13_lv_nmos w=256u l=0.25u ng=64
 
-* Gate resistor, about 12 ohm. Small on purpose: at 100 ohm the gate was no RF ground, T1's swing
-* reached the base through Cgd, QC and Q1's Cbc, and K fell to 0.29 (design notes 2).
-XRg    VCAS G1 GND     rppd w=20u l=0.77u
+* Gate resistor, about 10 ohm, at the kit's shortest rppd body. Small on purpose: T1's swing
+* reaches the gate through Cgd, and the part of it across Rg returns to the base through QC and
+* Q1's Cbc as a negative conductance that grows with Rg. At 100 ohm K fell to 0.29; at 13.5 ohm
+* (0.77 um) K was 1.003 near 6.8 GHz at ff_wcs_cold (design notes 2 and 25).
+XRg    VCAS G1 GND     rppd w=20u l=0.5u
 
 * ---- base clamp ------------------------------------------------------------------------------
 * Diode-connected npn13G2, collector and base on EMIT, emitter on B. A negative zap on RFIN pulls B

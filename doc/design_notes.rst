@@ -372,6 +372,44 @@ README.md with the run that made them.
   ff_hot``).
 - Fixed in: the commit that follows 6a809da.
 
+25. K fell to 1.003 near 6.8 GHz at ff_wcs_cold: the cascode's gate resistor
+-----------------------------------------------------------------------------
+- Seen: with the RF pads, the control pads and the base clamp in place (aa5baf4),
+  ``signoff sim crossings/iguma_crossings.toml sparam --corner ff_wcs_cold`` gave K 1.0027 at
+  6.78 GHz and mu 1.0039 at 6.79 GHz, where S21 was 12.4 dB, S11 -5.7 dB and S12 -19.7 dB. With
+  3 pF through 0.16 ohm across vddc and gndc, the drain of a rail clamp, K fell to 0.996 there and
+  to 1.025 at ss_cold.
+- Cause: M1's gate is no clean RF ground. T1 reaches the gate through Cgd, and the part of that
+  swing across Rg (13.5 ohm at 0.77 um) is in quadrature with T1; QC follows the gate, and Q1's
+  Cbc returns it to the base as a negative conductance that grows with Rg and with frequency. T1
+  also reaches QC directly through the 24 fF of M1's finger sidewalls, and EMIT drives the gate
+  through the VCAS MIM. The core's ground closes an outer loop: Q1's signal current returns
+  through the ground downbonds, and the input pad's 140 fF to gndc and vddc carries the bounce
+  back to RFIN. This loop came with the pads and took the crossing from 1.029 to 1.003. The paths
+  were broken one at a time in the ff_wcs_cold deck, which gives K at 6.78 GHz as follows.
+
+  - Rg 0: 1.435; the VCAS MIM ideal: 0.589; the VCAS MIM returned to gndc: 2.80; the T1-QC
+    sidewall capacitance removed: 1.169.
+  - the core's ground tied to the package ground: 1.118; the input pad's rails on the package
+    ground: 1.066; the ground wires 25 % shorter: 1.029.
+  - more capacitance or less loss across vddc and gndc lowers K: the decoupling all direct
+    (Rdmp 0): 0.978; vddc tied to gndc: 0.964; the 3 pF clamp: 0.996. Cdc and the output tap
+    move it by at most 0.02.
+
+- Fix: Rg's body at the kit's shortest, 0.5 um, about 10 ohm. Over the five corners and the nine
+  sparam crossings, with 0 pF and with 3 pF across the rails, K is at least 1.068 (ff_wcs_cold)
+  and mu at least 1.072 (ss_hot with the emitter wires 20 % long). S21 at 5.5 GHz fell 0.08 to
+  0.18 dB at the corners, s21_min at ss_hot stayed at 12.65 dB, NF over the band fell 0.01 to
+  0.05 dB, and S11 improved by 0.5 to 1.4 dB; S22 rose by 0.3 to 0.5 dB. Tried in the decks and
+  not kept: the VCAS MIM at 30 um (K 1.27, S21 1 dB lower), returned to gndc (S21 1.2 dB lower),
+  or split between EMIT and gndc (K negative near 11-12 GHz, the loop of note 5); 5 to 20 ohm in
+  series with the VCAS MIM (K 0.95 to 0.97); Rdmp halved or doubled (1.006 and 0.999); more
+  ground wires, a package change (25 % less inductance: 1.021 with the 3 pF).
+  The supply resonance of note 11 stays damped with the clamp's capacitance: the 3 pF moves its
+  S21 peak from 0.92-0.99 GHz to 0.87-0.92 GHz and lowers it by about 0.5 dB (-6.20 dB at tt,
+  -4.11 dB at ff_cold), and Rg does not move it.
+- Fixed in: the commit that adds this note.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

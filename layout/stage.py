@@ -34,6 +34,7 @@ CLAMP_NX     = 1        # the clamp's leads are drawn for Nx=1 only
 MOS_Y        = 37.6     # M1's Activ, bottom edge
 RG_Y         = 44.0
 RG_X         = 11.0
+RG_LENGTH    = 0.5      # Rg's body, the kit's shortest (Rppd.e)
 
 RING_WEST    = 5.0
 RING_EAST    = 100.35
@@ -92,7 +93,7 @@ def draw(layout):
     replica = pcell(layout, "npn13G2", Nx=1)
     clamp = pcell(layout, "npn13G2", Nx=CLAMP_NX)
     mos = pcell(layout, "nmos", w="256u", l="0.25u", ng=MOS_FINGERS)
-    gate_resistor = pcell(layout, "rppd", w="20u", l="0.77u")
+    gate_resistor = pcell(layout, "rppd", w="20u", l=f"{RG_LENGTH:g}u")
     pins = {}
 
     # outline
@@ -286,7 +287,7 @@ def draw(layout):
     rect(cell, "Metal1", RG_X + 19.0, RG_Y - 1.13, mos_x - 0.4, RG_Y - 0.13)
 
     # VCAS, the north head to Metal4
-    rect(cell, "Metal1", RG_X + 0.02, RG_Y + 0.9, RG_X + 3.0, VCAS_PAD_Y[1])
+    rect(cell, "Metal1", RG_X + 0.02, RG_Y + RG_LENGTH + 0.13, RG_X + 3.0, VCAS_PAD_Y[1])
     via(cell, "Metal1", "Metal4", RG_X + 0.02, VCAS_PAD_Y[0], RG_X + 3.0, VCAS_PAD_Y[1])
     rect(cell, "Metal4", 0, VCAS_PAD_Y[0], RG_X + 3.0, VCAS_PAD_Y[1])
     rect(cell, "Metal4", VCAS_X[0], 0, VCAS_X[1], VCAS_PAD_Y[1])

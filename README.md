@@ -19,7 +19,7 @@ transistor switches, so no logic bench, Icarus reset test or OpenROAD flow appli
                              │  Rd, C1      │          Rc ── VCAS ── 2.4 pF MIM ── EMIT
                              T1 ──── Cc ─── T2 ── Ct1 ──┬── RFOUT pad (50 ohm, 2 kV diodes)
                              │                          Ct2, Ro ── core GND
-                 M1 sg13_lv_nmos 256/0.25 um, gate VCAS (12 ohm)
+                 M1 sg13_lv_nmos 256/0.25 um, gate VCAS (10 ohm)
                              │ QC
  RFIN ─ Lg 2.0 nH ── IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
  pad, 2 kV diodes                    │ ├─ base clamp, npn13G2 Nx=1 diode from EMIT
