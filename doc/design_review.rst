@@ -440,6 +440,112 @@ The enable bench at the five supply and passive crossings, with both control pad
 settled within 0.159-0.211 us (ff_wcs_cold the slowest), with power 6.11-7.23 mW, Q1 at
 52.96-54.76 times IREF, and Q1's Vbc at most 0.357 V (ss_bcs_cold).
 
+4.3 Sparam crossings after the cascode gate resistor was shortened
+------------------------------------------------------------------
+
+K at ff_wcs_cold stood at 1.003 near 6.8 GHz, and a rail clamp's 3 pF across vddc and gndc took it
+to 0.996. With Rg at about 10 ohm (design notes 25) the nine sparam crossings were run again at
+commit 7472484 with ``signoff sim crossings/iguma_crossings.toml sparam --corner CROSSINGS
+--samples 0 -j 3``, and a second time with 3 pF in series with 0.16 ohm added across vddc and gndc
+in circuits/iguma.spice in the working tree, not committed. K is at least 1.068 and mu at least
+1.072 at every crossing in both runs, and S11 at ff_cold with the emitter wires 20 % long now
+meets -7 dB (-7.15 dB, and -7.06 dB with the 3 pF). The enable crossings were not run again. The
+table gives the figures without the 3 pF, and K and mu with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - Ripple, dB
+     - S11 max, dB
+     - S22 max, dB
+     - K min
+     - mu min
+     - K min, 3 pF
+     - mu min, 3 pF
+   * - ss_bcs_cold
+     - 14.14
+     - 0.28
+     - -8.65
+     - -12.43
+     - 1.217
+     - 1.100
+     - 1.206
+     - 1.100
+   * - ss_bcs_hot
+     - 12.86
+     - 0.18
+     - -9.71
+     - -13.45
+     - 1.255
+     - 1.095
+     - 1.255
+     - 1.095
+   * - ff_wcs_cold
+     - 14.63
+     - 0.19
+     - -9.87
+     - -11.99
+     - 1.075
+     - 1.083
+     - 1.068
+     - 1.083
+   * - ff_wcs_hot
+     - 12.96
+     - 0.33
+     - -9.48
+     - -12.86
+     - 1.202
+     - 1.077
+     - 1.202
+     - 1.077
+   * - ff_hot_low
+     - 12.95
+     - 0.17
+     - -9.24
+     - -13.62
+     - 1.258
+     - 1.096
+     - 1.258
+     - 1.096
+   * - ss_hot_le_long
+     - 12.34
+     - 0.20
+     - -10.80
+     - -11.46
+     - 1.122
+     - 1.072
+     - 1.122
+     - 1.072
+   * - ss_hot_le_short
+     - 12.95
+     - 0.61
+     - -8.08
+     - -13.97
+     - 1.419
+     - 1.080
+     - 1.417
+     - 1.080
+   * - ff_cold_le_long
+     - 13.36
+     - 0.55
+     - -7.15
+     - -11.57
+     - 1.110
+     - 1.084
+     - 1.100
+     - 1.084
+   * - ff_cold_le_short
+     - 15.19
+     - 0.10
+     - -8.72
+     - -13.30
+     - 1.272
+     - 1.112
+     - 1.261
+     - 1.112
+
 5. Review of the model and its bench
 ====================================
 
