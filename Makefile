@@ -7,7 +7,7 @@ CORE       := signoff/iguma_core.toml
 PADS       := signoff/iguma_pad.toml
 CROSSINGS  := crossings/iguma_crossings.toml
 SWEEPS     := sweeps/iguma_sweeps.toml
-BENCHES    := sparam noise function enable kick loop model
+BENCHES    := sparam noise function enable powerup kick loop model
 JOBS       ?= $(shell nproc)
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 

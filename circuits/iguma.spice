@@ -7,6 +7,8 @@
 .include iguma_core.spice
 .include iguma_pad.spice
 .include iguma_pad_in.spice
+.include iguma_clamp.spice
+.include iguma_clamp_wiring.spice
 
 * Emitter downbonds' inductance against their nominal length (crossings set 0.8 and 1.2)
 .param le_scale=1
@@ -16,12 +18,36 @@ Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core
 
 * ---- pads ------------------------------------------------------------------------------------
 * The drawn pads with the kit's 2 kV diodes, about 140 fF each at 5.5 GHz on the RF ports; their
-* diodes return to the core's rails behind the bond wires. EN and IREF reach the core's gates
-* only through the control pad's Rs and secondary clamps.
-XPi    RFIN  vddc gndc        iguma_pad
-XPo    RFOUT vddc gndc        iguma_pad
-XPen   EN   enc   vddc gndc trig   iguma_pad_in
-XPir   IREF irefc vddc gndc trig   iguma_pad_in
+* diodes return to the rail clamp behind the bond wires. EN and IREF reach the core's gates only
+* through the control pad's Rs and secondary clamps, whose TRIG-gated nmos holds them to ground
+* while the rail clamp conducts.
+XPi    RFIN  vddi gndi             iguma_pad
+XPo    RFOUT vddo gndo             iguma_pad
+XPen   EN   enc   vdde gnde  trig  iguma_pad_in
+XPir   IREF irefc vddr gndr  trig  iguma_pad_in
+
+* ---- rail clamp ------------------------------------------------------------------------------
+* The schematic, with its drain junctions, and the extracted cell's wiring as a wire load; the
+* extracted clamp is judged in its own configuration and in the HBM record.
+Xclamp vddk gndk trig  iguma_clamp
+Xclw   vddk gndk       iguma_clamp_wiring
+
+* ---- rail runs -------------------------------------------------------------------------------
+* Each pad's rails and the core's meet at the clamp. A capacitance-only extraction sees none of
+* this metal, so each run is a resistor: TopMetal2 at 14.5 mohm a square (the process
+* specification's maximum), the pads' runs 20 um wide and 80 um long, the core's 40 um wide and
+* 50 um long where the clamp abuts it. A zap from any pad crosses at most 80 mohm a rail, which
+* with the clamp's 1.5 V leaves the core's rail within 1.6 V at 1.3 A.
+Rvi    vddi  vddk  60m
+Rgi    gndi  gndk  60m
+Rvo    vddo  vddk  60m
+Rgo    gndo  gndk  60m
+Rve    vdde  vddk  60m
+Rge    gnde  gndk  60m
+Rvr    vddr  vddk  60m
+Rgr    gndr  gndk  60m
+Rvc    vddc  vddk  20m
+Rgc    gndc  gndk  20m
 
 * ---- coils -----------------------------------------------------------------------------------
 XLg    RFIN IN     iguma_coil l=2.0n  q=12

@@ -23,14 +23,22 @@ RESULTS     = "esd.csv"
 RUN_NOTE    = "run.txt"
 KIT_OSDI    = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 PARALLEL    = 4            # cases at once, one ngspice thread each
-MIN_ROWS    = 1000         # a 400 ns run at steps of at most 0.1 ns has more than 4000
+MIN_ROWS    = 10000        # a 3 us run at steps of at most 0.2 ns has more than 15000
 END         = 1e-9         # s, a peak this close to the run's end may still be rising
+TAIL        = 100e-9       # s, Q1's reverse bias after this is the tail of the zap
+TRIG_ON     = 0.6          # V over gndc, the rail clamp's trigger counted as on
 
 # ---- zap -------------------------------------------------------------------------------------
 ZAP_V       = 2000.0       # V on 100 pF
-PINS        = {"RFIN": "rfin", "RFOUT": "rfout", "EN": "en", "IREF": "iref", "VDD": "vdd"}
+PINS        = {"RFIN": "rfin", "RFOUT": "rfout", "EN": "en", "IREF": "iref", "VDD": "vdd",
+               "GND": "gnd"}
+ZAPPED      = ("RFIN", "RFOUT", "EN", "IREF", "VDD")
 POLARITIES  = (+1, -1)
 VDD_STATES  = ("floating", "grounded")
+PIN_PAIRS   = (("EN", "IREF"), ("RFIN", "RFOUT"))
+SETS        = {"package": "against the package ground, with the integrator's rail clamp",
+               "alone":   "against the package ground, the IP alone",
+               "pairs":   "pin to pin, the IP alone, every other pin open"}
 
 # ---- limits ----------------------------------------------------------------------------------
 # npn13G2: BVEBO 1.0 V minimum and 1.6 V target in the process specification (3.1), vbe_max 1.6 V
@@ -43,15 +51,18 @@ GATE_MAX        = 1.6      # V
 # ---- probed nets -----------------------------------------------------------------------------
 # Each net is tied to a top-level probe node p_NAME by a 0 V source in case.spice. Nets at the
 # core's ports are found in the package's core instance, since pad cells move them. The others
-# are the core's inner nets: xbi.g in the schematic, the label xbi_g in the extracted core.
+# are the core's inner nets: xbi.g in the schematic, the label xbi_g in the extracted core, and
+# the rail clamp's trigger in the package.
 CORE_PORTS  = {"vddc": "VDD", "gndc": "GND", "emit": "EMIT", "t1": "T1", "enc": "EN",
                "irefc": "IREF"}
 CORE_NETS   = {"b": "b", "qc": "qc", "g1": "xst.g1", "bq2": "xbi.bq2", "g": "xbi.g", "x": "xbi.x",
                "enb": "xbi.enb"}
+PACKAGE_NETS = {"trig": "trig"}
 PACKAGE     = ["RFIN", "RFOUT", "EN", "IREF", "VDD", "GND"]
-TOP_NETS    = ["rfin", "rfout", "en", "iref", "vdd", "0"]
-NET         = {name: f"p_{name}" for name in [*CORE_PORTS, *CORE_NETS]}
+NET         = {name: f"p_{name}" for name in [*CORE_PORTS, *CORE_NETS, *PACKAGE_NETS]}
 ZAP_CURRENT = "vzap#branch"
+CLAMP       = "iguma_clamp"
+WIRING      = "iguma_clamp_wiring"     # the clamp's extracted wiring, a wire load in the package
 COLUMNS     = ["time", *PINS.values(), ZAP_CURRENT, *NET.values()]
 
 # Each thin-oxide gate against its source, drain and bulk, where those differ from the gate
@@ -66,10 +77,13 @@ GATES = {
 }
 # Reverse base-emitter voltage, emitter less base
 JUNCTIONS = {"Q1": ("emit", "b"), "Q2": ("gndc", "bq2")}
+# Nets held against gndc: the control inputs behind their pads, and the core rail
+AGAINST_GROUND = {"en_core": "enc", "iref_core": "irefc", "rail": "vddc"}
 
-FIELDS = ["pin", "polarity", "vdd", "pad_v", "zap_a", "vbe_q1_v", "vbe_q2_v",
-          *[f"gate_{name.lower()}_v" for name in GATES], "worst_gate", "worst_gate_v",
-          "self_heating", "first_stop_ns", "at_end", "causes"]
+FIELDS = ["set", "pin", "polarity", "reference", "vdd", "pad_v", "zap_a", "vbe_q1_v",
+          "vbe_q1_tail_v", "vbe_q2_v", *[f"{name}_v" for name in AGAINST_GROUND], "rail_end_v",
+          "trig_on_ns", *[f"gate_{name.lower()}_v" for name in GATES], "worst_gate",
+          "worst_gate_v", "self_heating", "first_stop_ns", "at_end", "causes"]
 
 
 class EsdError(Exception):
@@ -78,13 +92,28 @@ class EsdError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    pin:      str
-    polarity: int
-    vdd:      str
+    pin:       str
+    polarity:  int
+    vdd:       str
+    reference: str = "GND"
+    group:     str = "package"
 
     @property
     def name(self):
-        return f"{self.pin.lower()}_{'pos' if self.polarity > 0 else 'neg'}_{self.vdd}"
+        sign = "pos" if self.polarity > 0 else "neg"
+        if self.group == "pairs":
+            return f"{self.pin.lower()}_{sign}_to_{self.reference.lower()}"
+        if self.group == "alone":
+            return f"{self.pin.lower()}_{sign}_alone"
+        return f"{self.pin.lower()}_{sign}_{self.vdd}"
+
+    @property
+    def integrator(self):
+        return self.group == "package"
+
+    @property
+    def key(self):
+        return (self.group, self.pin, "+" if self.polarity > 0 else "-", self.reference, self.vdd)
 
     @property
     def applies(self):
@@ -93,8 +122,13 @@ class Case:
 
 
 def cases():
-    return [Case(pin, polarity, vdd)
-            for pin in PINS for polarity in POLARITIES for vdd in VDD_STATES]
+    package = [Case(pin, polarity, vdd)
+               for pin in ZAPPED for polarity in POLARITIES for vdd in VDD_STATES]
+    alone = [Case(pin, polarity, "floating", group="alone")
+             for pin in ZAPPED for polarity in POLARITIES]
+    pairs = [Case(pin, polarity, "floating", reference, "pairs")
+             for pin, reference in PIN_PAIRS for polarity in POLARITIES]
+    return package + alone + pairs
 
 
 # ---- peaks -----------------------------------------------------------------------------------
@@ -130,12 +164,18 @@ def figures(waves, case):
     """The peaks of one case, and the cause of each figure past its limit. A peak in the last
     nanosecond of the run may still be rising: if over half its limit, it is named in at_end."""
     t = waves["time"]
-    row = {"pin": case.pin, "polarity": "+" if case.polarity > 0 else "-", "vdd": case.vdd,
-           "pad_v": extreme(waves[PINS[case.pin]]), "zap_a": extreme(waves[ZAP_CURRENT])}
+    ground = waves[NET["gndc"]]
+    row = {"set": case.group, "pin": case.pin, "polarity": "+" if case.polarity > 0 else "-",
+           "reference": case.reference, "vdd": case.vdd,
+           "pad_v": extreme(waves[PINS[case.pin]] - waves[PINS[case.reference]]),
+           "zap_a": extreme(waves[ZAP_CURRENT])}
     causes, at_end = [], []
 
     def when(k):
         return f"at {t[k] * 1e9:.1f} ns" + (", the end of the run" if t[k] > t[-1] - END else "")
+
+    def rail(k):
+        return waves[NET["vddc"]][k] - ground[k]
 
     for device, (emitter, base) in JUNCTIONS.items():
         reverse = waves[NET[emitter]] - waves[NET[base]]
@@ -146,6 +186,24 @@ def figures(waves, case):
         if value > VBE_REVERSE_MAX:
             causes.append(f"{device} reverse base-emitter {value:.2f} V {when(k)}: emitter "
                           f"{waves[NET[emitter]][k]:+.2f} V, base {waves[NET[base]][k]:+.2f} V")
+    emitter, base = JUNCTIONS["Q1"]
+    tail = t >= TAIL
+    row["vbe_q1_tail_v"] = peak((waves[NET[emitter]] - waves[NET[base]])[tail])
+
+    for name, net in AGAINST_GROUND.items():
+        across = waves[NET[net]] - ground
+        value, k = extreme(across), int(np.argmax(np.abs(across)))
+        row[f"{name}_v"] = value
+        if t[k] > t[-1] - END and abs(value) > GATE_MAX / 2:
+            at_end.append(f"{net} against gndc")
+        if abs(value) > GATE_MAX:
+            causes.append(f"{net} against gndc {value:+.2f} V {when(k)}: zap "
+                          f"{waves[ZAP_CURRENT][k]:+.3f} A")
+    row["rail_end_v"] = float(rail(-1))
+    if abs(row["rail_end_v"]) > GATE_MAX:
+        causes.append(f"core rail {row['rail_end_v']:+.2f} V at the end of the run")
+    on = np.flatnonzero(waves[NET["trig"]] - ground > TRIG_ON)
+    row["trig_on_ns"] = float(t[on[-1]] * 1e9) if on.size else 0.0
 
     worst = None
     for device in GATES:
@@ -158,11 +216,10 @@ def figures(waves, case):
         if value > GATE_MAX:
             gate, terminals = GATES[device]
             net = terminals[terminal]
-            rail = waves[NET["vddc"]][k] - waves[NET["gndc"]][k]
             causes.append(f"{device} gate to {terminal} {value:.2f} V {when(k)}: "
                           f"gate ({gate}) {waves[NET[gate]][k]:+.2f} V, {net} "
-                          f"{waves[NET[net]][k]:+.2f} V, core rail {rail:+.2f} V, "
-                          f"zap {waves[ZAP_CURRENT][k]:+.2f} A")
+                          f"{waves[NET[net]][k]:+.2f} V, core rail {rail(k):+.2f} V, "
+                          f"zap {waves[ZAP_CURRENT][k]:+.3f} A")
     row["worst_gate"], row["worst_gate_v"] = worst
     row["at_end"] = "; ".join(at_end)
     row["causes"] = "; ".join(causes)
@@ -171,7 +228,9 @@ def figures(waves, case):
 
 def passes(row):
     return (max(float(row["vbe_q1_v"]), float(row["vbe_q2_v"])) <= VBE_REVERSE_MAX
-            and float(row["worst_gate_v"]) <= GATE_MAX)
+            and float(row["worst_gate_v"]) <= GATE_MAX
+            and all(abs(float(row[f"{name}_v"])) <= GATE_MAX
+                    for name in [*AGAINST_GROUND, "rail_end"]))
 
 
 # ---- waveform file ---------------------------------------------------------------------------
@@ -218,8 +277,12 @@ def package(cells_text):
 
     def include(match):
         name = match.group(1)
-        if Path(name).stem.lower() in supplied:
+        stem = Path(name).stem.lower()
+        if stem in supplied:
             return f"* {name} from signoff"
+        if stem == WIRING and CLAMP in supplied:
+            return (f"* {name} left out: the extracted clamp carries its own wiring\n"
+                    f".subckt {WIRING} VDD GND\n.ends {WIRING}")
         return f".include {circuits / name}"
 
     return re.sub(r"^\.include\s+(\S+)\s*$", include, text, flags=re.M)
@@ -275,7 +338,7 @@ def probes(package_text, cells_text):
 
     def top(net):
         if net.upper() in PACKAGE:
-            return TOP_NETS[PACKAGE.index(net.upper())]
+            return PINS[net.upper()]
         return f"xdut.{net.lower()}"
 
     lines = ["* probes"]
@@ -284,6 +347,12 @@ def probes(package_text, cells_text):
     for name, path in CORE_NETS.items():
         inner = path.replace(".", "_") if flat else path
         lines.append(f"VP_{name:6s} {NET[name]:8s} xdut.{instance}.{inner}  0")
+    words = {word.lower() for line in body.splitlines() if not line.startswith("*")
+             for word in line.split()}
+    for name, net in PACKAGE_NETS.items():
+        if net not in words:
+            raise EsdError(f"the package has no net {net}")
+        lines.append(f"VP_{name:6s} {NET[name]:8s} xdut.{net}  0")
     return "\n".join(lines) + "\n"
 
 
@@ -298,12 +367,18 @@ def spiceinit():
 
 
 def case_netlist(case, probe_lines):
-    lines = [f"* generated by iguma/esd.py: {case.pin} at {case.polarity * ZAP_V / 1e3:+g} kV, "
-             f"VDD {case.vdd}",
+    """The zap into its pin, the reference pin at node 0, and the integrator's clamp where the
+    case has it. Pins that are neither stay open."""
+    lines = [f"* generated by iguma/esd.py: {case.pin} at {case.polarity * ZAP_V / 1e3:+g} kV "
+             f"against {case.reference}, VDD {case.vdd}, "
+             + ("the integrator's rail clamp in place" if case.integrator else "the IP alone"),
              f".param vzap={case.polarity * ZAP_V:g}",
-             f"VZAP    zap    {PINS[case.pin]}    0"]
+             f"VZAP    zap    {PINS[case.pin]}    0",
+             f"VREF    {PINS[case.reference]}    0    0"]
     if case.vdd == "grounded":
         lines.append("VVDD    vdd    0    0")
+    if case.integrator:
+        lines.append("DCLAMP  gnd    vdd    integrator_clamp")
     return "\n".join(lines) + "\n" + probe_lines
 
 
@@ -432,7 +507,7 @@ def read_results(path):
         if reader.fieldnames != FIELDS:
             raise EsdError(f"{path}: header is not {','.join(FIELDS)}")
         rows = list(reader)
-    numeric = [name for name in FIELDS if name.endswith("_v") or name.endswith("_a")]
+    numeric = [name for name in FIELDS if name.endswith(("_v", "_a", "_ns")) and name != "first_stop_ns"]
     for n, row in enumerate(rows, start=2):
         try:
             values = [float(row[name]) for name in numeric]
@@ -442,8 +517,8 @@ def read_results(path):
             raise EsdError(f"{path}:{n}: a figure is not finite")
         if row["self_heating"] not in ("on", "off") or row["worst_gate"] not in GATES:
             raise EsdError(f"{path}:{n}: unknown self-heating state or device")
-    found = {(row["pin"], row["polarity"], row["vdd"]) for row in rows}
-    wanted = {(c.pin, "+" if c.polarity > 0 else "-", c.vdd) for c in cases() if c.applies}
+    found = {case_key(row) for row in rows}
+    wanted = {c.key for c in cases() if c.applies}
     if found != wanted:
         raise EsdError(f"{path}: {len(wanted - found)} cases missing, "
                        f"{len(found - wanted)} unknown")
@@ -458,19 +533,28 @@ NET_NAMES = [
     ("enc, irefc", "the core's EN and IREF nets, behind any pad cell"),
     ("g, x", "M3's drain with the gates of Mp1 and Mp3, and Mp3's drain"),
     ("enb", "the enable inverter's output, Msh's gate"),
+    ("trig", "the rail clamp's trigger"),
 ]
 
 
 def case_key(row):
-    return row["pin"], row["polarity"], row["vdd"]
+    return row["set"], row["pin"], row["polarity"], row["reference"], row["vdd"]
 
 
 def case_title(row):
+    if row["set"] == "pairs":
+        return f"{row['pin']} {row['polarity']}2 kV against {row['reference']}, the IP alone"
+    if row["set"] == "alone":
+        return f"{row['pin']} {row['polarity']}2 kV, VDD {row['vdd']}, the IP alone"
     return f"{row['pin']} {row['polarity']}2 kV, VDD {row['vdd']}"
 
 
+def verdict(row):
+    return ("pass" if passes(row) else "miss") + ("" if row["self_heating"] == "on" else " (1)")
+
+
 def table(rows, note):
-    order = {(c.pin, "+" if c.polarity > 0 else "-", c.vdd): i for i, c in enumerate(cases())}
+    order = {c.key: i for i, c in enumerate(cases())}
     rows = sorted(rows, key=lambda r: order[case_key(r)])
     by_case = {case_key(r): r for r in rows}
     misses = [r for r in rows if not passes(r)]
@@ -490,24 +574,33 @@ def table(rows, note):
            f"sweeps/iguma_esd.toml esd --corner {note['corner']} --samples 0{flag}``. Only "
            f"corner {note['corner']} is run, which is enough to show the protection's current "
            f"paths. The cells from signoff are {note['cells']}; the rest of the package, its "
-           f"coils and bond wires, is circuits/iguma.spice. {note['cases']} cases ran, "
-           f"{note['parallel']} at once with one ngspice thread each, in {note['seconds']} s.", "",
+           f"coils, bond wires and rail runs, is circuits/iguma.spice. {note['cases']} cases "
+           f"ran, {note['parallel']} at once with one ngspice thread each, in "
+           f"{note['seconds']} s.", "",
            "2. Zap", "------", "",
-           "Each pin is zapped at +2 kV and -2 kV against the package ground (node 0) by the "
-           "standard HBM network of benches/esd/hbm.sp: 100 pF charged to the zap voltage, with "
-           "7.5 uH and 1.5 kohm in series, and the relay closed at t = 0. The current rises in "
-           "about 10 ns and decays with a 150 ns time constant. Into a clamped pin the 7.5 uH "
-           "holds the peak near 1.2 A, under the 1.33 A of 2 kV over 1.5 kohm. The other pins "
-           "are open. VDD is either open or tied to node 0; the VDD pin itself is zapped with "
-           "VDD open only, because a grounded VDD pin takes no zap.", "",
-           "The integrator's rail clamp is a bench element between the VDD pin and node 0. It "
-           "breaks down at 1.5 V with 1 ohm of on-resistance, and conducts forward from ground "
-           "as a body diode does. The transient runs for 400 ns with steps of at most 0.1 ns, "
-           "every device unpowered at its start.", "",
+           "Each zap comes from the standard HBM network of benches/esd/hbm.sp: 100 pF charged "
+           "to +2 kV or -2 kV, with 7.5 uH and 1.5 kohm in series, and the relay closed at "
+           "t = 0. The current rises in about 10 ns and decays with a 150 ns time constant. "
+           "Into a clamped pin the 7.5 uH holds the peak near 1.2 A, under the 1.33 A of 2 kV "
+           "over 1.5 kohm. The transient runs for 3 us with steps of at most 0.2 ns, every "
+           "device unpowered at its start, so that the rail clamp's release and the tail of the "
+           "HBM capacitor's charge lie inside the window. The cases fall in three sets:", "",
+           f"- Package: each pin {SETS['package']}. The integrator's clamp is a bench element "
+           "between the VDD pin and the package ground. It breaks down at 1.5 V with 1 ohm of "
+           "on-resistance, and conducts forward from ground as a body diode does. VDD is either "
+           "open or tied to the package ground. The VDD pin itself is zapped with VDD open only, "
+           "because a grounded VDD pin takes no zap.",
+           f"- IP alone: each pin against the package ground with VDD open and no integrator's "
+           "clamp, so that the IP's own rail clamp carries every positive zap.",
+           "- Pin pairs: EN against IREF and RFIN against RFOUT, the second pin at the network's "
+           "return, the package ground and VDD open, no integrator's clamp.", "",
+           "The other pins are open in every case.", "",
            "3. Limits", "---------", "",
            "The limits are the kit's stated figures, listed below. The kit documents no transient "
            "breakdown of the thin gate oxide, so the thin-oxide limit is its stated maximum, and "
-           "a figure over it is a miss but not a proven breakdown.", ""]
+           "a figure over it is a miss but not a proven breakdown. The control nets behind the "
+           "pads (enc, irefc) and the core rail (vddc) are held to the thin-oxide limit against "
+           "gndc, because each sits across a thin gate (Min, M3, and M1 and the bias pmos).", ""]
     out += grid(("figure", "limit", "source"), [
         ("npn13G2 reverse base-emitter", f"{VBE_REVERSE_MAX:g} V",
          "SG13G2 Process Specification Rev. 1.2, section 3.1 (npn13g2): NPN13G2_BVEBO 1.0 V "
@@ -519,24 +612,35 @@ def table(rows, note):
 
     # ---- results
     out += ["", "4. Results", "----------", "",
-            "The table gives each case's peaks. The pad voltage is the zapped pin's, with its "
-            "sign. A reverse base-emitter voltage is the emitter's less the base's, so a figure "
-            "at or below zero means that the junction was never reverse biased. The gate figure "
-            "is the largest magnitude of V(gate) - V(terminal) for any thin-oxide device (M1, M3, "
-            "Mp1, Mp3, Mip, Min, Msh) against its source, drain or bulk.", ""]
-    body = []
-    for c in cases():
-        key = (c.pin, "+" if c.polarity > 0 else "-", c.vdd)
-        if not c.applies:
-            body.append((c.pin, key[1], c.vdd, "not run", "", "", "", "", ""))
-            continue
-        r = by_case[key]
-        verdict = ("pass" if passes(r) else "miss") + ("" if r["self_heating"] == "on" else " (1)")
-        body.append((r["pin"], r["polarity"], r["vdd"], f"{float(r['pad_v']):+.2f}",
-                     f"{float(r['vbe_q1_v']):+.2f}", f"{float(r['vbe_q2_v']):+.2f}",
-                     f"{float(r['worst_gate_v']):.2f}", r["worst_gate"], verdict))
-    out += grid(("pin", "zap", "VDD", "peak pad (V)", "reverse Vbe Q1 (V)", "reverse Vbe Q2 (V)",
-                 "worst gate (V)", "device", "verdict"), body)
+            "The tables give each case's peaks. The pad voltage is the zapped pin's against the "
+            "network's return, with its sign. A reverse base-emitter voltage is the emitter's "
+            "less the base's, so a figure at or below zero means that the junction was never "
+            "reverse biased; Q1's is also given after the first 100 ns, the tail of the zap. "
+            "EN core, IREF core and the rail are enc, irefc and vddc against gndc, each at its "
+            "peak of either sign, and the rail also at the end of the run. TRIG on is the last "
+            f"time at which the rail clamp's trigger stood over {TRIG_ON:g} V against gndc. The "
+            "gate figure is the largest magnitude of V(gate) - V(terminal) for any thin-oxide "
+            "device (M1, M3, Mp1, Mp3, Mip, Min, Msh) against its source, drain or bulk.", ""]
+    for group, title in (("package", "Package"), ("alone", "IP alone"), ("pairs", "Pin pairs")):
+        body = []
+        for c in (c for c in cases() if c.group == group):
+            against = c.reference if group == "pairs" else c.vdd
+            if not c.applies:
+                body.append((c.pin, "+" if c.polarity > 0 else "-", against, "not run",
+                             *[""] * 10))
+                continue
+            r = by_case[c.key]
+            body.append((r["pin"], r["polarity"], against, f"{float(r['pad_v']):+.2f}",
+                         f"{float(r['vbe_q1_v']):+.2f}", f"{float(r['vbe_q1_tail_v']):+.2f}",
+                         f"{float(r['vbe_q2_v']):+.2f}", f"{float(r['en_core_v']):+.2f}",
+                         f"{float(r['iref_core_v']):+.2f}", f"{float(r['rail_v']):+.2f}",
+                         f"{float(r['rail_end_v']):+.3f}", f"{float(r['trig_on_ns']):.0f}",
+                         f"{float(r['worst_gate_v']):.2f} {r['worst_gate']}", verdict(r)))
+        out += ["", f"{title}: {SETS[group]}.", ""]
+        out += grid(("pin", "zap", "against" if group == "pairs" else "VDD", "pad (V)",
+                     "Q1 rev. Vbe (V)", "Q1 tail (V)", "Q2 rev. Vbe (V)", "EN core (V)",
+                     "IREF core (V)", "rail (V)", "rail at end (V)", "TRIG on (ns)",
+                     "worst gate (V)", "verdict"), body)
     if cooled:
         stops = ", ".join(sorted({f"{r['first_stop_ns']} ns" for r in cooled}))
         out += ["", f"(1) The run with the kit's npn13G2 self-heating stopped on a step too small "
@@ -545,9 +649,11 @@ def table(rows, note):
 
     out += ["", "The worst figure of each thin-oxide device follows, with each case's peak zap "
             "current.", ""]
-    body = [(r["pin"], r["polarity"], r["vdd"], f"{float(r['zap_a']):+.2f}",
+    body = [(r["set"], r["pin"], r["polarity"],
+             r["reference"] if r["set"] == "pairs" else r["vdd"], f"{float(r['zap_a']):+.3f}",
              *[f"{float(r[f'gate_{d.lower()}_v']):.2f}" for d in GATES]) for r in rows]
-    out += grid(("pin", "zap", "VDD", "peak zap (A)", *[f"{d} (V)" for d in GATES]), body)
+    out += grid(("set", "pin", "zap", "VDD or pin", "peak zap (A)", *[f"{d} (V)" for d in GATES]),
+                body)
 
     # ---- misses
     out += ["", "5. Misses", "---------", ""]
@@ -575,8 +681,9 @@ def table(rows, note):
 # ---- command ---------------------------------------------------------------------------------
 def print_rows(rows):
     for row in rows:
-        name = Case(row["pin"], +1 if row["polarity"] == "+" else -1, row["vdd"]).name
-        for figure in ("pad_v", "vbe_q1_v", "vbe_q2_v", "worst_gate_v"):
+        name = Case(row["pin"], +1 if row["polarity"] == "+" else -1, row["vdd"],
+                    row["reference"], row["set"]).name
+        for figure in ("pad_v", "vbe_q1_v", "vbe_q2_v", "rail_v", "worst_gate_v"):
             print(f"{name}_{figure} = {float(row[figure])!r}")
 
 

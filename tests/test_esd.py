@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 # ---- waveforms -------------------------------------------------------------------------------
-def quiet_waves(n=2000, stop=400e-9):
+def quiet_waves(n=12000, stop=3e-6):
     """Every probed net at 0 V, time from 0 to stop."""
     waves = {name: np.zeros(n) for name in esd.COLUMNS}
     waves["time"] = np.linspace(0, stop, n)
@@ -80,6 +80,52 @@ def test_figures_of_a_known_case():
     assert (row["worst_gate"], row["worst_gate_v"]) == ("M1", pytest.approx(1.2))
     assert row["causes"].startswith("Q1 reverse base-emitter 2.00 V") and "M1" not in row["causes"]
     assert not esd.passes(row) and row["at_end"] == ""
+    assert row["vbe_q1_tail_v"] == pytest.approx(0.0)          # the peak was in the first 100 ns
+
+
+def test_the_tail_of_the_zap_is_counted_after_100_ns():
+    waves = quiet_waves()
+    k = int(np.searchsorted(waves["time"], 500e-9))
+    waves[esd.NET["b"]][k] = -1.3
+    waves[esd.NET["b"]][10] = -1.5
+    row = esd.figures(waves, esd.Case("RFIN", +1, "grounded"))
+    assert row["vbe_q1_v"] == pytest.approx(1.5) and row["vbe_q1_tail_v"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("net, figure", [("enc", "en_core_v"), ("irefc", "iref_core_v"),
+                                         ("vddc", "rail_v")])
+def test_a_net_held_against_the_core_ground_misses_past_the_gate_limit(net, figure):
+    waves = quiet_waves()
+    waves[esd.NET[net]][500] = 2.4
+    waves[esd.NET["gndc"]][500] = 0.2
+    row = esd.figures(waves, esd.Case("EN", +1, "floating"))
+    assert row[figure] == pytest.approx(2.2) and not esd.passes(row)
+    assert f"{net} against gndc +2.20 V at" in row["causes"]
+
+
+def test_the_rail_at_the_end_of_the_run_is_judged():
+    waves = quiet_waves()
+    waves[esd.NET["vddc"]][-200:] = 1.7
+    row = esd.figures(waves, esd.Case("VDD", +1, "floating", group="alone"))
+    assert row["rail_end_v"] == pytest.approx(1.7) and not esd.passes(row)
+    assert "core rail +1.70 V at the end of the run" in row["causes"]
+
+
+def test_trig_on_time_is_the_last_time_over_its_threshold():
+    waves = quiet_waves()
+    on = waves["time"] <= 1.2e-6
+    waves[esd.NET["trig"]][on] = 1.0
+    row = esd.figures(waves, esd.Case("RFIN", +1, "floating"))
+    assert row["trig_on_ns"] == pytest.approx(1200, abs=1)
+    assert esd.figures(quiet_waves(), esd.Case("RFIN", +1, "floating"))["trig_on_ns"] == 0.0
+
+
+def test_a_pin_pair_is_referred_to_its_return_pin():
+    waves = quiet_waves()
+    waves["en"][:] = 9.0
+    waves["iref"][:] = 1.0
+    row = esd.figures(waves, esd.Case("EN", +1, "floating", "IREF", "pairs"))
+    assert row["pad_v"] == pytest.approx(8.0) and row["reference"] == "IREF"
 
 
 def test_a_peak_at_the_end_of_the_run_is_named():
@@ -125,7 +171,8 @@ PACKAGE = """.include iguma_core.spice
 .include iguma_pad.spice
 .subckt iguma RFIN RFOUT EN IREF VDD GND
 Xcore  IN EMIT T1 T2 RFOUT enc IREF vddc gndc  iguma_core
-XPen   EN enc vddc gndc  iguma_pad_in
+XPen   EN enc vddc gndc trig  iguma_pad_in
+Xclamp vddc gndc trig  iguma_clamp
 .ends iguma
 """
 SCHEMATIC = ".subckt iguma_stage B EMIT T1 VCAS QC GND\n.ends\n" \
@@ -144,12 +191,35 @@ def probe_targets(lines):
 
 def test_probes_follow_the_package_and_the_core_view():
     schematic = probe_targets(esd.probes(PACKAGE, SCHEMATIC))
+    assert schematic["p_trig"] == "xdut.trig"
     assert schematic["p_enc"] == "xdut.enc"              # behind the pad cell
     assert schematic["p_irefc"] == "iref"                # straight from the pin
     assert schematic["p_gndc"] == "xdut.gndc"
     assert schematic["p_g1"] == "xdut.xcore.xst.g1"
     extracted = probe_targets(esd.probes(PACKAGE, EXTRACTED))
     assert extracted["p_g1"] == "xdut.xcore.xst_g1" and extracted["p_bq2"] == "xdut.xcore.xbi_bq2"
+
+
+def test_a_package_without_the_clamp_trigger_is_refused():
+    with pytest.raises(esd.EsdError, match="no net trig"):
+        esd.probes(PACKAGE.replace(" trig", " t"), SCHEMATIC)
+
+
+@pytest.mark.parametrize("case, present, absent", [
+    (esd.Case("RFIN", +1, "grounded"), ["VREF    gnd    0", "VVDD    vdd    0", "DCLAMP"], []),
+    (esd.Case("VDD", -1, "floating", group="alone"), ["VZAP    zap    vdd", "VREF    gnd    0"],
+     ["VVDD", "DCLAMP"]),
+    (esd.Case("EN", +1, "floating", "IREF", "pairs"), ["VZAP    zap    en", "VREF    iref    0"],
+     ["VVDD", "DCLAMP", "gnd    0"]),
+])
+def test_case_netlist_places_the_return_and_the_clamp(case, present, absent):
+    text = esd.case_netlist(case, "* probes\n")
+    assert all(line in text for line in present) and not any(line in text for line in absent)
+
+
+def test_case_names_are_unique():
+    names = [case.name for case in esd.cases()]
+    assert len(names) == len(set(names)) == 34
 
 
 def test_an_extracted_core_without_a_probed_label_is_refused():
@@ -165,6 +235,18 @@ def test_package_leaves_out_the_cells_that_signoff_supplies(monkeypatch, tmp_pat
     assert "* iguma_core.spice from signoff" in text and "* iguma_pad.spice from signoff" in text
     text = esd.package(SCHEMATIC)
     assert f".include {tmp_path / 'circuits' / 'iguma_pad.spice'}" in text
+
+
+def test_the_clamp_wire_load_goes_with_the_clamp_schematic(monkeypatch, tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "iguma.spice").write_text(
+        ".include iguma_clamp.spice\n.include iguma_clamp_wiring.spice\n" + PACKAGE)
+    monkeypatch.setattr(esd, "ROOT", tmp_path)
+    wiring = f".include {tmp_path / 'circuits' / 'iguma_clamp_wiring.spice'}"
+    assert wiring in esd.package(SCHEMATIC)
+    text = esd.package(SCHEMATIC + ".subckt iguma_clamp VDD GND TRIG\n.ends\n")
+    assert wiring not in text and "* iguma_clamp.spice from signoff" in text
+    assert ".subckt iguma_clamp_wiring VDD GND\n.ends iguma_clamp_wiring" in text
 
 
 def test_self_heating_is_turned_off_in_every_npn13g2():
@@ -184,7 +266,7 @@ def write_record(folder, drop=None, garble=None):
         row = esd.figures(quiet_waves(), case)
         row.update(self_heating="on", first_stop_ns="")
         rows.append(row)
-    rows = [r for r in rows if (r["pin"], r["polarity"], r["vdd"]) != drop]
+    rows = [r for r in rows if esd.case_key(r) != drop]
     if garble:
         rows[0]["vbe_q1_v"] = garble
     with open(folder / esd.RESULTS, "w", newline="") as out:
@@ -193,18 +275,19 @@ def write_record(folder, drop=None, garble=None):
         writer.writerows(rows)
     (folder / esd.RUN_NOTE).write_text(
         "corner = tt\ncore = extracted\ncells = iguma_core (extracted by Magic)\ncommit = 0000000\n"
-        "changed = \ncases = 18\nfailed = 0\nseconds = 40\nparallel = 4\n")
+        "changed = \ncases = 32\nfailed = 0\nseconds = 40\nparallel = 4\n")
 
 
 def test_a_quiet_record_passes_every_case(tmp_path):
     write_record(tmp_path)
     rows = esd.read_results(tmp_path / esd.RESULTS)
     text = esd.table(rows, esd.read_note(tmp_path / esd.RUN_NOTE))
-    assert "Every case passes." in text and text.count("| pass ") == 18 and "not run" in text
+    assert "Every case passes." in text and text.count("| pass ") == 32 and "not run" in text
 
 
 @pytest.mark.parametrize("drop, garble, words", [
-    (("EN", "-", "grounded"), None, "1 cases missing"),
+    (("package", "EN", "-", "GND", "grounded"), None, "1 cases missing"),
+    (("pairs", "RFIN", "+", "RFOUT", "floating"), None, "1 cases missing"),
     (None, "garbled", "not a number"),
 ])
 def test_an_incomplete_or_garbled_record_fails(tmp_path, drop, garble, words):
@@ -238,7 +321,7 @@ def test_a_miss_is_written_with_its_cause(tmp_path):
         writer.writeheader()
         writer.writerows(rows)
     text = esd.table(esd.read_results(path), esd.read_note(tmp_path / esd.RUN_NOTE))
-    assert "1 of 18 cases miss" in text and "  - Q1 reverse base-emitter 2.00 V at 11.0 ns" in text
+    assert "1 of 32 cases miss" in text and "  - Q1 reverse base-emitter 2.00 V at 11.0 ns" in text
     assert text.count("| miss ") == 1
 
 
