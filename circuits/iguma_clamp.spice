@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------------------------
+* iguma_clamp.spice: RC-triggered rail clamp
+* ----------------------------------------------------------------------------------------------
+.subckt iguma_clamp VDD GND TRIG
+
+* ---- detector ----------------------------------------------------------------------------------
+* R, 29 rppd segments of 48 um in series (about 730 kohm), and C, 44 um square of MIM (about
+* 2.9 pF) under it. Inverter 1 flips near 0.6 of the rail, so a supply step keeps TRIG high for
+* 1.2 us at ff_cold, the shortest RC; a 10 us ramp leaves det at most 0.29 V behind the rail (ss_hot).
+XR1   VDD  r1   GND      rppd w=0.5u l=48u
+XR2   r1   r2   GND      rppd w=0.5u l=48u
+XR3   r2   r3   GND      rppd w=0.5u l=48u
+XR4   r3   r4   GND      rppd w=0.5u l=48u
+XR5   r4   r5   GND      rppd w=0.5u l=48u
+XR6   r5   r6   GND      rppd w=0.5u l=48u
+XR7   r6   r7   GND      rppd w=0.5u l=48u
+XR8   r7   r8   GND      rppd w=0.5u l=48u
+XR9   r8   r9   GND      rppd w=0.5u l=48u
+XR10  r9   r10  GND      rppd w=0.5u l=48u
+XR11  r10  r11  GND      rppd w=0.5u l=48u
+XR12  r11  r12  GND      rppd w=0.5u l=48u
+XR13  r12  r13  GND      rppd w=0.5u l=48u
+XR14  r13  r14  GND      rppd w=0.5u l=48u
+XR15  r14  r15  GND      rppd w=0.5u l=48u
+XR16  r15  r16  GND      rppd w=0.5u l=48u
+XR17  r16  r17  GND      rppd w=0.5u l=48u
+XR18  r17  r18  GND      rppd w=0.5u l=48u
+XR19  r18  r19  GND      rppd w=0.5u l=48u
+XR20  r19  r20  GND      rppd w=0.5u l=48u
+XR21  r20  r21  GND      rppd w=0.5u l=48u
+XR22  r21  r22  GND      rppd w=0.5u l=48u
+XR23  r22  r23  GND      rppd w=0.5u l=48u
+XR24  r23  r24  GND      rppd w=0.5u l=48u
+XR25  r24  r25  GND      rppd w=0.5u l=48u
+XR26  r25  r26  GND      rppd w=0.5u l=48u
+XR27  r26  r27  GND      rppd w=0.5u l=48u
+XR28  r27  r28  GND      rppd w=0.5u l=48u
+XR29  r28  det  GND      rppd w=0.5u l=48u
+XC   GND  det          cap_cmim w=44u l=44u
+
+* ---- inverter chain ----------------------------------------------------------------------------
+* P1 and P3 are thick oxide. Under about 0.6 V of supply they cannot lift n1 or TRIG, so TRIG stays
+* low while det lags a slow ramp and the thin-oxide devices already have gain; with thin-oxide
+* pull-ups TRIG reached the rail near 0.5 V on the ramp at ss_cold, ss_hot and ff_hot. P1 is wide
+* and N1 long and narrow, which keeps inverter 1's switching point near 0.6 of a full rail.
+XN1  n1   det  GND GND sg13_lv_nmos w=0.3u l=1u
+XP1  n1   det  VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6
+XN2  n2   n1   GND GND sg13_lv_nmos w=8u l=0.13u ng=4
+XP2  n2   n1   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN3  TRIG n2   GND GND sg13_lv_nmos w=8u l=0.13u ng=4
+XP3  TRIG n2   VDD VDD sg13_hv_pmos w=128u l=0.45u ng=8
+
+* Holds n2 low through the first nanosecond of a zap, against P3's gate coupling and P2, so that
+* P3 drives TRIG at once: without it the peak at ss_cold is about 0.1 V higher.
+XCn2 GND  n2           cap_cmim w=22u l=22u
+
+* ---- big device --------------------------------------------------------------------------------
+* 2800 um in two rows of 140 fingers of 10 um. Its gate can rise no higher than the rail, about
+* 0.58 mA/um at 1.5 V and ss 85 C; 2800 um holds the rail near 1.3 V for the 1.33 A peak at
+* ss_hot, which leaves 0.2 V for the rail runs outside the cell. Junction areas as drawn: 70 inner
+* drain strips and 69 inner and two end source strips of 10 um a row.
+XMa  VDD  TRIG GND GND sg13_lv_nmos w=1400u l=0.13u ng=140
++    ad=266p pd=1453.2u as=269p ps=1473.8u
+XMb  VDD  TRIG GND GND sg13_lv_nmos w=1400u l=0.13u ng=140
++    ad=266p pd=1453.2u as=269p ps=1473.8u
+.ends iguma_clamp
