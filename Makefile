@@ -5,6 +5,7 @@ PYTHON     ?= python3
 CONFIG     := signoff/iguma.toml
 CORE       := signoff/iguma_core.toml
 PADS       := signoff/iguma_pad.toml
+CLAMP      := signoff/iguma_clamp.toml
 CROSSINGS  := crossings/iguma_crossings.toml
 SWEEPS     := sweeps/iguma_sweeps.toml
 BENCHES    := sparam noise function enable kick loop model
@@ -23,12 +24,13 @@ all: install layout model sim
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ---- the drawn core and pads, the pads' own netlists -----------------------------------------------
+# ---- the drawn core, pads and rail clamp, the pads' own netlists ---------------------------------
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) layout/iguma_core.py
 	$(KLAYOUT) layout/iguma_pad.py
 	$(PYTHON) layout/pad_netlist.py iguma_pad iguma_pad_in
+	$(KLAYOUT) layout/iguma_clamp.py
 
 # picture of the drawn core for doc/
 picture: layout
@@ -40,6 +42,7 @@ lef: layout
 	$(PYTHON) layout/lef.py build/gds/iguma_core.gds iguma_core build/lef/iguma_core.lef
 	$(PYTHON) layout/lef.py build/gds/iguma_pad.gds iguma_pad build/lef/iguma_pad.lef
 	$(PYTHON) layout/lef.py build/gds/iguma_pad_in.gds iguma_pad_in build/lef/iguma_pad_in.lef
+	$(PYTHON) layout/lef.py build/gds/iguma_clamp.gds iguma_clamp build/lef/iguma_clamp.lef
 
 # ---- the Verilog-A stage, compiled from source ---------------------------------------------------
 model:
@@ -59,6 +62,7 @@ pytest:
 signoff: lef model
 	signoff run $(CORE)
 	signoff run $(PADS)
+	signoff run $(CLAMP)
 	signoff run $(CONFIG)
 
 # ---- crossings, outside CI: values of every run in build/crossings/values.csv --------------------

@@ -4,38 +4,39 @@
 .subckt iguma_clamp VDD GND TRIG
 
 * ---- detector ----------------------------------------------------------------------------------
-* R, 29 rppd segments of 48 um in series (about 730 kohm), and C, 44 um square of MIM (about
+* R, 30 rppd segments of 46.4 um in series (about 730 kohm), and C, 44 um square of MIM (about
 * 2.9 pF) under it. Inverter 1 flips near 0.6 of the rail, so a supply step keeps TRIG high for
 * 1.2 us at ff_cold, the shortest RC; a 10 us ramp leaves det at most 0.29 V behind the rail (ss_hot).
-XR1   VDD  r1   GND      rppd w=0.5u l=48u
-XR2   r1   r2   GND      rppd w=0.5u l=48u
-XR3   r2   r3   GND      rppd w=0.5u l=48u
-XR4   r3   r4   GND      rppd w=0.5u l=48u
-XR5   r4   r5   GND      rppd w=0.5u l=48u
-XR6   r5   r6   GND      rppd w=0.5u l=48u
-XR7   r6   r7   GND      rppd w=0.5u l=48u
-XR8   r7   r8   GND      rppd w=0.5u l=48u
-XR9   r8   r9   GND      rppd w=0.5u l=48u
-XR10  r9   r10  GND      rppd w=0.5u l=48u
-XR11  r10  r11  GND      rppd w=0.5u l=48u
-XR12  r11  r12  GND      rppd w=0.5u l=48u
-XR13  r12  r13  GND      rppd w=0.5u l=48u
-XR14  r13  r14  GND      rppd w=0.5u l=48u
-XR15  r14  r15  GND      rppd w=0.5u l=48u
-XR16  r15  r16  GND      rppd w=0.5u l=48u
-XR17  r16  r17  GND      rppd w=0.5u l=48u
-XR18  r17  r18  GND      rppd w=0.5u l=48u
-XR19  r18  r19  GND      rppd w=0.5u l=48u
-XR20  r19  r20  GND      rppd w=0.5u l=48u
-XR21  r20  r21  GND      rppd w=0.5u l=48u
-XR22  r21  r22  GND      rppd w=0.5u l=48u
-XR23  r22  r23  GND      rppd w=0.5u l=48u
-XR24  r23  r24  GND      rppd w=0.5u l=48u
-XR25  r24  r25  GND      rppd w=0.5u l=48u
-XR26  r25  r26  GND      rppd w=0.5u l=48u
-XR27  r26  r27  GND      rppd w=0.5u l=48u
-XR28  r27  r28  GND      rppd w=0.5u l=48u
-XR29  r28  det  GND      rppd w=0.5u l=48u
+XR1   VDD  r1   GND      rppd w=0.5u l=46.4u
+XR2   r1   r2   GND      rppd w=0.5u l=46.4u
+XR3   r2   r3   GND      rppd w=0.5u l=46.4u
+XR4   r3   r4   GND      rppd w=0.5u l=46.4u
+XR5   r4   r5   GND      rppd w=0.5u l=46.4u
+XR6   r5   r6   GND      rppd w=0.5u l=46.4u
+XR7   r6   r7   GND      rppd w=0.5u l=46.4u
+XR8   r7   r8   GND      rppd w=0.5u l=46.4u
+XR9   r8   r9   GND      rppd w=0.5u l=46.4u
+XR10  r9   r10  GND      rppd w=0.5u l=46.4u
+XR11  r10  r11  GND      rppd w=0.5u l=46.4u
+XR12  r11  r12  GND      rppd w=0.5u l=46.4u
+XR13  r12  r13  GND      rppd w=0.5u l=46.4u
+XR14  r13  r14  GND      rppd w=0.5u l=46.4u
+XR15  r14  r15  GND      rppd w=0.5u l=46.4u
+XR16  r15  r16  GND      rppd w=0.5u l=46.4u
+XR17  r16  r17  GND      rppd w=0.5u l=46.4u
+XR18  r17  r18  GND      rppd w=0.5u l=46.4u
+XR19  r18  r19  GND      rppd w=0.5u l=46.4u
+XR20  r19  r20  GND      rppd w=0.5u l=46.4u
+XR21  r20  r21  GND      rppd w=0.5u l=46.4u
+XR22  r21  r22  GND      rppd w=0.5u l=46.4u
+XR23  r22  r23  GND      rppd w=0.5u l=46.4u
+XR24  r23  r24  GND      rppd w=0.5u l=46.4u
+XR25  r24  r25  GND      rppd w=0.5u l=46.4u
+XR26  r25  r26  GND      rppd w=0.5u l=46.4u
+XR27  r26  r27  GND      rppd w=0.5u l=46.4u
+XR28  r27  r28  GND      rppd w=0.5u l=46.4u
+XR29  r28  r29  GND      rppd w=0.5u l=46.4u
+XR30  r29  det  GND      rppd w=0.5u l=46.4u
 XC   GND  det          cap_cmim w=44u l=44u
 
 * ---- inverter chain ----------------------------------------------------------------------------

@@ -372,6 +372,48 @@ README.md with the run that made them.
   ff_hot``).
 - Fixed in: the commit that follows 6a809da.
 
+25. The rail clamp's trigger fired on the 10 us supply ramp
+-----------------------------------------------------------
+- Seen: first sized schematic of iguma_clamp (detector 730 kohm and 2.9 pF, an all thin-oxide
+  inverter chain), ``signoff sim signoff/iguma_clamp.toml clamp_v --schematic``: on the ramp TRIG
+  rose to the rail while the supply passed 0.4 to 0.6 V, and the clamp drew 27 mA at ss_cold,
+  8.5 mA at ss_hot and 20-40 mA at ff_hot in variants of the chain. Skewing inverter 1 traded the
+  ramp against the hold time at ff_cold and never met both.
+- Cause: det lags a 10 us ramp by 0.2-0.3 V. Near half a volt of supply that is half the rail,
+  which is inverter 1's switching point, and the thin-oxide devices already have gain there, so
+  the chain reads the lag as a zap. Any RC detector that holds TRIG 1.1 us at its shortest RC
+  puts this point near 0.55 V or higher.
+- Fix: P1 and P3 are sg13_hv_pmos (60 um and 128 um, L 0.45 um). Below about 0.6 V they cannot
+  lift n1 or TRIG, and by then det lags the rail by less than inverter 1's threshold. TRIG peaks
+  at 0.13-0.29 V on the ramp and the clamp draws at most 0.19 mA (ss_hot), while a 10 ns edge to
+  the supply still holds TRIG 1.24 us at ff_cold (extracted, ``signoff run
+  signoff/iguma_clamp.toml``).
+- Fixed in: the commit that adds the rail clamp's layout.
+
+26. The clamp let the rail overshoot in the zap's first nanosecond
+------------------------------------------------------------------
+- Seen: with the thick-oxide pull-ups the unpowered clamp's rail peaked at 1.45-1.51 V at ss_cold,
+  0.2 ns into the zap, over a plateau of 1.23 V at the HBM current's peak.
+- Cause: the HBM current starts at 0.27 A/ns into the clamp's few pF, so the big gate must follow
+  the rail within a fraction of a nanosecond. The rail's jump lifted n2 through P3's gate
+  capacitance and through P2 before n1 had risen, and P3 stayed half off. A 1.35 pF MIM across
+  the rail made it worse (1.50 V), because the rail then rose more slowly than the current.
+- Fix: a 22 um MIM (0.73 pF) from n2 to GND holds n2 low through the edge, so P3 drives TRIG at
+  once; the peak at ss_cold is 1.33 V on the extracted clamp.
+- Fixed in: the commit that adds the rail clamp's layout.
+
+27. The clamp's full-width top-metal plates failed the slit rule
+----------------------------------------------------------------
+- Seen: first DRC of iguma_clamp (99 x 100 um): Slt.c on TopMetal1 and TopMetal2, no metal may be
+  wider than 30 um without a slit.
+- Cause: the rails are plates over the whole cell, TopMetal2 for VDD and TopMetal1 for GND, sized
+  for 1.3 A at the process specification's 15-16 mA/um. Slits across the current cut the
+  section, and TopMetal1 already loses 14 um to the VDD bus's island.
+- Fix: slits 2 um wide along the current, between solid ends, and none over the MIMs, which need
+  none. The cell became 90 x 111 um (9990 um2), so that the GND plate keeps 96.7 um of section at
+  the west edge (1.45 A) and the VDD plate 105 um (1.68 A).
+- Fixed in: the commit that adds the rail clamp's layout.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with
@@ -410,3 +452,7 @@ Tool traps met (not design failures)
 - A ``save`` line in an ``.sp`` deck drops the S-parameter vectors; the sparam deck saves everything.
 - signoff sim empties its run folder on every call; a copy of the folder needs the
   ``build/signoff/*/spice/.spiceinit`` beside it to run again by hand.
+- Magic's ext2spice did not finish on the first layout of iguma_clamp (full plates without slits,
+  99 x 100 um): it extracted in a second and then wrote the netlist for over 20 minutes without
+  ending, from signoff and by hand alike. The slitted 90 x 111 um cell extracts in 5 s. Which
+  feature stalled it was not found.
