@@ -20,11 +20,10 @@ HEIGHT  = 111.0
 # ---- rail widths for 1.3 A -----------------------------------------------------------------------
 # SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C):
 # TopMetal1 15 mA/um, TopMetal2 16 mA/um, Metal2-5 2 mA/um, Via1-4 0.4 mA, TopVia1 1.4 mA and
-# TopVia2 10 mA a via. VDD leaves on a TopMetal2 plate over the whole cell (99 um, 1.58 A), GND on
-# a TopMetal1 plate that is whole but for the VDD bus's island (86 um, 1.29 A), with Metal4 and
-# Metal5 of both GND buses run on to the west edge beside it (26 um, 0.05 A). The VDD bus holds
-# 3400 vias a level, 1000 TopVia1 and 140 TopVia2; each GND bus half of that.
-DENSITY = {"TopMetal1": 15.0, "TopMetal2": 16.0, "Metal4": 2.0, "Metal5": 2.0}
+# TopVia2 10 mA a via. VDD leaves on a TopMetal2 plate over the whole cell, 105 um across its slits
+# (1.68 A); GND on a TopMetal1 plate whole but for the VDD bus's island, 96.7 um at the west edge
+# (1.45 A), with Metal4 and Metal5 of both GND buses run on to that edge. The VDD bus holds 3648
+# vias a level, 946 TopVia1 and 144 TopVia2; each GND bus 2280 vias a level and 516 TopVia1.
 
 # ---- slits -------------------------------------------------------------------------------------
 # No plate may be wider than 30 um without a slit (Slt.c). The slits run east-west, along the
@@ -198,7 +197,7 @@ def draw_big(cell):
         for metal in ("Metal4", "Metal5"):
             rect(cell, metal, 0.0, low + 0.3, STACK_X[0] + 1.0, high - 0.3)
     rect(cell, "Metal1", ROW_X - 0.2, VDD_BUS[0], STACK_X[1], VDD_BUS[1])
-    via(cell, "Metal1", "TopMetal2", ROW_X - 0.2, VDD_STACK[0], STACK_X[1], VDD_STACK[1])
+    via(cell, "Metal1", "TopMetal2", STACK_X[0], VDD_STACK[0], STACK_X[1], VDD_STACK[1])
     rect(cell, "Metal3", VDD_STRAP[0], VDD_STACK[0] + 0.3, ROW_X + 1.0, VDD_STACK[1] - 0.3)
 
     # ---- TRIG: both rows' buses joined east of the rows ---------------------------------------
@@ -293,14 +292,18 @@ def draw_chain(cell, det):
     pad = inputs["inv1"]
     rect(cell, "Metal2", det[0] + 0.5, pad[1], det[0] + 1.0, det[3])
     rect(cell, "Metal2", det[0] + 0.5, pad[1], pad[2], pad[1] + 0.5)
+    label(cell, "Metal2", "det", det[0] + 0.75, 80.0)
 
     # ---- n1 and n2 on Metal2 to the next column's gates ------------------------------------------
+    # labelled, so that a bench can probe them in a faulted layout too
+    source_net = {"inv1": "n1", "inv2": "n2"}
     for source, target, y in (("inv1", "inv2", 56.0), ("inv2", "inv3", 57.2)):
         strip = outputs[source][0]
         rect(cell, "Via1", strip - 0.015, y + 0.06, strip + 0.175, y + 0.25)
         rect(cell, "Metal1", strip - 0.05, y, strip + 0.21, y + 0.31)
         pad = inputs[target]
         rect(cell, "Metal2", strip - 0.05, y, pad[2], y + 0.31)
+        label(cell, "Metal2", source_net[source], (strip + pad[2]) / 2, y + 0.15)
 
     # ---- n2 up to the bottom plate of its capacitor ----------------------------------------------
     x = N2_STACK
@@ -333,7 +336,7 @@ def draw():
         for x1, x2 in TM2_SLIT_X:
             plate -= pya.Region(pya.DBox(x1, y, x2, y + SLIT).to_itype(layout.dbu))
     cell.shapes(layer(layout, "TopMetal2")).insert(plate)
-    hole = pya.DBox(ROW_X - 0.2 - 1.64, VDD_BUS[0] - 1.64, STACK_X[1] + 1.64, VDD_BUS[1] + 1.64)
+    hole = pya.DBox(STACK_X[0] - 1.64, VDD_BUS[0] - 1.64, STACK_X[1] + 1.64, VDD_BUS[1] + 1.64)
     plate = pya.Region(pya.DBox(0, 0, WIDTH, HEIGHT).to_itype(layout.dbu))
     plate -= pya.Region(hole.to_itype(layout.dbu))
     for box in TM1_SLITS:
