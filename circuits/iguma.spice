@@ -30,7 +30,7 @@ XPir   IREF irefc vddr gndr  trig  iguma_pad_in
 * The schematic, with its drain junctions, and the extracted cell's wiring as a wire load; the
 * extracted clamp is judged in its own configuration and in the HBM record.
 Xclamp vddk gndk trig  iguma_clamp
-Xclw   vddk gndk       iguma_clamp_wiring
+Xclw   vddk gndk trig  iguma_clamp_wiring
 
 * ---- rail runs -------------------------------------------------------------------------------
 * Each pad's rails and the core's meet at the clamp. A capacitance-only extraction sees none of

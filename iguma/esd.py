@@ -282,7 +282,7 @@ def package(cells_text):
             return f"* {name} from signoff"
         if stem == WIRING and CLAMP in supplied:
             return (f"* {name} left out: the extracted clamp carries its own wiring\n"
-                    f".subckt {WIRING} VDD GND\n.ends {WIRING}")
+                    f".subckt {WIRING} VDD GND TRIG\n.ends {WIRING}")
         return f".include {circuits / name}"
 
     return re.sub(r"^\.include\s+(\S+)\s*$", include, text, flags=re.M)

@@ -246,7 +246,7 @@ def test_the_clamp_wire_load_goes_with_the_clamp_schematic(monkeypatch, tmp_path
     assert wiring in esd.package(SCHEMATIC)
     text = esd.package(SCHEMATIC + ".subckt iguma_clamp VDD GND TRIG\n.ends\n")
     assert wiring not in text and "* iguma_clamp.spice from signoff" in text
-    assert ".subckt iguma_clamp_wiring VDD GND\n.ends iguma_clamp_wiring" in text
+    assert ".subckt iguma_clamp_wiring VDD GND TRIG\n.ends iguma_clamp_wiring" in text
 
 
 def test_self_heating_is_turned_off_in_every_npn13g2():
