@@ -23,6 +23,11 @@ METAL1         = (8, 0)
 METAL1_LABEL   = (8, 25)
 PSD            = (14, 0)
 NWELL          = (31, 0)
+MIM            = (36, 0)
+METAL5         = (67, 0)
+METAL5_LABEL   = (67, 25)
+TOPMETAL1      = (126, 0)
+TOPMETAL1_LABEL = (126, 25)
 
 # ---- a two-finger device, um: source, drain, source across two gates joined north --------------
 DEVICE = [
@@ -61,14 +66,26 @@ WELL = [
 ]
 
 
-def draw(path, boxes, labels, name="dut"):
+# MIM: Metal5 bottom plate, the MIM layer, TopMetal1 top plate, and a substrate tie
+CAPACITOR = [
+    (METAL5,    (-0.6, -0.6, 10.6, 5.6)),
+    (MIM,       (0.0, 0.0, 10.0, 5.0)),
+    (TOPMETAL1, (0.5, 0.4, 9.5, 4.6)),
+    (ACTIV,     (12.0, 0.0, 12.8, 0.8)),
+    (PSD,       (11.9, -0.1, 12.9, 0.9)),
+    (CONT,      (12.32, 0.32, 12.48, 0.48)),
+    (METAL1,    (12.2, 0.2, 12.6, 0.6)),
+]
+
+
+def draw(path, boxes, labels, name="dut", label_layer=None):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     for layer, box in boxes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    for text, x, y in labels:
-        cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText(text, x, y))
+    for text, x, y, *layer in labels:
+        cell.shapes(layout.layer(*(layer[0] if layer else METAL1_LABEL))).insert(db.DText(text, x, y))
     layout.write(str(path))
     return path
 
@@ -111,6 +128,27 @@ def test_mos_device(tmp_path, model):
     pad_netlist.write(out, gds, "dut", found_ports, found, caps)
     lines = [line.split() for line in out.read_text().splitlines() if line.startswith("XM")]
     assert lines == [["XM1", "D", "G", "S", "S", model, "w=4u", "l=0.13u", "ng=2"]]
+
+
+def test_mim_capacitor(tmp_path):
+    labels = [("TOP", 5.0, 2.5, TOPMETAL1_LABEL), ("BOTTOM", 0.0, 5.3, METAL5_LABEL), ("SUB", 12.4, 0.4)]
+    gds = draw(tmp_path / "dut.gds", CAPACITOR, labels)
+    ports = ["TOP", "BOTTOM", "SUB"]
+    found_ports, found, caps = pad_netlist.extract(gds, "dut", schematic(tmp_path / "dut.spice", ports), rules())
+
+    assert found_ports == ports
+    assert len(found) == 1
+    nodes, name, size = found[0]
+    assert (nodes, name) == (["TOP", "BOTTOM"], "cap_cmim")
+    assert size["w"] == pytest.approx(10.0)
+    assert size["l"] == pytest.approx(5.0)
+    # the plates over the MIM are the device's own, not wiring
+    assert caps.get(("BOTTOM", "TOP"), 0.0) == 0.0
+
+    out = tmp_path / "dut_extracted.spice"
+    pad_netlist.write(out, gds, "dut", found_ports, found, caps)
+    lines = [line.split() for line in out.read_text().splitlines() if line.startswith("XC")]
+    assert lines == [["XC1", "TOP", "BOTTOM", "cap_cmim", "w=10u", "l=5u"]]
 
 
 # ---- bad input --------------------------------------------------------------------------------
@@ -158,10 +196,27 @@ def test_control_pad_matches_its_schematic():
     assert ports == ["PAD", "CORE", "VDD", "GND", "TRIG"]
 
     def key(device):
+        """A resistor's two ends in either order."""
         nodes, model, sizes = device
+        if model == "rppd":
+            nodes = sorted(nodes[:2]) + nodes[2:]
         return (model, tuple(nodes), tuple(sorted((k, round(v, 3)) for k, v in sizes.items())))
 
     drawn = sorted(map(key, found))
     assert drawn == sorted(map(key, schematic_devices(schematic, "iguma_pad_in")))
-    trigger = [device for device in found if device[0][1] == "TRIG"]
-    assert len(trigger) == 1 and trigger[0][0] == ["CORE", "TRIG", "GND", "GND"]
+
+    # the pull-down's gate: from VDD through Ct, from TRIG through Rt, and no device gated by TRIG
+    pull = [device for device in found if device[1] == "sg13_lv_nmos" and device[0][1] == "GATE"]
+    assert len(pull) == 1 and pull[0][0] == ["CORE", "GATE", "GND", "GND"]
+    assert [device[0] for device in found if device[1] == "cap_cmim"] == [["GATE", "VDD"]]
+    assert not [device for device in found if device[1].startswith("sg13") and device[0][1] == "TRIG"]
+    chain, net = {}, "TRIG"
+    for nodes, model, _ in found:
+        if model == "rppd" and "PAD" not in nodes:
+            chain.setdefault(nodes[0], []).append(nodes[1])
+            chain.setdefault(nodes[1], []).append(nodes[0])
+    path = [net]
+    while net != "GATE" and len(path) <= len(chain):
+        net = next(n for n in chain[net] if n not in path)
+        path.append(net)
+    assert path[-1] == "GATE" and len(path) == 5
