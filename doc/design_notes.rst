@@ -434,6 +434,54 @@ README.md with the run that made them.
   -4.11 dB at ff_cold), and Rg does not move it.
 - Fixed in: 7472484.
 
+27. The control pads left EN's core net 2.1 V over gndc before the rail clamp's trigger was up
+----------------------------------------------------------------------------------------------
+- Seen: the HBM record at 457d007 (``signoff sim sweeps/iguma_esd.toml esd --corner tt``,
+  extracted core and pads) missed on enc in EN +2 kV with VDD open, with the IP alone and against
+  IREF: 2.08-2.09 V at 0.6 ns, when the rail stood at 1.29 V and TRIG at 0.55 V. IREF's own zap
+  reached 1.52 V on irefc, which the bias block's 1.35 pF Miller capacitor held down.
+- Cause: the rail rises 1.3 V in the first 0.6 ns, through the pad's diodevdd, while the rail
+  clamp's inverter chain still drives TRIG up. Until then the pull-down is off and CORE is held
+  only by the pmos clamp, 0.8 V over the rail.
+- Tried, each in one-off copies of the record's case folders (extracted core, 200 ns) with the
+  control pad's netlist edited: the pull-down at 200 um (enc 1.91 V); 1 pF of capacitance from
+  CORE to GND (1.80 V); Rs at 800 ohm (1.83 V); the pmos clamp at 100 um and 200 um (1.87 and
+  1.89 V). 2 pF at CORE held enc at 1.32 V, but it did nothing for the zap with VDD grounded
+  (note 28), and IREF's bias loop would carry it.
+- Fix: the pull-down's gate is fed from TRIG through Rt (four rppd segments, about 25 kohm) and
+  lifted with VDD by Ct (a 0.72 pF MIM), so that it follows the rail at once and TRIG takes over
+  after Rt Ct, about 18 ns. enc now peaks at 0.98 V in this zap and irefc at 0.91 V in IREF's.
+  Rt Ct at 10 ns gave 0.14 V more in the zap of note 28, and a 10 us supply ramp lifts the gate by
+  2 mV.
+- Fixed in: 335470c.
+
+28. With VDD grounded the pull-down could not take the control pad's current
+----------------------------------------------------------------------------
+- Seen: the same record missed on enc and irefc in EN and IREF +2 kV with VDD grounded: 1.93 V at
+  4.5-4.9 ns, the rail at 0.87 V.
+- Cause: the supply wire to the grounded pin carries part of the zap, so the rail peaks at only
+  0.85-0.87 V, and TRIG, which cannot rise above the rail, stays 0.3-0.5 V under it for the first
+  5 ns. At its gate's 0.5-0.85 V, 100 um of pull-down sinks 1.4-17 mA of Rs's 15-23 mA, and the
+  pmos clamp, 10 um, takes the rest only 1.0-1.07 V over the rail. A 10 um gate-tied pmos carries
+  most of its current in its drain junction; at 100 um its channel carries 7.8 mA at 0.73 V.
+- Tried, as in note 27: the pull-down at 200 um (1.93 V, its gate still at TRIG); Rs at 800 ohm
+  (1.91 V); the pmos clamp at 100 um and 200 um (1.78 and 1.73 V), and at 100 um with Rs at
+  800 ohm (1.62 V), with 1 pF at CORE as well (1.62 V); the gate feed of note 27 (1 pF and
+  20 kohm, ideal elements) with Rs at 410 ohm (1.92 V), with the pull-down at 200 um as well
+  (1.63 V), and with Rs at 800 ohm and the pmos at 10 um (1.59 V).
+- Fix: with the gate feed, Rs at about 800 ohm (rppd 4 um x 12 um), the pmos clamp at 50 um
+  (16 fingers) and the pull-down at 150 um (24 fingers). enc and irefc peak at 1.21 and 1.20 V in
+  these zaps in ``make esd`` at 335470c (doc/esd.rst, every case passing). The schematic, in
+  copies of the case folders with each corner's models, held both nets at or under 1.37 V at
+  ss_cold, ss_hot, ff_cold and ff_hot (200 ns runs); with the pull-down at 100 um ss_cold gave
+  1.55 V. In 3 us schematic runs at tt the pad's own gates stayed within 1.38 V of their other
+  terminals in every EN, IREF and VDD case. IREF's 100 uA drops 40 mV more in Rs. ``signoff sim signoff/iguma.toml
+  enable --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` at 335470c, against the same at 457d007,
+  gives the IREF pin at 0.562-0.803 V (0.527-0.764 V before), the bench mirror's current 0.3-0.9 %
+  lower, Q1's current ratio unchanged (53.55-54.61), settle 0.154-0.224 us and power
+  6.15-7.20 mW; ``loop`` at tt gives -125.1 dB (-126.6 dB before).
+- Fixed in: 335470c.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

@@ -26,7 +26,7 @@ transistor switches, so no logic bench, Icarus reset test or OpenROAD flow appli
                                      │ │ EMIT
  IREF pad ─ Q2 replica + follower ── Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
  EN pad ─── inverter, IREF shunt         core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
- (control pads: 2 kV diodes, 410 ohm, gate-tied nmos and pmos clamps)
+ (control pads: 2 kV diodes, 800 ohm, gate-tied nmos and pmos clamps, pull-down)
 ```
 
 Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. Both RF ports
@@ -41,7 +41,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 |---|---|
 | circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, Lg, L1, L2, bond wires |
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
-| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 100 um sg13_lv_nmos from CORE to GND gated by the rail clamp's TRIG |
+| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 150 um sg13_lv_nmos from CORE to GND whose gate is fed from the rail clamp's TRIG through rppd and lifted with VDD by a MIM |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor, base clamp |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
@@ -88,12 +88,13 @@ The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad
 x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east of it and
 the rails on Metal3 (VDD) and Metal4 (GND) at the east edge. The control pad iguma_pad_in (100 um x
 100 um) adds the secondary stage below the pad, Rs and the two MOS clamps on either side of a
-Metal1 CORE strip, with CORE on Metal3 at the south edge. The TRIG-gated pull-down stands south of
-the strip and west of the pmos, with its own substrate tie, and TRIG leaves on Metal3 at the south
-edge, east of CORE. layout/pad_netlist.py recognises the ESD diodes and the rppd by the kit's
-markers and the MOS devices by their gates. `make lef` writes the LEF abstracts of the three cells
-into build/lef/ (CLASS BLOCK, every port as a PIN on its labelled metal, the rest of the metal
-under OBS); signoff's lef check judges them in both analog configurations.
+Metal1 CORE strip, with CORE on Metal3 at the south edge. The pull-down stands south of the strip
+and west of the pmos, with its own substrate tie. Its gate's MIM fills the band's west end, with
+VDD on Metal5 along the south edge, and the gate's rppd meander lies between the MIM and the
+pull-down, with TRIG on Metal3 at the south edge, west of CORE. layout/pad_netlist.py recognises
+the ESD diodes, the rppd and the MIM by the kit's markers and the MOS devices by their gates.
+`make lef` writes the LEF abstracts of the three cells into build/lef/ (CLASS BLOCK, every port
+as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check judges them in both analog configurations.
 
 ## Results
 
@@ -136,8 +137,9 @@ The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GH
 after Ct2 and Lg were retuned, over the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; the control
 pads and the base clamp cost about 0.04 dB more (14.06 dB at tt against 14.45 dB before any pad).
 The budget stands in signoff/pending and in doc/design_notes.rst (note 21). With the control
-pads the IREF pin sits at 0.53-0.76 V when enabled, 40 mV higher for the pad's 410 ohm, and the
-supply current with EN low is at most 0.17 uA (ff_hot), from the pads' pmos clamps.
+pads the IREF pin sits at 0.56-0.80 V when enabled (enable bench at 335470c), 80 mV of it across
+the pad's 800 ohm, and the supply current with EN low is at most 0.17 uA (ff_hot), from the pads'
+pmos clamps.
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
