@@ -489,11 +489,11 @@ README.md with the run that made them.
   control pad's netlist edited: the pull-down at 200 um (enc 1.91 V); 1 pF of capacitance from
   CORE to GND (1.80 V); Rs at 800 ohm (1.83 V); the pmos clamp at 100 um and 200 um (1.87 and
   1.89 V). 2 pF at CORE held enc at 1.32 V, but it did nothing for the zap with VDD grounded
-  (note 28), and IREF's bias loop would carry it.
+  (note 31), and IREF's bias loop would carry it.
 - Fix: the pull-down's gate is fed from TRIG through Rt (four rppd segments, about 25 kohm) and
   lifted with VDD by Ct (a 0.72 pF MIM), so that it follows the rail at once and TRIG takes over
   after Rt Ct, about 18 ns. enc now peaks at 0.98 V in this zap and irefc at 0.91 V in IREF's.
-  Rt Ct at 10 ns gave 0.14 V more in the zap of note 28, and a 10 us supply ramp lifts the gate by
+  Rt Ct at 10 ns gave 0.14 V more in the zap of note 31, and a 10 us supply ramp lifts the gate by
   2 mV.
 - Fixed in: 335470c.
 
@@ -506,9 +506,9 @@ README.md with the run that made them.
   5 ns. At its gate's 0.5-0.85 V, 100 um of pull-down sinks 1.4-17 mA of Rs's 15-23 mA, and the
   pmos clamp, 10 um, takes the rest only 1.0-1.07 V over the rail. A 10 um gate-tied pmos carries
   most of its current in its drain junction; at 100 um its channel carries 7.8 mA at 0.73 V.
-- Tried, as in note 27: the pull-down at 200 um (1.93 V, its gate still at TRIG); Rs at 800 ohm
+- Tried, as in note 30: the pull-down at 200 um (1.93 V, its gate still at TRIG); Rs at 800 ohm
   (1.91 V); the pmos clamp at 100 um and 200 um (1.78 and 1.73 V), and at 100 um with Rs at
-  800 ohm (1.62 V), with 1 pF at CORE as well (1.62 V); the gate feed of note 27 (1 pF and
+  800 ohm (1.62 V), with 1 pF at CORE as well (1.62 V); the gate feed of note 30 (1 pF and
   20 kohm, ideal elements) with Rs at 410 ohm (1.92 V), with the pull-down at 200 um as well
   (1.63 V), and with Rs at 800 ohm and the pmos at 10 um (1.59 V).
 - Fix: with the gate feed, Rs at about 800 ohm (rppd 4 um x 12 um), the pmos clamp at 50 um
