@@ -23,12 +23,12 @@ VIRAMP ramp     ramp_pin 0
 XRAMP  ramp_pin 0        trig_ramp iguma_clamp
 
 * ---- leakage at the corner's supply ------------------------------------------------------------
-* The detector starts charged, so this copy is off from t = 0; its current is averaged over the
-* last microsecond.
+* The copy starts in its operating state (det at GND, n1 at the supply, TRIG low), so it is off
+* from t = 0; its current is averaged over the last microsecond.
 VLEAK  leak     0        {vdd}
 VILEAK leak     leak_pin 0
 XLEAK  leak_pin 0        trig_leak iguma_clamp
-.ic v(xleak.det)={vdd}
+.ic v(xleak.det)=0 v(xleak.n1)={vdd} v(trig_leak)=0
 
 * ---- analysis --------------------------------------------------------------------------------
 * The rail rises by 1 V in the zap's first 0.2 ns, before TRIG follows, so the step is held to
@@ -46,18 +46,16 @@ tran 0.1n 12u 0 5n uic
 meas tran clamp_v max v(zap) from=0 to=3u
 meas tran tail_v max v(zap) from=300n to=3u
 
-* The chain holds TRIG while inverter 1's output n1 stays above half the rail. After that TRIG
-* keeps its charge on the big gate, which carries the rest of the tail. Where n1 holds to the end
-* of the window (ss_cold), the measure finds no crossing and on_us is the window, 3 us.
+* The chain drives TRIG while inverter 1's output n1 stays under half the rail. Where n1 holds to
+* the end of the window, the measure finds no crossing and on_us is the window, 3 us.
 let on_time = 3e-6
-let driven = v(xzap.n1) - 0.5 * v(zap)
+let driven = 0.5 * v(zap) - v(xzap.n1)
 meas tran on_time when driven=0 fall=last from=5n to=3u
 let held = v(trig_step) - 0.5 * v(step)
 meas tran hold_time when held=0 fall=1 from=20n
 
-* ramp: det's lag behind the rail, TRIG's peak and the clamp's peak current
-let lag = v(ramp_pin) - v(xramp.det)
-meas tran ramp_lag max lag from=0 to=10u
+* ramp: det's rise over GND, TRIG's peak and the clamp's peak current
+meas tran ramp_lag max v(xramp.det) from=0 to=10u
 meas tran ramp_trig max v(trig_ramp) from=0 to=12u
 meas tran ramp_ipeak max i(viramp) from=0 to=12u
 meas tran leak avg i(vileak) from=11u to=12u

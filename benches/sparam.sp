@@ -22,9 +22,6 @@ XDUT   rfin    rfout  en  iref  vdd  0  iguma
 * Keep Rbase: wrs2p needs it.
 .csparam Rbase=50
 .options method=gear reltol=1e-4
-* Start the operating point from gmin stepping: with the rail clamp in the package, the plain
-* Newton start from zero met a NaN in an npn13G2's self-heating limit at ff_wcs_hot.
-.options noopiter
 
 .control
 set num_threads=1

@@ -4,10 +4,11 @@
 .subckt iguma_clamp VDD GND TRIG
 
 * ---- detector ----------------------------------------------------------------------------------
-* R, 30 rppd segments of 46.4 um in series (about 730 kohm), and C, 44 um square of MIM (about
-* 2.9 pF) under it. Inverter 1 flips near 0.6 of the rail, so a supply step keeps TRIG high for
-* 1.2 us at ff_cold, the shortest RC; a 10 us ramp leaves det at most 0.29 V behind the rail (ss_hot).
-XR1   VDD  r1   GND      rppd w=0.5u l=46.4u
+* C, 44 um square of MIM (about 2.9 pF), from VDD to det, and R, 30 rppd segments of 46.4 um in
+* series (about 730 kohm), from det to GND under C. det sits at GND in operation, so the operating
+* point has the clamp off from any start, and a zap lifts det with the rail; TRIG holds while det
+* decays through R to inverter 1's switching point.
+XR1   GND  r1   GND      rppd w=0.5u l=46.4u
 XR2   r1   r2   GND      rppd w=0.5u l=46.4u
 XR3   r2   r3   GND      rppd w=0.5u l=46.4u
 XR4   r3   r4   GND      rppd w=0.5u l=46.4u
@@ -37,23 +38,24 @@ XR27  r26  r27  GND      rppd w=0.5u l=46.4u
 XR28  r27  r28  GND      rppd w=0.5u l=46.4u
 XR29  r28  r29  GND      rppd w=0.5u l=46.4u
 XR30  r29  det  GND      rppd w=0.5u l=46.4u
-XC   GND  det          cap_cmim w=44u l=44u
+XC   VDD  det          cap_cmim w=44u l=44u
 
 * ---- inverter chain ----------------------------------------------------------------------------
-* P1 and P3 are thick oxide. Under about 0.6 V of supply they cannot lift n1 or TRIG, so TRIG stays
-* low while det lags a slow ramp and the thin-oxide devices already have gain; with thin-oxide
-* pull-ups TRIG reached the rail near 0.5 V on the ramp at ss_cold, ss_hot and ff_hot. P1 is wide
-* and N1 long and narrow, which keeps inverter 1's switching point near 0.6 of a full rail.
-XN1  n1   det  GND GND sg13_lv_nmos w=0.3u l=1u
-XP1  n1   det  VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6
-XN2  n2   n1   GND GND sg13_lv_nmos w=8u l=0.13u ng=4
-XP2  n2   n1   VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN3  TRIG n2   GND GND sg13_lv_nmos w=8u l=0.13u ng=4
-XP3  TRIG n2   VDD VDD sg13_hv_pmos w=128u l=0.45u ng=8
+* Two inverters. N1 is thick oxide: det reaches 0.28 V on a 10 us supply ramp (ss_hot), where N1
+* is far below its threshold, so P1, a weak thin-oxide pull-up with its gate at GND, lifts n1 with
+* the rail from 0.3 V of supply on, before the thick-oxide P3 can turn on. With a thin-oxide N1, det
+* at half the rail early in the ramp held n1 low and TRIG rose to 0.6 V. In a zap N1 (16 um)
+* outruns P1 (about 3 uA at 1.2 V) until det falls near N1's threshold, which holds TRIG 1.3 us at
+* ss_cold and ff_cold, the shortest holds.
+XN1  n1   det  GND GND sg13_hv_nmos w=16u l=0.45u ng=8
+XP1  n1   GND  VDD VDD sg13_lv_pmos w=0.5u l=5u
+XN3  TRIG n1   GND GND sg13_lv_nmos w=8u l=0.13u ng=4
+XP3  TRIG n1   VDD VDD sg13_hv_pmos w=128u l=0.45u ng=8
 
-* Holds n2 low through the first nanosecond of a zap, against P3's gate coupling and P2, so that
-* P3 drives TRIG at once: without it the peak at ss_cold is about 0.1 V higher.
-XCn2 GND  n2           cap_cmim w=22u l=22u
+* Holds n1 low through the first nanosecond of a zap, against P3's gate coupling, so that P3
+* drives TRIG at once: without it the rail peaks 0.25 V higher at ss_cold. At 22 um it slowed n1 on
+* the ramp, and TRIG rose to 0.37 V at ss_hot.
+XCn1 GND  n1           cap_cmim w=15u l=15u
 
 * ---- big device --------------------------------------------------------------------------------
 * 2800 um in two rows of 140 fingers of 10 um. Its gate can rise no higher than the rail, about

@@ -524,6 +524,36 @@ README.md with the run that made them.
   6.15-7.20 mW; ``loop`` at tt gives -125.1 dB (-126.6 dB before).
 - Fixed in: 335470c.
 
+32. With the rail clamp in the package the operating point failed at ff_hot
+----------------------------------------------------------------------------
+- Seen: with iguma_clamp (detector R from VDD to det, C from det to GND, three inverters) in the
+  packaged LNA, ``signoff sim crossings/iguma_crossings.toml sparam`` at the five corners and nine
+  crossings lost its operating point at one of them: at ff_wcs_hot on one extraction of the core,
+  at ff_hot on another ("Transient op failed, timestep too small" after dynamic gmin, true gmin
+  and source stepping had failed). Without the clamp each passed. Options did not help for long:
+  ``.options noopiter`` passed ff_wcs_hot and then failed ff_hot; removing the clamp's n2 capacitor
+  or swapping its pmos passed one corner and moved the failure.
+- Cause: the plain Newton start fails on this circuit at every corner, with or without the clamp
+  (the npn13G2 self-heating limit then reports a NaN), and ngspice goes on to gmin stepping, which
+  puts a conductance from every node to ground. That pulls det, 730 kohm from VDD, to ground, the
+  chain reads a zap, and the 2800 um device pulls the rail down through the supply wire's 1.15 ohm,
+  which holds det down further: a loop with a fold. As gmin falls the op must jump from the clamp
+  on and the rail near 0.1 V to the clamp off and the LNA biased, and the jump failed where Newton
+  could not land it.
+- Fix: the detector is turned over, C (the same 2.9 pF) from VDD to det and R (the same 730 kohm)
+  from det to GND, so that det sits at GND in operation and gmin pulls it the way it already is;
+  the chain has two inverters. A thin-oxide N1 let TRIG rise to 0.6 V on the 10 us ramp, because
+  early in the ramp det stands at half the rail; N1 is now sg13_hv_nmos 16 um, and a weak
+  thin-oxide pull-up (0.5/5 um, gate at GND) lifts n1 with the rail before the thick-oxide P3 can
+  turn on. n1's capacitor is 15 um (22 um slowed n1 on the ramp: TRIG 0.37 V and 1.8 mA at
+  ss_hot). The MIM's top plate now has to be VDD, so the plates swap: GND on TopMetal2 over the
+  whole cell, VDD on TopMetal1 with islands for GND's stacks. The sparam bench passes at all
+  fourteen conditions, with and without ``noopiter``, and the bench keeps ngspice's default start.
+  Extracted clamp (``signoff run signoff/iguma_clamp.toml``): clamp_v 1.10-1.35 V, hold
+  1.38-1.89 us, on the ramp det at most 0.28 V, TRIG at most 0.29 V and the clamp's current at most
+  0.26 mA.
+- Fixed in: the commit that turns the detector over.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

@@ -20,18 +20,21 @@ HEIGHT  = 111.0
 # ---- rail widths for 1.3 A -----------------------------------------------------------------------
 # SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C):
 # TopMetal1 15 mA/um, TopMetal2 16 mA/um, Metal2-5 2 mA/um, Via1-4 0.4 mA, TopVia1 1.4 mA and
-# TopVia2 10 mA a via. VDD leaves on a TopMetal2 plate over the whole cell, 105 um across its slits
-# (1.68 A); GND on a TopMetal1 plate whole but for the VDD bus's island, 96.7 um at the west edge
-# (1.45 A), with Metal4 and Metal5 of both GND buses run on to that edge. The VDD bus holds 3648
-# vias a level, 946 TopVia1 and 144 TopVia2; each GND bus 2280 vias a level and 516 TopVia1.
+# TopVia2 10 mA a via. GND leaves on a TopMetal2 plate over the whole cell, 111 um at the west edge
+# (1.78 A); VDD on a TopMetal1 plate whole but for the islands of GND's stacks, 92 um at the west
+# edge (1.38 A), with Metal4 and Metal5 of both GND buses run on to that edge. The VDD bus holds
+# 3648 vias a level and 946 TopVia1; each GND bus 2280 vias a level, 516 TopVia1 and 72 TopVia2.
+# The detector's C has its top plate in the VDD plate.
 
 # ---- slits -------------------------------------------------------------------------------------
 # No plate may be wider than 30 um without a slit (Slt.c). The slits run east-west, along the
-# current, each between solid ends; TopMetal1's skip the MIMs, which need none.
-TM1_SLITS    = [(48.5, 58.0, 88.0, 60.0), (48.5, 80.0, 54.0, 82.0), (78.0, 80.0, 88.0, 82.0),
-                (48.5, 96.0, 54.0, 98.0), (78.0, 96.0, 88.0, 98.0)]
-TM2_SLIT_Y   = [58.0, 86.0]      # a third one goes just north of the VDD bus's TopVia2
+# current, each between solid ends and clear of the via stacks; TopMetal1's skip the MIMs, which
+# need none.
+TM1_SLITS    = [(2.0, 13.5, 87.0, 15.5), (48.5, 58.0, 78.0, 60.0), (48.5, 78.0, 52.0, 80.0),
+                (74.0, 78.0, 88.0, 80.0), (74.0, 96.0, 88.0, 98.0)]
+TM2_SLIT_Y   = [28.0, 56.0, 80.0]
 TM2_SLIT_X   = [(2.0, 43.0), (46.0, 87.0)]
+ISLAND       = 1.64              # TopMetal1 spacing around GND's islands in the VDD plate
 SLIT         = 2.0
 
 # ---- big device, um ----------------------------------------------------------------------------
@@ -55,7 +58,8 @@ TRIG_STRAP   = (77.4, 78.2)      # Metal2 from both rows' TRIG buses north to th
 VDD_STRAP    = (0.4, 1.6)        # Metal3 from the VDD bus north to the detector
 
 # ---- detector, um ------------------------------------------------------------------------------
-# R runs as 30 rppd segments in series under C, whose top plate is part of the GND plate.
+# R runs as 30 rppd segments in series under C, whose top plate is part of the VDD plate; R's far
+# end goes up to the GND plate north of C.
 SEGMENTS     = 30
 SEGMENT_L    = 46.4
 SEGMENT_X    = 4.0
@@ -63,8 +67,9 @@ SEGMENT_PITCH = 1.5
 SEGMENT_Y    = 50.0              # south end of each body
 C_SIDE       = 44.0
 C_AT         = (3.5, 51.5)
-CN2_SIDE     = 22.0
-CN2_AT       = (55.0, 84.0)
+CN1_SIDE     = 15.0
+CN1_AT       = (55.5, 84.0)
+R_GND_STACK  = (3.0, 98.5, 6.0, 101.5)
 NORTH_RAIL   = (109.3, 110.5)    # VDD on Metal3 along the north edge
 
 # ---- inverter chain, um --------------------------------------------------------------------------
@@ -72,13 +77,13 @@ NORTH_RAIL   = (109.3, 110.5)    # VDD on Metal3 along the north edge
 # face each other across the gap, and each column's gates are joined on Metal2 at its west end.
 NMOS_Y       = 52.0
 PMOS_Y       = 60.0
-PTAP_ROW     = (53.0, 49.4, 89.0, 51.4)
+PTAP_ROW     = (53.0, 49.4, 89.0, 51.1)
 GND_STACK    = (81.0, 49.4, 87.0, 51.4)
-COLUMNS      = {"inv1": 55.0, "inv2": 64.0, "inv3": 71.0}
+COLUMNS      = {"inv1": 55.0, "inv3": 71.0}
 NWELL        = (51.6, 58.4, 86.0, 77.5)
 NTAPS        = [(52.1, 63.0), (67.0, 63.0), (81.5, 63.0)]  # west edge, south end; 1 um wide, 10 um long
 TRIG_PORT    = (56.0, 56.5)      # Metal2 from the strap to the east edge
-N2_STACK     = 69.0              # n2 up to its capacitor's bottom plate, clear of VDD's risers
+N1_STACK     = 69.0              # n1 up to its capacitor's bottom plate, clear of VDD's risers
 
 
 def um(value):
@@ -191,13 +196,13 @@ def draw_big(cell):
     trig_south = big_row(cell, ROW_A, flip=False)
     trig_north = big_row(cell, ROW_B, flip=True)
 
-    # ---- buses: GND up to TopMetal1, VDD up to TopMetal2 ----------------------------------------
+    # ---- buses: GND up to TopMetal2 through islands in the VDD plate, VDD up to TopMetal1 --------
     for low, high in (GND_SOUTH, GND_NORTH):
-        via(cell, "Metal1", "TopMetal1", STACK_X[0], low, STACK_X[1], high)
+        via(cell, "Metal1", "TopMetal2", STACK_X[0], low, STACK_X[1], high)
         for metal in ("Metal4", "Metal5"):
             rect(cell, metal, 0.0, low + 0.3, STACK_X[0] + 1.0, high - 0.3)
     rect(cell, "Metal1", ROW_X - 0.2, VDD_BUS[0], STACK_X[1], VDD_BUS[1])
-    via(cell, "Metal1", "TopMetal2", STACK_X[0], VDD_STACK[0], STACK_X[1], VDD_STACK[1])
+    via(cell, "Metal1", "TopMetal1", STACK_X[0], VDD_STACK[0], STACK_X[1], VDD_STACK[1])
     rect(cell, "Metal3", VDD_STRAP[0], VDD_STACK[0] + 0.3, ROW_X + 1.0, VDD_STACK[1] - 0.3)
 
     # ---- TRIG: both rows' buses joined east of the rows ---------------------------------------
@@ -221,9 +226,9 @@ def draw_detector(cell):
         y1, y2 = bottom if i % 2 == 0 else top
         rect(cell, "Metal1", xs[i] + 0.02, y1, xs[i + 1] + 0.48, y2)
 
-    # ---- VDD at the first segment's north head, det at the last one's -------------------------
-    rect(cell, "Metal1", VDD_STRAP[0], top[0], xs[0] + 0.48, top[1])
-    via(cell, "Metal1", "Metal3", VDD_STRAP[0], top[0] - 0.6, VDD_STRAP[1], top[1] + 0.6)
+    # ---- GND at the first segment's north head, det at the last one's -------------------------
+    rect(cell, "Metal1", xs[0] + 0.02, top[0], xs[0] + 0.48, R_GND_STACK[1] + 0.5)
+    via(cell, "Metal1", "TopMetal2", *R_GND_STACK)
     rect(cell, "Metal3", VDD_STRAP[0], VDD_BUS[0] + 0.3, VDD_STRAP[1], NORTH_RAIL[1])
     rect(cell, "Metal3", VDD_STRAP[0], NORTH_RAIL[0], NWELL[2], NORTH_RAIL[1])
 
@@ -231,14 +236,14 @@ def draw_detector(cell):
     rect(cell, "Metal1", xs[-1] + 0.02, top[0], det[2], top[1])
     via(cell, "Metal1", "Metal5", *det)
 
-    # ---- C, its top plate on GND -------------------------------------------------------------
+    # ---- C, its top plate on VDD -------------------------------------------------------------
     place(cell, pcell(layout, "cmim", w=um(C_SIDE), l=um(C_SIDE)), *C_AT)
     rect(cell, "Metal5", C_AT[0] + C_SIDE, det[1], det[2], det[3])
     return det
 
 
 # ----------------------------------------------------------------------------------------------
-# Inverter chain and the n2 capacitor
+# Inverter chain and the n1 capacitor
 # ----------------------------------------------------------------------------------------------
 def draw_chain(cell, det):
     layout = cell.layout()
@@ -246,7 +251,7 @@ def draw_chain(cell, det):
     # ---- substrate tie, well and its ties -----------------------------------------------------
     x1, y1, x2, y2 = PTAP_ROW
     place(cell, pcell(layout, "ptap1", w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
-    via(cell, "Metal1", "TopMetal1", *GND_STACK)
+    via(cell, "Metal1", "TopMetal2", *GND_STACK)
     rect(cell, "NWell", *NWELL)
     for x, y in NTAPS:
         place(cell, pcell(layout, "ntap1", w="1u", l="10u"), x, y)
@@ -254,8 +259,7 @@ def draw_chain(cell, det):
         rect(cell, "Metal3", x, y + 0.5, x + 1.0, NORTH_RAIL[1])
 
     columns = {
-        "inv1": (("nmos", 0.3, 1.0, 1), ("pmosHV", 60.0, 0.45, 6)),
-        "inv2": (("nmos", 8.0, 0.13, 4), ("pmos", 1.0, 0.13, 1)),
+        "inv1": (("nmosHV", 16.0, 0.45, 8), ("pmos", 0.5, 5.0, 1)),
         "inv3": (("nmos", 8.0, 0.13, 4), ("pmosHV", 128.0, 0.45, 8)),
     }
     outputs, inputs = {}, {}
@@ -279,12 +283,18 @@ def draw_chain(cell, det):
         rect(cell, "Metal1", strip, lower["drain_rail"][0], strip + 0.16, upper["drain_rail"][1])
         rect(cell, "Metal1", strip, upper["drain_rail"][0], upper["strips"][1] + 0.16, upper["drain_rail"][1])
 
-        # ---- gates joined on Metal2 at the west pads ---------------------------------------------
+        # ---- gates joined on Metal2 at the west pads; inverter 1's pmos gate to GND on Metal1 ----
         pad_low, pad_up = lower["pad"], upper["pad"]
-        for pad in (pad_low, pad_up):
-            rect(cell, "Via1", pad[0] + 0.035, (pad[1] + pad[3]) / 2 - 0.095,
-                 pad[0] + 0.225, (pad[1] + pad[3]) / 2 + 0.095)
-        rect(cell, "Metal2", pad_low[0], pad_low[1], pad_low[2], pad_up[3])
+        if name == "inv1":
+            rect(cell, "Via1", pad_low[0] + 0.035, (pad_low[1] + pad_low[3]) / 2 - 0.095,
+                 pad_low[0] + 0.225, (pad_low[1] + pad_low[3]) / 2 + 0.095)
+            rect(cell, "Metal1", x - 1.1, y1, x - 0.9, pad_up[3])
+            rect(cell, "Metal1", x - 1.1, pad_up[1], pad_up[2], pad_up[3])
+        else:
+            for pad in (pad_low, pad_up):
+                rect(cell, "Via1", pad[0] + 0.035, (pad[1] + pad[3]) / 2 - 0.095,
+                     pad[0] + 0.225, (pad[1] + pad[3]) / 2 + 0.095)
+            rect(cell, "Metal2", pad_low[0], pad_low[1], pad_low[2], pad_up[3])
         outputs[name] = (strip, lower["drain_rail"], upper["drain_rail"])
         inputs[name] = pad_low
 
@@ -294,10 +304,10 @@ def draw_chain(cell, det):
     rect(cell, "Metal2", det[0] + 0.5, pad[1], pad[2], pad[1] + 0.5)
     label(cell, "Metal2", "det", det[0] + 0.75, 80.0)
 
-    # ---- n1 and n2 on Metal2 to the next column's gates ------------------------------------------
-    # labelled, so that a bench can probe them in a faulted layout too
-    source_net = {"inv1": "n1", "inv2": "n2"}
-    for source, target, y in (("inv1", "inv2", 56.0), ("inv2", "inv3", 57.2)):
+    # ---- n1 on Metal2 to inverter 3's gates ------------------------------------------------------
+    # labelled, so that a bench can probe it in a faulted layout too
+    source_net = {"inv1": "n1"}
+    for source, target, y in (("inv1", "inv3", 57.2),):
         strip = outputs[source][0]
         rect(cell, "Via1", strip - 0.015, y + 0.06, strip + 0.175, y + 0.25)
         rect(cell, "Metal1", strip - 0.05, y, strip + 0.21, y + 0.31)
@@ -305,11 +315,17 @@ def draw_chain(cell, det):
         rect(cell, "Metal2", strip - 0.05, y, pad[2], y + 0.31)
         label(cell, "Metal2", source_net[source], (strip + pad[2]) / 2, y + 0.15)
 
-    # ---- n2 up to the bottom plate of its capacitor ----------------------------------------------
-    x = N2_STACK
-    rect(cell, "Metal2", x, 57.2, x + 0.5, CN2_AT[1] + 2.0)
-    via(cell, "Metal2", "Metal5", x - 0.5, CN2_AT[1] + 0.5, x + 1.0, CN2_AT[1] + 2.0)
-    place(cell, pcell(layout, "cmim", w=um(CN2_SIDE), l=um(CN2_SIDE)), *CN2_AT)
+    # ---- n1 up to the bottom plate of its capacitor, whose top plate is an island of GND ---------
+    x = N1_STACK
+    rect(cell, "Metal2", x, 57.2, x + 0.5, CN1_AT[1] + 2.0)
+    via(cell, "Metal2", "Metal5", x - 0.5, CN1_AT[1] + 0.5, x + 1.0, CN1_AT[1] + 2.0)
+    place(cell, pcell(layout, "cmim", w=um(CN1_SIDE), l=um(CN1_SIDE)), *CN1_AT)
+    count = int((CN1_SIDE - 2.0 - 0.9) / 1.96) + 1          # TopVia2 0.9 um at a 1.96 um pitch
+    start = CN1_SIDE / 2 - (count - 1) * 1.96 / 2 - 0.45
+    for i in range(count):
+        for j in range(count):
+            x1, y1 = CN1_AT[0] + start + 1.96 * i, CN1_AT[1] + start + 1.96 * j
+            rect(cell, "TopVia2", x1, y1, x1 + 0.9, y1 + 0.9)
 
     # ---- TRIG: inverter 3's drains east to the strap and the east edge ---------------------------
     strip, low_rail, _ = outputs["inv3"]
@@ -329,24 +345,27 @@ def draw():
     det = draw_detector(cell)
     trig_at = draw_chain(cell, det)
 
-    # ---- TopMetal2 for VDD over the whole cell, TopMetal1 for GND around the VDD island -----------
-    tv2 = pya.Region(cell.begin_shapes_rec(layout.layer(133, 0))).bbox().to_dtype(layout.dbu)
-    plate = pya.Region(pya.DBox(0, 0, WIDTH, HEIGHT).to_itype(layout.dbu))
-    for y in [tv2.top + 1.0] + TM2_SLIT_Y:
+    # ---- TopMetal2 for GND over the whole cell, TopMetal1 for VDD around GND's islands -----------
+    # Every TopVia2 belongs to GND, so each TopMetal1 shape under one is an island of GND.
+    dbu = layout.dbu
+    plate = pya.Region(pya.DBox(0, 0, WIDTH, HEIGHT).to_itype(dbu))
+    for y in TM2_SLIT_Y:
         for x1, x2 in TM2_SLIT_X:
-            plate -= pya.Region(pya.DBox(x1, y, x2, y + SLIT).to_itype(layout.dbu))
+            plate -= pya.Region(pya.DBox(x1, y, x2, y + SLIT).to_itype(dbu))
     cell.shapes(layer(layout, "TopMetal2")).insert(plate)
-    hole = pya.DBox(STACK_X[0] - 1.64, VDD_BUS[0] - 1.64, STACK_X[1] + 1.64, VDD_BUS[1] + 1.64)
-    plate = pya.Region(pya.DBox(0, 0, WIDTH, HEIGHT).to_itype(layout.dbu))
-    plate -= pya.Region(hole.to_itype(layout.dbu))
+    tm1 = pya.Region(cell.begin_shapes_rec(layer(layout, "TopMetal1"))).merged()
+    tv2 = pya.Region(cell.begin_shapes_rec(layout.layer(133, 0)))
+    islands = tm1.interacting(tv2)
+    plate = pya.Region(pya.DBox(0, 0, WIDTH, HEIGHT).to_itype(dbu))
+    plate -= islands.sized(int(round(ISLAND / dbu)))
     for box in TM1_SLITS:
-        plate -= pya.Region(pya.DBox(*box).to_itype(layout.dbu))
+        plate -= pya.Region(pya.DBox(*box).to_itype(dbu))
     cell.shapes(layer(layout, "TopMetal1")).insert(plate)
 
     gnd_at = (0.5, HEIGHT / 2)
     vdd_at = (WIDTH - 0.5, HEIGHT / 2)
-    label(cell, "TopMetal1", "GND", *gnd_at)
-    label(cell, "TopMetal2", "VDD", *vdd_at)
+    label(cell, "TopMetal2", "GND", *gnd_at)
+    label(cell, "TopMetal1", "VDD", *vdd_at)
     label(cell, "Metal2", "TRIG", *trig_at)
     cell.shapes(layout.layer(*OUTLINE)).insert(pya.DBox(0, 0, WIDTH, HEIGHT))
     return layout, cell
