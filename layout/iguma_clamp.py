@@ -59,7 +59,7 @@ VDD_STRAP    = (0.4, 1.6)        # Metal3 from the VDD bus north to the detector
 
 # ---- detector, um ------------------------------------------------------------------------------
 # R runs as 30 rppd segments in series under C, whose top plate is part of the VDD plate; R's far
-# end goes up to the GND plate north of C.
+# end drops on Metal1 to the north GND bus's tie just south of it.
 SEGMENTS     = 30
 SEGMENT_L    = 46.4
 SEGMENT_X    = 4.0
@@ -69,7 +69,6 @@ C_SIDE       = 44.0
 C_AT         = (3.5, 51.5)
 CN1_SIDE     = 15.0
 CN1_AT       = (55.5, 84.0)
-R_GND_STACK  = (3.0, 98.5, 6.0, 101.5)
 NORTH_RAIL   = (109.3, 110.5)    # VDD on Metal3 along the north edge
 
 # ---- inverter chain, um --------------------------------------------------------------------------
@@ -221,24 +220,23 @@ def draw_detector(cell):
     bottom = (SEGMENT_Y - 0.43, SEGMENT_Y - 0.13)
     top = (SEGMENT_Y + SEGMENT_L + 0.13, SEGMENT_Y + SEGMENT_L + 0.43)
 
-    # ---- series: even pairs joined at the south heads, odd pairs at the north heads -------------
+    # ---- series: even pairs joined at the north heads, odd pairs at the south heads -------------
     for i in range(SEGMENTS - 1):
-        y1, y2 = bottom if i % 2 == 0 else top
+        y1, y2 = top if i % 2 == 0 else bottom
         rect(cell, "Metal1", xs[i] + 0.02, y1, xs[i + 1] + 0.48, y2)
 
-    # ---- GND at the first segment's north head, det at the last one's -------------------------
-    rect(cell, "Metal1", xs[0] + 0.02, top[0], xs[0] + 0.48, R_GND_STACK[1] + 0.5)
-    via(cell, "Metal1", "TopMetal2", *R_GND_STACK)
+    # ---- GND at the first segment's south head, det at the last one's -------------------------
+    rect(cell, "Metal1", xs[0] + 0.02, GND_NORTH[1] - 0.2, xs[0] + 0.48, bottom[1])
     rect(cell, "Metal3", VDD_STRAP[0], VDD_BUS[0] + 0.3, VDD_STRAP[1], NORTH_RAIL[1])
     rect(cell, "Metal3", VDD_STRAP[0], NORTH_RAIL[0], NWELL[2], NORTH_RAIL[1])
 
-    det = (48.8, top[0] - 0.8, 50.8, top[1] + 0.8)
-    rect(cell, "Metal1", xs[-1] + 0.02, top[0], det[2], top[1])
+    det = (48.8, bottom[0] - 0.8, 50.8, bottom[1] + 0.8)
+    rect(cell, "Metal1", xs[-1] + 0.02, bottom[0], det[2], bottom[1])
     via(cell, "Metal1", "Metal5", *det)
 
     # ---- C, its top plate on VDD -------------------------------------------------------------
     place(cell, pcell(layout, "cmim", w=um(C_SIDE), l=um(C_SIDE)), *C_AT)
-    rect(cell, "Metal5", C_AT[0] + C_SIDE, det[1], det[2], det[3])
+    rect(cell, "Metal5", C_AT[0] + C_SIDE, det[1], det[2], C_AT[1] + 1.0)
     return det
 
 
@@ -300,9 +298,9 @@ def draw_chain(cell, det):
 
     # ---- det down to inverter 1's gates ----------------------------------------------------------
     pad = inputs["inv1"]
-    rect(cell, "Metal2", det[0] + 0.5, pad[1], det[0] + 1.0, det[3])
+    rect(cell, "Metal2", det[0] + 0.5, pad[1], det[0] + 1.0, (det[1] + det[3]) / 2)
     rect(cell, "Metal2", det[0] + 0.5, pad[1], pad[2], pad[1] + 0.5)
-    label(cell, "Metal2", "det", det[0] + 0.75, 80.0)
+    label(cell, "Metal2", "det", det[0] + 0.75, (det[3] + pad[1]) / 2)
 
     # ---- n1 on Metal2 to inverter 3's gates ------------------------------------------------------
     # labelled, so that a bench can probe it in a faulted layout too

@@ -26,10 +26,15 @@ transistor switches, so no logic bench, Icarus reset test or OpenROAD flow appli
                                      │ │ EMIT
  IREF pad ─ Q2 replica + follower ── Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
  EN pad ─── inverter, IREF shunt         core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
- (control pads: 2 kV diodes, 800 ohm, gate-tied nmos and pmos clamps, pull-down)
+ (control pads: 2 kV diodes, 800 ohm, gate-tied nmos and pmos clamps, pull-down gated by TRIG)
+
+ vddc ─ 20 mohm ─ vddk ─┬─ iguma_clamp: C 2.9 pF from vddk, R 730 kohm to gndk, two inverters ─ TRIG
+ each pad's VDD ─ 60 mohm┘  2800 um sg13_lv_nmos from vddk to gndk, gate TRIG
+ gndc ─ 20 mohm ─ gndk ─┬─ (and each pad's GND through 60 mohm)
 ```
 
-Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. Both RF ports
+Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. The rail clamp is
+the IP's own, a cell beside the core; TRIG also gates the control pads' pull-downs. Both RF ports
 return to the package ground. The emitter and ground downbonds leave the die on perpendicular
 edges, so their mutual inductance is small; circuits/bondwires.py computes the wires' inductances.
 
@@ -39,7 +44,9 @@ The circuits, the layout and the sign-off configurations are listed below.
 
 | file | contents |
 |---|---|
-| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, Lg, L1, L2, bond wires |
+| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, rail clamp and rail runs, Lg, L1, L2, bond wires |
+| circuits/iguma_clamp.spice | `iguma_clamp VDD GND TRIG`: the rail clamp, RC detector (MIM and rppd), two inverters, 2800 um sg13_lv_nmos with its drawn junction areas |
+| circuits/iguma_clamp_wiring.spice | the clamp's extracted metal as a wire load (three capacitances) for the LNA's benches |
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
 | circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 150 um sg13_lv_nmos from CORE to GND whose gate is fed from the rail clamp's TRIG through rppd and lifted with VDD by a MIM |
 | circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
@@ -52,8 +59,9 @@ The circuits, the layout and the sign-off configurations are listed below.
 | layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2, M1 and the base clamp; resistor array, loop and enable; MIMs |
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
 | layout/iguma_pad.py, pad_netlist.py | the two pad cells, and their netlists with capacitance from the drawn metal (Magic cannot extract the kit's ESD diodes) |
-| layout/lef.py | LEF abstracts of the core and the pad cells, from their GDS, into build/lef/ |
-| benches/*.sp | sparam, noise, function, enable, kick, loop, pad_c, pad_trig: plain ngspice decks |
+| layout/iguma_clamp.py | the rail clamp cell, 90 um x 111 um: big device in a guard ring, detector under its MIM, inverters, GND and VDD plates |
+| layout/lef.py | LEF abstracts of the core, the pad cells and the clamp, from their GDS, into build/lef/ |
+| benches/*.sp | sparam, noise, function, enable, powerup, kick, loop, pad_c, pad_trig, clamp_v: plain ngspice decks |
 | benches/model/*.sp | the model bench's decks: the stage's DC and S-parameter runs, the model LNA's S21, two-tone and single tone |
 | model/iguma_stage.va | the Verilog-A stage: Q1 and M1 as cubics, charges and access resistances |
 | iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
@@ -62,6 +70,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | iguma/esd.py, benches/esd/hbm.sp, sweeps/iguma_esd.toml | `make esd`: the HBM record of every pin at +-2 kV, outside CI (doc/esd.rst) |
 | signoff/iguma_core.toml | the drawn core (kind analog): DRC, LVS, extraction, core_s21, own rules, layout fault |
 | signoff/iguma_pad.toml | the pad cells (kind analog): DRC, LVS, extraction, LEF, pad_c, pad_trig_v |
+| signoff/iguma_clamp.toml | the rail clamp (kind analog): DRC, LVS, extraction by Magic, LEF, clamp_v, the clamp's fault |
 | signoff/iguma.toml | the packaged LNA on the extracted core and pads (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
 | sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
@@ -93,8 +102,16 @@ and west of the pmos, with its own substrate tie. Its gate's MIM fills the band'
 VDD on Metal5 along the south edge, and the gate's rppd meander lies between the MIM and the
 pull-down, with TRIG on Metal3 at the south edge, west of CORE. layout/pad_netlist.py recognises
 the ESD diodes, the rppd and the MIM by the kit's markers and the MOS devices by their gates.
-`make lef` writes the LEF abstracts of the three cells into build/lef/ (CLASS BLOCK, every port
-as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check judges them in both analog configurations.
+The rail clamp iguma_clamp (90 um x 111 um, 9990 um2 of the 0.01 mm2 allowed) is drawn by
+layout/iguma_clamp.py: the big device in two rows of 140 fingers of 10 um inside a substrate guard
+ring, drains facing a VDD bus between the rows and sources on a GND bus outside each row; the
+detector's 30 rppd segments under its 44 um MIM, R's far end dropping to the north GND bus; the two
+inverters and n1's MIM in the north-east. GND leaves on a TopMetal2 plate over the whole cell
+(111 um at the west edge, 1.78 A at the process specification's 16 mA/um) and VDD on a TopMetal1
+plate whole but for the islands of GND's via stacks (92 um, 1.38 A at 15 mA/um), both slitted
+along the current; each GND bus holds 516 TopVia1 and 72 TopVia2, the VDD bus 946 TopVia1.
+`make lef` writes the LEF abstracts of the four cells into build/lef/ (CLASS BLOCK, every port
+as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check judges them in the three analog configurations.
 
 ## Results
 
