@@ -2,10 +2,11 @@
 Iguma design review
 ======================
 
-The design was reviewed five times: the architecture before any circuit (DR-1 to DR-11), the
+The design was reviewed six times: the architecture before any circuit (DR-1 to DR-11), the
 specification and the architecture (cases 1 and 2), the first cut before the core was drawn (R-1 to
-R-5), the model with its bench once built (M-1 to M-3), and the built design with the additions
-beyond the specification (B-1 to B-3, X-1 to X-5, section 6). Each finding is listed below with its
+R-5), the model with its bench once built (M-1 to M-3), the built design with the additions
+beyond the specification (B-1 to B-3, X-1 to X-5, section 6), and the drawn RF pads with the HBM
+record and the plan for the rail clamp (P-1 to P-8, section 7). Each finding is listed below with its
 severity, the fix or the reason for none, and the test or run that covers it. Severities for DR-1
 to DR-11, the second review and M-1 to M-3 are assigned here from the failing case's effect on a
 row; R-1 to R-5 carry the review's own.
@@ -546,6 +547,109 @@ table gives the figures without the 3 pF, and K and mu with it.
      - 1.261
      - 1.112
 
+4.4 Crossings with the rail clamp
+--------------------------------
+
+Both crossing sets were run again with the rail clamp in the package (its schematic with the drawn
+junction areas and its extracted metal as a wire load), by ``make crossings`` at commit e37073d.
+Every row holds at every crossing. K is at least 1.070 and mu at least 1.073, above the 1.03 that
+P-2 asks (section 7); the thinnest are K at ff_wcs_cold and mu at ss_hot with the emitter wires
+20 % long. S11 is thinnest at ff_cold with the emitter wires 20 % long, -7.09 dB. The enable
+bench settled within 0.160-0.212 us at the five supply and passive crossings, at 6.08-7.20 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 min, dB
+     - Ripple, dB
+     - S11 max, dB
+     - S22 max, dB
+     - K min
+     - mu min
+     - Settle, us
+
+   * - ss_bcs_cold
+     - 14.14
+     - 0.29
+     - -8.58
+     - -12.46
+     - 1.210
+     - 1.100
+     - 0.182
+
+   * - ss_bcs_hot
+     - 12.87
+     - 0.19
+     - -9.62
+     - -13.49
+     - 1.262
+     - 1.095
+     - 0.168
+
+   * - ff_wcs_cold
+     - 14.65
+     - 0.19
+     - -9.78
+     - -12.04
+     - 1.070
+     - 1.083
+     - 0.212
+
+   * - ff_wcs_hot
+     - 12.96
+     - 0.33
+     - -9.41
+     - -12.94
+     - 1.208
+     - 1.078
+     - 0.178
+
+   * - ff_hot_low
+     - 12.95
+     - 0.18
+     - -9.17
+     - -13.66
+     - 1.265
+     - 1.096
+     - 0.160
+
+   * - ss_hot_le_long
+     - 12.35
+     - 0.21
+     - -10.70
+     - -11.53
+     - 1.126
+     - 1.073
+     - not run
+
+   * - ss_hot_le_short
+     - 12.95
+     - 0.61
+     - -8.03
+     - -14.07
+     - 1.424
+     - 1.080
+     - not run
+
+   * - ff_cold_le_long
+     - 13.37
+     - 0.57
+     - -7.09
+     - -11.59
+     - 1.104
+     - 1.085
+     - not run
+
+   * - ff_cold_le_short
+     - 15.21
+     - 0.10
+     - -8.65
+     - -13.32
+     - 1.266
+     - 1.112
+     - not run
+
 5. Review of the model and its bench
 ====================================
 
@@ -630,20 +734,98 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - In part. RF pads with the kit's 2 kV diodes are in the package, and so are the control
        pads at EN and IREF, whose secondary clamps are gate-tied MOS devices in place of the
        antenna diodes (43-55 kohm of series resistance, design notes 22). The diode from EMIT
-       to B is a diode-connected npn13G2 (Nx 1) drawn in the stage. The HBM record
-       (doc/esd.rst) lists what still misses.
+       to B is a diode-connected npn13G2 (Nx 1) drawn in the stage, and the IP's own rail clamp
+       holds the core rail (section 7, P-1).
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
-       ``make esd`` at 4a343a1 (doc/esd.rst, tt): Q1's reverse Vbe at most 1.12 V, every
-       negative zap passes, 7 of 18 cases miss on the unclamped core rail; signoff/pending row
-       hbm_record.
+       ``make esd`` at 8c631a4 (doc/esd.rst, tt, 32 cases over 3 us): every case passes, the
+       largest thin-oxide figure 1.55 V (Mp3), Q1's reverse Vbe at most 1.12 V.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
      - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB
        down at tt (budget 0.2 dB for the pads, 0.3 dB with the bypass path), which leaves no
        room for the off path's capacitance.
-     - ``signoff sim signoff/iguma.toml sparam --corner tt``: S21 at 5.5 GHz 14.10 dB; signoff/pending
-       row pad_s21_budget.
+     - ``signoff sim signoff/iguma.toml sparam --corner tt``: S21 at 5.5 GHz 14.10 dB with the RF
+       pads, 13.94 dB at 8c631a4 with the control pads, the base clamp, the shorter cascode gate
+       resistor and the rail clamp; signoff/pending row pad_s21_budget.
    * - X-5: the CI budget left no room for the mode's benches
      - medium
      - CI is timed in a clean clone with nothing else of the project running (B-3).
      - The README, section Results.
+
+7. Review of the drawn RF pads, the HBM record and the rail clamp
+=================================================================
+
+The drawn RF pads and the first HBM record were reviewed with the plan for the rail clamp and the
+power-up bench (P-1 to P-8). Figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P-1: the unpowered core rail rises past the thin-oxide limit in every positive RF or VDD
+       zap
+     - high
+     - The IP's own RC-triggered rail clamp, iguma_clamp, beside the core on the rail runs'
+       common nodes (circuits/iguma.spice): a 2.9 pF MIM from the rail and 730 kohm of rppd to
+       ground, two inverters, and a 2800 um sg13_lv_nmos driven by TRIG. The detector was first
+       built the other way up, and was turned over so that the operating point finds the clamp
+       off (design notes 32).
+     - Row clamp_v in signoff/iguma_clamp.toml (the extracted clamp, +2 kV, 3 us, at most 1.5 V):
+       1.10-1.35 V over the five corners (``signoff run signoff/iguma_clamp.toml``, SIGNOFF
+       PASS). ``make esd`` at 8c631a4 (doc/esd.rst): the rail peaks at 1.29-1.32 V in every
+       positive zap with VDD open, with and without the integrator's clamp, and every case
+       passes.
+   * - P-2: K is 1.0045 at 6.78 GHz at the ff_wcs_cold crossing
+     - medium
+     - The cascode gate's rppd shortened to about 10 ohm (design notes 26); the clamp's schematic
+       and wire load are in every packaged bench.
+     - ``make crossings`` at e37073d with the rail clamp (section 4.4): K at least 1.070
+       (ff_wcs_cold) and mu at least 1.073 at every crossing; rows k_min and mu_min at the five
+       corners in CI.
+   * - P-3: Cdc's charge pulls Q1's base under its emitter in the tail of a positive RFIN zap
+     - medium
+     - The diode-connected npn13G2 from EMIT to B (the base clamp), judged on this case too.
+     - ``make esd`` at 8c631a4: in the positive RFIN zap Q1's reverse base-emitter voltage is at
+       most 0.80 V over the whole window and 0.80 V after the first 100 ns; the largest in the
+       record is 1.12 V (RFIN at -2 kV), under the kit's 1.6 V.
+   * - P-4: the control pad's secondary diode to VDD adds to the clamped rail
+     - high
+     - A sg13_lv_nmos from CORE to GND in each control pad, gated by TRIG. It is 150 um, not the
+       20-50 um planned: at a 1.2 V gate 50 um saturated under Rs's current (design notes 25),
+       and its gate is fed from TRIG through about 25 kohm and lifted with VDD by a 0.72 pF MIM so
+       that it conducts before TRIG is up and with VDD grounded (design notes 30 and 31).
+     - Row pad_trig_v in signoff/iguma_pad.toml (at most 1.0 V); ``make esd`` at 8c631a4: enc and
+       irefc at most 1.21 V over gndc in every case, EN against IREF included.
+   * - P-5: the clamp's width was set at a gate voltage it cannot reach, and its wiring is unseen
+     - medium
+     - 2800 um, sized at ss 85 C with its gate at the rail (circuits/iguma_clamp.spice); the rail
+       runs are resistors in circuits/iguma.spice, 20 mohm from the core and 60 mohm from each
+       pad to the clamp, at most 80 mohm a rail; the cell's plates and via stacks are sized for
+       1.3 A by the process specification's current densities (layout/iguma_clamp.py).
+     - clamp_v at ss_cold 1.35 V on the extracted clamp; the HBM record's rail at most 1.32 V
+       with the runs in place.
+   * - P-6: a 12 us power-up transient and a 2600 um extracted clamp break the CI budget
+     - medium
+     - benches/powerup.sp steps at most 1 ns over 13 us (ngspice keeps one limit for the run),
+       about 30 s a corner; the LNA's benches simulate the clamp's schematic with its drawn
+       junction areas and its extracted metal as three capacitances
+       (circuits/iguma_clamp_wiring.spice); the extracted clamp is judged in its own configuration
+       and in the HBM record.
+     - Row powerup (at most 2 us): 0 us at the five corners. The CI time and each bench's time are
+       in the README, section Results.
+   * - P-7: the bypass switch will sit behind Cb with no clamp
+     - medium
+     - Open until the bypass mode is built.
+     - None yet.
+   * - P-8: the HBM record ends at 400 ns, before the clamp lets go
+     - medium
+     - The record and clamp_v run 3 us and judge the whole window; a case set with the IP alone
+       and pin pairs; the detector holds TRIG at least 1.1 us at its shortest RC and stays off on
+       the 10 us ramp.
+     - clamp_v's deck: a 10 ns supply edge holds TRIG 1.45 us at ff_cold and at least 1.38 us at
+       every corner; on the 10 us ramp TRIG stays at or under 0.29 V and the clamp draws at most
+       0.26 mA. ``make esd`` at 8c631a4: the rail within 0.22 V of gndc at the end of every case.

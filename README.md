@@ -168,11 +168,17 @@ the record's 1 dB at four corners (note 20); it was not run again with the pads.
 compression at 5.5 GHz on the transistors at 1b8a8a9 was -15.29 dBm at tt and -15.74 dBm at
 worst (ff_cold).
 
-The HBM record (`make esd` at 4a343a1, doc/esd.rst and the datasheet's section 10) zaps every
-pin at +-2 kV. The base clamp holds Q1's reverse Vbe to 1.12 V, and every negative zap passes;
-7 of its 18 cases miss, each because the unpowered core rail rises to 1.3-3.8 V over the core's
-ground in a positive zap. The IP has no rail clamp of its own yet, and that stays in
-signoff/pending.
+The HBM record (`make esd` at 8c631a4, doc/esd.rst and the datasheet's section 10) zaps every
+pin at +-2 kV for 3 us each, with the extracted core, pads and rail clamp: against the package
+ground with VDD open and grounded, with the IP alone, and pin against pin (EN-IREF, RFIN-RFOUT),
+32 cases in 978 s. Every case passes: the core rail peaks at 1.32 V, enc and irefc at 1.21 V over
+gndc, Q1's reverse Vbe at 1.12 V, and the largest thin-oxide figure is 1.55 V (the bias block's
+Mp3, in the RFIN-RFOUT pair), each against the kit's 1.6 V.
+
+The LNA's benches simulate the rail clamp's schematic, with the big device's drawn junction areas,
+and its extracted metal as a wire load of three capacitances (circuits/iguma_clamp_wiring.spice);
+the extracted clamp is judged in its own configuration (signoff/iguma_clamp.toml, row clamp_v)
+and in the HBM record.
 
 The CI run at 060d06b took 17 min 51 s on this machine's 8 cores, in a clean clone with an empty
 HOME and nothing else of the project running.
@@ -187,14 +193,17 @@ HOME and nothing else of the project running.
   own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
   corners on the extracted core, the mismatch samples and the circuit fault). This is the test
   command that CI (.ci/run) runs. Between the two, `signoff run signoff/iguma_pad.toml` signs off
-  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c, pad_trig_v).
+  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c, pad_trig_v) and
+  `signoff run signoff/iguma_clamp.toml` the rail clamp (DRC, LVS, extraction by Magic, LEF,
+  clamp_v at the five corners, the clamp's fault).
 - `make model`: compiles model/iguma_stage.va with OpenVAF into build/model/ (CI does so before
   the sign-off).
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
   build/datasheet/.
 - `make sweeps`: the transistor two-tone at the five corners beside the model's, and input
   compression at tt, ss_hot, ff_cold and ff_hot; the table goes to doc/sweeps.rst.
-- `make layout` (core, pad cells and the pads' netlists), `make lef`, `make picture`,
+- `make esd`: the HBM record (doc/esd.rst), outside CI.
+- `make layout` (core, pad cells and the pads' netlists, rail clamp), `make lef`, `make picture`,
   `make crossings`.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with ngspice
