@@ -551,7 +551,10 @@ README.md with the run that made them.
   fourteen conditions, with and without ``noopiter``, and the bench keeps ngspice's default start.
   Extracted clamp (``signoff run signoff/iguma_clamp.toml``): clamp_v 1.10-1.35 V, hold
   1.38-1.89 us, on the ramp det at most 0.28 V, TRIG at most 0.29 V and the clamp's current at most
-  0.26 mA.
+  0.26 mA. In the package the powerup bench gives TRIG 0.21-0.39 V on the ramp and the clamp's
+  current at most 0.77 mA (ss_hot), where the first detector gave 0.20 V and 20 uA at tt; the
+  clamp alone moved the same way with n1's capacitor at 22 um, which the weak pull-up charges.
+  powerup stays 0 us at every corner.
 - Fixed in: the commit that turns the detector over.
 
 Tool traps met (not design failures)

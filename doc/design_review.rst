@@ -76,7 +76,8 @@ The table lists the eleven findings of the architecture review.
      - Row iip3 on the model: -2.26 to -5.05 dBm (ff_hot). ``make sweeps`` at 1b8a8a9
        (doc/sweeps.rst): the model is 0.98 to 1.97 dB above the transistors, within 1 dB at
        ss_hot only. Recorded as a miss; self-heating moves the transistors' IIP3 by at most
-       0.2 dB.
+       0.2 dB. Run again at 8c631a4 with the drawn pads and the rail clamp: 1.26 to 2.16 dB
+       above, within 1 dB at no corner.
    * - DR-8: the model fit could not reach the stage in the extracted core
      - medium
      - The core's top cell labels B, QC, VCAS and X on metal; QC is a port of the stage, so the
@@ -174,7 +175,8 @@ The table lists the review of the first cut, whose cases were found on the schem
        against vbc and M1's drain current as a cubic of vgs and vds (design notes 20).
      - ``make sweeps`` at 1b8a8a9: model 0.98 to 1.97 dB above the transistors over the five
        corners, a miss at four of them, recorded in doc/sweeps.rst. Dropping M1's vds terms
-       had put the model 0.5 to 5.2 dB above.
+       had put the model 0.5 to 5.2 dB above. At 8c631a4, with the drawn pads and the rail
+       clamp: 1.26 to 2.16 dB above at every corner.
 
 4. Crossings
 ============
@@ -682,8 +684,8 @@ transistors once built. The table lists what that review found.
      - medium
      - M1's drain current as a cubic of vgs and vds; drain capacitance slopes tried and not kept.
        The rest is not explained and is recorded as a miss (design notes 20).
-     - ``make sweeps`` at 1b8a8a9: 0.98 to 1.97 dB (doc/sweeps.rst); signoff/pending row
-       model_two_tone.
+     - ``make sweeps`` at 1b8a8a9: 0.98 to 1.97 dB; at 8c631a4, with the drawn pads and the rail
+       clamp, 1.26 to 2.16 dB (doc/sweeps.rst); signoff/pending row model_two_tone.
 
 6. Review of the built design and of the additions beyond the specification
 ===========================================================================
@@ -737,7 +739,7 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        to B is a diode-connected npn13G2 (Nx 1) drawn in the stage, and the IP's own rail clamp
        holds the core rail (section 7, P-1).
      - ``signoff run signoff/iguma_pad.toml`` (DRC, LVS, extraction, LEF of both pad cells);
-       ``make esd`` at 8c631a4 (doc/esd.rst, tt, 32 cases over 3 us): every case passes, the
+       ``make esd`` at b1bb869 (doc/esd.rst, tt, 32 cases over 3 us): every case passes, the
        largest thin-oxide figure 1.55 V (Mp3), Q1's reverse Vbe at most 1.12 V.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
@@ -776,7 +778,7 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        off (design notes 32).
      - Row clamp_v in signoff/iguma_clamp.toml (the extracted clamp, +2 kV, 3 us, at most 1.5 V):
        1.10-1.35 V over the five corners (``signoff run signoff/iguma_clamp.toml``, SIGNOFF
-       PASS). ``make esd`` at 8c631a4 (doc/esd.rst): the rail peaks at 1.29-1.32 V in every
+       PASS). ``make esd`` at b1bb869 (doc/esd.rst): the rail peaks at 1.29-1.32 V in every
        positive zap with VDD open, with and without the integrator's clamp, and every case
        passes.
    * - P-2: K is 1.0045 at 6.78 GHz at the ff_wcs_cold crossing
@@ -789,7 +791,7 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
    * - P-3: Cdc's charge pulls Q1's base under its emitter in the tail of a positive RFIN zap
      - medium
      - The diode-connected npn13G2 from EMIT to B (the base clamp), judged on this case too.
-     - ``make esd`` at 8c631a4: in the positive RFIN zap Q1's reverse base-emitter voltage is at
+     - ``make esd`` at b1bb869: in the positive RFIN zap Q1's reverse base-emitter voltage is at
        most 0.80 V over the whole window and 0.80 V after the first 100 ns; the largest in the
        record is 1.12 V (RFIN at -2 kV), under the kit's 1.6 V.
    * - P-4: the control pad's secondary diode to VDD adds to the clamped rail
@@ -798,7 +800,7 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        20-50 um planned: at a 1.2 V gate 50 um saturated under Rs's current (design notes 25),
        and its gate is fed from TRIG through about 25 kohm and lifted with VDD by a 0.72 pF MIM so
        that it conducts before TRIG is up and with VDD grounded (design notes 30 and 31).
-     - Row pad_trig_v in signoff/iguma_pad.toml (at most 1.0 V); ``make esd`` at 8c631a4: enc and
+     - Row pad_trig_v in signoff/iguma_pad.toml (at most 1.0 V); ``make esd`` at b1bb869: enc and
        irefc at most 1.21 V over gndc in every case, EN against IREF included.
    * - P-5: the clamp's width was set at a gate voltage it cannot reach, and its wiring is unseen
      - medium
@@ -828,4 +830,4 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        the 10 us ramp.
      - clamp_v's deck: a 10 ns supply edge holds TRIG 1.45 us at ff_cold and at least 1.38 us at
        every corner; on the 10 us ramp TRIG stays at or under 0.29 V and the clamp draws at most
-       0.26 mA. ``make esd`` at 8c631a4: the rail within 0.22 V of gndc at the end of every case.
+       0.26 mA. ``make esd`` at b1bb869: the rail within 0.22 V of gndc at the end of every case.

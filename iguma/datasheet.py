@@ -381,7 +381,8 @@ def plot_twotone(csv_path, png_path, label):
 
 # ---- results table from a sign-off run -------------------------------------------------------
 LIMIT_FILES     = ("signoff/iguma.limits.toml", "signoff/iguma.toml",
-                   "signoff/iguma_core.limits.toml", "signoff/iguma_core.toml")
+                   "signoff/iguma_core.limits.toml", "signoff/iguma_core.toml",
+                   "signoff/iguma_pad.toml", "signoff/iguma_clamp.toml")
 
 
 def read_rows():

@@ -155,23 +155,25 @@ after Ct2 and Lg were retuned, over the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 
 pads and the base clamp cost about 0.04 dB more (14.06 dB at tt against 14.45 dB before any pad).
 The budget stands in signoff/pending and in doc/design_notes.rst (note 21). With the control
 pads the IREF pin sits at 0.56-0.80 V when enabled (enable bench at 335470c), 80 mV of it across
-the pad's 800 ohm, and the supply current with EN low is at most 0.17 uA (ff_hot), from the pads'
-pmos clamps.
+the pad's 800 ohm. The supply current with EN low is 0.18 uA at tt and at most 10.5 uA (ff_hot),
+nearly all of it the rail clamp's 2800 um device below threshold (clamp_v's deck: 10.05 uA at
+ff_hot, at most 0.24 uA elsewhere).
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
 s11_max but not iip3 (a listed miss, doc/design_notes.rst, note 19). No second slip that the
 model bench can judge moves its IIP3 under -12 dBm: nine were tried, the lowest at -7.42 dBm
 (note 23), and the part stays in signoff/pending. The transistor two-tone of `make sweeps` at
-1b8a8a9 put the model's IIP3 0.98 to 1.97 dB above the transistors' (doc/sweeps.rst), a miss of
-the record's 1 dB at four corners (note 20); it was not run again with the pads. Input 1-dB
-compression at 5.5 GHz on the transistors at 1b8a8a9 was -15.29 dBm at tt and -15.74 dBm at
-worst (ff_cold).
+8c631a4, with the drawn pads and the rail clamp, puts the model's IIP3 1.26 to 2.16 dB above the
+transistors' (doc/sweeps.rst), a miss of the record's 1 dB at every corner (note 20; 0.98 to
+1.97 dB at 1b8a8a9, before the pads). Input 1-dB compression at 5.5 GHz on the transistors at
+8c631a4 is -15.76 dBm at tt and -16.46 dBm at worst (ff_cold); the ss_hot run did not finish
+within signoff's 60 minutes and stands in signoff/pending.
 
-The HBM record (`make esd` at 8c631a4, doc/esd.rst and the datasheet's section 10) zaps every
+The HBM record (`make esd` at b1bb869, doc/esd.rst and the datasheet's section 10) zaps every
 pin at +-2 kV for 3 us each, with the extracted core, pads and rail clamp: against the package
 ground with VDD open and grounded, with the IP alone, and pin against pin (EN-IREF, RFIN-RFOUT),
-32 cases in 978 s. Every case passes: the core rail peaks at 1.32 V, enc and irefc at 1.21 V over
+32 cases in 1050 s. Every case passes: the core rail peaks at 1.32 V, enc and irefc at 1.21 V over
 gndc, Q1's reverse Vbe at 1.12 V, and the largest thin-oxide figure is 1.55 V (the bias block's
 Mp3, in the RFIN-RFOUT pair), each against the kit's 1.6 V.
 
