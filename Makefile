@@ -53,10 +53,10 @@ model:
 sim: layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
-# ---- the test command: tests, then the whole sign-off of each configuration ----------------------
+# ---- the test command: tests (some read the drawn cells), then the whole sign-off of each config --
 test: pytest signoff
 
-pytest:
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: lef model
