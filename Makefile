@@ -59,11 +59,18 @@ test: pytest signoff
 pytest: layout
 	$(PYTHON) -m pytest -q tests
 
+# The cells' three sign-offs run one after another beside the LNA's, whose faults leave most cores
+# idle; each prints its log when all four are done, and any failure fails the target.
 signoff: lef model
-	signoff run $(CORE)
-	signoff run $(PADS)
-	signoff run $(CLAMP)
-	signoff run $(CONFIG)
+	@mkdir -p build/logs; rm -f build/logs/*.rc; \
+	( for c in $(CORE) $(PADS) $(CLAMP); do \
+	    n=$$(basename $$c .toml); signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc; \
+	  done ) & \
+	signoff run $(CONFIG); lna=$$?; wait; status=$$lna; \
+	for c in $(CORE) $(PADS) $(CLAMP); do \
+	    n=$$(basename $$c .toml); echo; echo "== signoff run $$c"; cat build/logs/$$n.log; \
+	    rc=$$(cat build/logs/$$n.rc 2>/dev/null || echo 1); [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 # ---- crossings, outside CI: values of every run in build/crossings/values.csv --------------------
 crossings: layout

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -260,12 +261,25 @@ def nodeset(op):
     return "".join(f".nodeset {name}={op[name]!r}\n" for name in OP_NODES)
 
 
+# Files that every deck of the folder includes beside the ones a run writes
+SHARED_FILES = (".spiceinit", "header.spice", "bench_iref.spice")
+
+
 def tone_run(folder, files, tag, pin):
-    """One two-tone run: pin, each tone and each IM3 product at the output, dBm into RL."""
+    """One two-tone run: pin, each tone and each IM3 product at the output, dBm into RL.
+
+    Each run has a folder of its own, so that the powers of one table can run at once; its log
+    and waveform are moved up into the bench's folder."""
     name = f"{tag}_{pin:.2f}"
-    run_deck(folder, "lna_twotone.sp", name, {**files, "tone.param": f".param pin_dbm={float(pin)!r}\n"})
-    data = read_columns(folder / "lna_twotone.dat", 1)
-    shutil.move(folder / "lna_twotone.dat", folder / f"{name}.dat")
+    own = folder / name
+    own.mkdir(exist_ok=True)
+    for shared in SHARED_FILES:
+        shutil.copy(folder / shared, own / shared)
+    run_deck(own, "lna_twotone.sp", name, {**files, "tone.param": f".param pin_dbm={float(pin)!r}\n"})
+    data = read_columns(own / "lna_twotone.dat", 1)
+    shutil.move(own / "lna_twotone.dat", folder / f"{name}.dat")
+    shutil.move(own / f"{name}.log", folder / f"{name}.log")
+    shutil.rmtree(own)
     f1, f2 = TONES
     amplitude = measure.tone_amplitudes(data[:, 0], data[:, 1], [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
                                         WINDOW, WINDOW_POINTS)
@@ -280,7 +294,10 @@ def two_tone(folder, files, tag, powers=None):
         probe = np.array([tone_run(folder, files, f"{tag}_probe", PROBE_DBM)])
         estimate = min(side[0] for side in measure.iip3_sides(*probe.T))
         powers = [round(estimate - backoff, 2) for backoff in BACKOFF_DB]
-    return np.array([tone_run(folder, files, tag, pin) for pin in powers])
+    # The powers are independent runs, one ngspice thread each: they run at once.
+    with ThreadPoolExecutor(max_workers=len(powers)) as pool:
+        rows = list(pool.map(lambda pin: tone_run(folder, files, tag, pin), powers))
+    return np.array(rows)
 
 
 def write_two_tone(path, rows):
