@@ -59,14 +59,14 @@ test: pytest signoff
 pytest: layout
 	$(PYTHON) -m pytest -q tests
 
-# The cells' three sign-offs run one after another beside the LNA's, whose faults leave most cores
-# idle; each prints its log when all four are done, and any failure fails the target.
+# The cells' three sign-offs run one after another on one core beside the LNA's, which takes the
+# other cores; each prints its log when all four are done, and any failure fails the target.
 signoff: lef model
 	@mkdir -p build/logs; rm -f build/logs/*.rc; \
 	( for c in $(CORE) $(PADS) $(CLAMP); do \
-	    n=$$(basename $$c .toml); signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc; \
+	    n=$$(basename $$c .toml); signoff run -j 1 $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc; \
 	  done ) & \
-	signoff run $(CONFIG); lna=$$?; wait; status=$$lna; \
+	signoff run -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )) $(CONFIG); lna=$$?; wait; status=$$lna; \
 	for c in $(CORE) $(PADS) $(CLAMP); do \
 	    n=$$(basename $$c .toml); echo; echo "== signoff run $$c"; cat build/logs/$$n.log; \
 	    rc=$$(cat build/logs/$$n.rc 2>/dev/null || echo 1); [ "$$rc" = 0 ] || status=1; \

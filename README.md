@@ -89,8 +89,8 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit 060d06b, the kit's DRC deck found no violation, LVS matched 56 devices
-and 9 ports, the extraction gave 759.5 fF of wiring capacitance, and layout/rules.py counted 0
+In the CI run at commit CICOMMIT, the kit's DRC deck found no violation, LVS matched 56 devices
+and 9 ports, the extraction gave 759.1 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
 The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad (100 um
@@ -109,46 +109,53 @@ detector's 30 rppd segments under its 44 um MIM, R's far end dropping to the nor
 inverters and n1's MIM in the north-east. GND leaves on a TopMetal2 plate over the whole cell
 (111 um at the west edge, 1.78 A at the process specification's 16 mA/um) and VDD on a TopMetal1
 plate whole but for the islands of GND's via stacks (92 um, 1.38 A at 15 mA/um), both slitted
-along the current; each GND bus holds 516 TopVia1 and 72 TopVia2, the VDD bus 946 TopVia1.
+along the current; each GND bus holds 516 TopVia1 and 72 TopVia2, the VDD bus 946 TopVia1. In
+the same CI run the kit's DRC deck found no violation in the clamp, LVS matched 38 devices and 3
+ports, and Magic extracted 953.1 fF of wiring.
 `make lef` writes the LEF abstracts of the four cells into build/lef/ (CLASS BLOCK, every port
 as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef check judges them in the three analog configurations.
 
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-060d06b), on the **extracted** core and pads, except iip3 and model_s21, which come from the
-**model** fitted on the extracted core at each corner. Worst is over the five corners: tt 1.20 V
-27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives and HBT; ff_cold 1.26 V -40 C
-and ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples at tt. The verdicts were
-SIGNOFF PASS for signoff/iguma_core.toml and signoff/iguma_pad.toml, and SIGNOFF OPEN for
-signoff/iguma.toml, whose one open item is a planted fault that its row cannot catch
-(signoff/pending); the other three planted faults were caught. The datasheet (doc/datasheet.rst)
-gives every row at every corner.
+CICOMMIT), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
+from the **model** fitted on the extracted core at each corner. The LNA's benches carry the rail
+clamp's schematic and wire load; clamp_v is judged on the extracted clamp alone. Worst is over
+the five corners: tt 1.20 V 27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives
+and HBT; ff_cold 1.26 V -40 C and ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples
+at tt. The verdicts were SIGNOFF PASS for signoff/iguma_core.toml, signoff/iguma_pad.toml and
+signoff/iguma_clamp.toml, and SIGNOFF OPEN for signoff/iguma.toml, whose one open item is a
+planted fault that its row cannot catch (signoff/pending); the other four planted faults (three
+in the LNA's and the core's configurations, one in the clamp's) were caught. The datasheet
+(doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.94 dB | 13.94 dB (tt) | met |
-| function: the same at every corner | at least 12 dB | 13.94 dB | 12.90 dB (ss_hot) | met |
-| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.91 dB | 12.64 dB (ss_hot) | met |
-| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.07 dB | 12.52 dB (ss_hot) | met |
-| s21_ripple | at most 2 dB | 0.16 dB | 0.50 dB (ss_hot) | met |
-| s11_max | at most -7 dB | -9.16 dB | -7.59 dB (ff_cold) | met |
-| k_min, 0.1-20 GHz | at least 1 | 1.135 | 1.033 (ss_cold) | met |
-| mu_min, 0.1-20 GHz | at least 1 | 1.090 | 1.045 (ss_cold) | met |
-| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.88 dB (sample 9) | met |
-| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.42 dB | 2.04 dB (ss_hot) | met |
-| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.35 dB | (tt only) | met |
-| settle: bias settling after EN | at most 1 us | 0.183 us | 0.223 us (ss_cold) | met |
-| power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.72 mW | (tt only) | met |
-| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.79 dBm | -5.62 dBm (ff_hot) | met |
-| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.010 dB | 0.021 dB (ss_hot) | met |
-| s22_max (project row) | at most -10 dB | -12.90 dB | -12.29 dB (ss_cold) | met |
-| ring (project row): kicks into T1 and VCAS | at most -40 dB | -86.7 dB | -76.9 dB (ss_cold) | met |
+| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.82 dB | 13.82 dB (tt) | met |
+| function: the same at every corner | at least 12 dB | 13.82 dB | 12.83 dB (ss_hot) | met |
+| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.82 dB | 12.65 dB (ss_hot) | met |
+| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.06 dB | 12.59 dB (ss_hot) | met |
+| s21_ripple | at most 2 dB | 0.12 dB | 0.37 dB (ss_hot) | met |
+| s11_max | at most -7 dB | -9.83 dB | -8.02 dB (ff_cold) | met |
+| k_min, 0.1-20 GHz | at least 1 | 1.204 | 1.103 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | at least 1 | 1.088 | 1.076 (ss_hot) | met |
+| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.80 dB | met |
+| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.40 dB | 2.00 dB (ss_hot) | met |
+| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.33 dB | (tt only) | met |
+| settle: bias settling after EN | at most 1 us | 0.184 us | 0.224 us (ss_cold) | met |
+| power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.69 mW | (tt only) | met |
+| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.44 dBm | -5.37 dBm (ff_hot) | met |
+| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.019 dB | 0.029 dB (ss_hot) | met |
+| s22_max (project row) | at most -10 dB | -12.58 dB | -11.92 dB (ss_cold) | met |
+| ring (project row): kicks into T1 and VCAS | at most -40 dB | -82.9 dB | -77.6 dB (ss_hot) | met |
 | core_ground (project row) | at least 1 mV | 19.0 mV | 19.0 mV (ss_hot) | met |
-| bias_loop (project row): kick into IREF | at most -40 dB | -125.2 dB | -84.0 dB (ss_hot) | met |
+| bias_loop (project row): kick into IREF | at most -40 dB | -125.1 dB | -85.9 dB (ss_hot) | met |
+| powerup (project row): VDD at 99 % until the supply current stays within 1 % | at most 2 us | 0 us | 0 us | met |
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
 | pad_c (project row): RF pad at 5.5 GHz, extracted | at most 150 fF | 140.7 fF | 143.4 fF (ss_hot) | met |
+| pad_trig_v (project row): control pad's CORE with 25 mA forced, TRIG high | at most 1.0 V | 0.115 V | 0.144 V (ss_hot) | met |
+| clamp_v (project row): extracted clamp, +2 kV HBM, 3 us | at most 1.5 V | 1.21 V | 1.35 V (ss_cold) | met |
 
 The drawn RF pads (about 141 fF each, 55 fF of it the diodes) cost S21 at 5.5 GHz 0.35 dB at tt
 after Ct2 and Lg were retuned, over the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 dB; the control
