@@ -817,8 +817,10 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        junction areas and its extracted metal as three capacitances
        (circuits/iguma_clamp_wiring.spice); the extracted clamp is judged in its own configuration
        and in the HBM record.
-     - Row powerup (at most 2 us): 0 us at the five corners. The CI time and each bench's time are
-       in the README, section Results.
+     - Row powerup (at most 2 us): 0 us at the five corners, 29-44 s a corner. CI at a29333c took
+       24 min 45 s in a clean clone (31 min 41 s at aeacf2f, before the model bench ran its tones
+       at once and the cells' sign-offs ran beside the LNA's); each bench's time is in the
+       README, section Results.
    * - P-7: the bypass switch will sit behind Cb with no clamp
      - medium
      - Open until the bypass mode is built.

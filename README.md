@@ -89,7 +89,7 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit CICOMMIT, the kit's DRC deck found no violation, LVS matched 56 devices
+In the CI run at commit a29333c, the kit's DRC deck found no violation, LVS matched 56 devices
 and 9 ports, the extraction gave 759.1 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
@@ -118,7 +118,7 @@ as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef 
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-CICOMMIT), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
+a29333c), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
 from the **model** fitted on the extracted core at each corner. The LNA's benches carry the rail
 clamp's schematic and wire load; clamp_v is judged on the extracted clamp alone. Worst is over
 the five corners: tt 1.20 V 27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives
@@ -189,22 +189,47 @@ and its extracted metal as a wire load of three capacitances (circuits/iguma_cla
 the extracted clamp is judged in its own configuration (signoff/iguma_clamp.toml, row clamp_v)
 and in the HBM record.
 
-The CI run at 060d06b took 17 min 51 s on this machine's 8 cores, in a clean clone with an empty
-HOME and nothing else of the project running.
+The CI run at a29333c took 24 min 45 s on this machine's 8 cores, in a clean clone with an empty
+HOME and nothing else of the project running: pytest and the drawing about 1 min, then the LNA's
+sign-off on 7 cores, spec 925 s and faults 518 s (the planted fault aimed at iip3 runs the model
+bench at the five corners, two at a time), while the core, pad and clamp sign-offs ran on the
+eighth core and were done within it. Each bench's time at each corner, wall clock in that run
+(from its run folder's first and last files, with the other runs of its configuration beside it):
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| function | 596 s | 587 s | 922 s | 638 s | 687 s |
+| model | 196 s | 220 s | 299 s | 232 s | 204 s |
+| kick | 59 s | 85 s | 80 s | 74 s | 81 s |
+| loop | 49 s | 54 s | 55 s | 40 s | 38 s |
+| powerup | 35 s | 44 s | 35 s | 31 s | 29 s |
+| enable | 9 s | 8 s | 11 s | 7 s | 10 s |
+| sparam (and each of 10 mismatch samples at tt) | at most 6 s | | | | |
+| noise | 1 s | 1 s | 2 s | 2 s | 3 s |
+| clamp_v (signoff/iguma_clamp.toml, one core) | 172 s | 97 s | 151 s | 160 s | 175 s |
+| pad_c, pad_trig (signoff/iguma_pad.toml, one core) | 8 s, 6 s | 8 s, 1 s | 21 s, 1 s | 21 s, 1 s | 6 s, 0 s |
+| sparam, rules (signoff/iguma_core.toml, one core) | 24 s, 0 s | 25 s, 3 s | 4 s, 1 s | 4 s, 0 s | 4 s, 1 s |
+
+The budget is 25 minutes, and the run is 15 s inside it. With the rail clamp in the package the
+CI run at aeacf2f took 31 min 41 s (the model bench's tones one after another, the four sign-offs
+in a row), and the one at 5df52a6 25 min 59 s (the tones at once, the cells' sign-offs beside the
+LNA's on all eight cores, which slowed function at ss_hot to 1000 s).
 
 ## Commands
 
 - `make`: installs what the project imports (requirements.txt), draws the core and pads,
   compiles the model, and runs every bench at the typical corner in one call that shares the
   cores (`signoff sim signoff/iguma.toml BENCHES --corner tt -j N`, N the machine's cores).
-- `make test`: the measurement and rule code's tests (pytest), then the whole sign-off of each
-  configuration: `signoff run signoff/iguma_core.toml` (DRC, LVS, extraction, the core's row and
-  own rules, the layout fault) and `signoff run signoff/iguma.toml` (every bench at the five
-  corners on the extracted core, the mismatch samples and the circuit fault). This is the test
-  command that CI (.ci/run) runs. Between the two, `signoff run signoff/iguma_pad.toml` signs off
-  the pad cells (DRC, LVS, extraction on the project's own netlists, LEF, pad_c, pad_trig_v) and
-  `signoff run signoff/iguma_clamp.toml` the rail clamp (DRC, LVS, extraction by Magic, LEF,
-  clamp_v at the five corners, the clamp's fault).
+- `make test`: draws the cells, runs the measurement and rule code's tests (pytest), then the
+  whole sign-off of each configuration: `signoff run signoff/iguma.toml` (every bench at the five
+  corners on the extracted core and pads, the mismatch samples and the circuit faults) on all
+  cores but one, and on that one, one after another, `signoff run signoff/iguma_core.toml` (DRC,
+  LVS, extraction, the core's row and own rules, the layout fault),
+  `signoff run signoff/iguma_pad.toml` (the pad cells: DRC, LVS, extraction on the project's own
+  netlists, LEF, pad_c, pad_trig_v) and `signoff run signoff/iguma_clamp.toml` (the rail clamp:
+  DRC, LVS, extraction by Magic, LEF, clamp_v at the five corners, the clamp's fault). Their logs
+  follow the LNA's, and any failure fails the target. This is the test command that CI
+  (.ci/run) runs.
 - `make model`: compiles model/iguma_stage.va with OpenVAF into build/model/ (CI does so before
   the sign-off).
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
