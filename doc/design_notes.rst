@@ -555,7 +555,7 @@ README.md with the run that made them.
   current at most 0.77 mA (ss_hot), where the first detector gave 0.20 V and 20 uA at tt; the
   clamp alone moved the same way with n1's capacitor at 22 um, which the weak pull-up charges.
   powerup stays 0 us at every corner.
-- Fixed in: the commit that turns the detector over.
+- Fixed in: 8c631a4.
 
 Tool traps met (not design failures)
 ------------------------------------
