@@ -55,7 +55,7 @@ let held = v(trig_step) - 0.5 * v(step)
 meas tran hold_time when held=0 fall=1 from=20n
 
 * ramp: det's rise over GND, TRIG's peak and the clamp's peak current
-meas tran ramp_lag max v(xramp.det) from=0 to=10u
+meas tran ramp_det max v(xramp.det) from=0 to=10u
 meas tran ramp_trig max v(trig_ramp) from=0 to=12u
 meas tran ramp_ipeak max i(viramp) from=0 to=12u
 meas tran leak avg i(vileak) from=11u to=12u
@@ -69,7 +69,7 @@ echo "tail_v = $&tail_v"
 echo "on_us = $&on_us"
 echo "hold_us = $&hold_us"
 echo "leak_ua = $&leak_ua"
-echo "ramp_det_v = $&ramp_lag"
+echo "ramp_det_v = $&ramp_det"
 echo "ramp_trig_v = $&ramp_trig"
 echo "ramp_ma = $&ramp_ma"
 .endc

@@ -55,7 +55,7 @@ RING_X       = (2.0, 79.0)       # west edges of the ring's 1 um side bars
 STACK_X      = (3.5, 77.0)       # the buses' via stacks
 VDD_STACK    = (18.85, 29.25)    # 0.6 um inside the bus: TRIG's Metal2 runs beside it
 TRIG_STRAP   = (77.4, 78.2)      # Metal2 from both rows' TRIG buses north to the chain
-VDD_STRAP    = (0.4, 1.6)        # Metal3 from the VDD bus north to the detector
+VDD_STRAP    = (0.4, 1.6)        # Metal3 from the VDD bus north to the chain's VDD rail
 
 # ---- detector, um ------------------------------------------------------------------------------
 # R runs as 30 rppd segments in series under C, whose top plate is part of the VDD plate; R's far
@@ -227,8 +227,6 @@ def draw_detector(cell):
 
     # ---- GND at the first segment's south head, det at the last one's -------------------------
     rect(cell, "Metal1", xs[0] + 0.02, GND_NORTH[1] - 0.2, xs[0] + 0.48, bottom[1])
-    rect(cell, "Metal3", VDD_STRAP[0], VDD_BUS[0] + 0.3, VDD_STRAP[1], NORTH_RAIL[1])
-    rect(cell, "Metal3", VDD_STRAP[0], NORTH_RAIL[0], NWELL[2], NORTH_RAIL[1])
 
     det = (48.8, bottom[0] - 0.8, 50.8, bottom[1] + 0.8)
     rect(cell, "Metal1", xs[-1] + 0.02, bottom[0], det[2], bottom[1])
@@ -245,6 +243,10 @@ def draw_detector(cell):
 # ----------------------------------------------------------------------------------------------
 def draw_chain(cell, det):
     layout = cell.layout()
+
+    # ---- VDD on Metal3 from the big device's bus up the west edge and along the north edge ------
+    rect(cell, "Metal3", VDD_STRAP[0], VDD_BUS[0] + 0.3, VDD_STRAP[1], NORTH_RAIL[1])
+    rect(cell, "Metal3", VDD_STRAP[0], NORTH_RAIL[0], NWELL[2], NORTH_RAIL[1])
 
     # ---- substrate tie, well and its ties -----------------------------------------------------
     x1, y1, x2, y2 = PTAP_ROW
@@ -304,14 +306,11 @@ def draw_chain(cell, det):
 
     # ---- n1 on Metal2 to inverter 3's gates ------------------------------------------------------
     # labelled, so that a bench can probe it in a faulted layout too
-    source_net = {"inv1": "n1"}
-    for source, target, y in (("inv1", "inv3", 57.2),):
-        strip = outputs[source][0]
-        rect(cell, "Via1", strip - 0.015, y + 0.06, strip + 0.175, y + 0.25)
-        rect(cell, "Metal1", strip - 0.05, y, strip + 0.21, y + 0.31)
-        pad = inputs[target]
-        rect(cell, "Metal2", strip - 0.05, y, pad[2], y + 0.31)
-        label(cell, "Metal2", source_net[source], (strip + pad[2]) / 2, y + 0.15)
+    strip, y, pad = outputs["inv1"][0], 57.2, inputs["inv3"]
+    rect(cell, "Via1", strip - 0.015, y + 0.06, strip + 0.175, y + 0.25)
+    rect(cell, "Metal1", strip - 0.05, y, strip + 0.21, y + 0.31)
+    rect(cell, "Metal2", strip - 0.05, y, pad[2], y + 0.31)
+    label(cell, "Metal2", "n1", (strip + pad[2]) / 2, y + 0.15)
 
     # ---- n1 up to the bottom plate of its capacitor, whose top plate is an island of GND ---------
     x = N1_STACK

@@ -58,6 +58,6 @@ the ground wires' share, so the model's IIP3 must fall below -12 dBm and row iip
 plant layout/iguma_clamp.py 'C_SIDE       = 44.0' 'C_SIDE       = 14.0' clamp_detector_cap_small \
 "The rail clamp's detector capacitor C is typed into the clamp's layout script as 14 um square
 for 44 um, a slip a designer could make when editing the detector's sizes. The drawn C is then
-about a tenth of its 2.9 pF, and the detector lets TRIG fall within 0.2 us of a zap, while the
-HBM capacitor still holds hundreds of volts: its current lifts the released rail until the clamp
-partly triggers again, above 1.5 V, and row clamp_v must fail."
+about a tenth of its 2.9 pF, and the detector lets TRIG fall about 0.25 us after a zap, while the
+HBM capacitor still holds hundreds of volts: its current lifts the released rail above 1.5 V, and
+row clamp_v must fail."
