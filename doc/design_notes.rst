@@ -372,8 +372,8 @@ README.md with the run that made them.
   ff_hot``).
 - Fixed in: the commit that follows 6a809da.
 
-25. The control pad's trigger pull-down, planned at 20-50 um, saturated under Rs's current
-------------------------------------------------------------------------------------------
+25. The control pad's trigger pull-down, first sized at 20-50 um, saturated under Rs's current
+----------------------------------------------------------------------------------------------
 - Seen: DC runs of the control pad's schematic with TRIG and VDD at 1.2 V, the least gate drive
   that the clamped rail gives, and 25 mA forced into CORE (one-off decks, not kept): with a 50 um
   TRIG-gated sg13_lv_nmos CORE stood at 2.12 V over GND at ss and 85 C and 1.93 V at tt, hardly
@@ -528,8 +528,8 @@ README.md with the run that made them.
 ----------------------------------------------------------------------------
 - Seen: with iguma_clamp (detector R from VDD to det, C from det to GND, three inverters) in the
   packaged LNA, ``signoff sim crossings/iguma_crossings.toml sparam`` at the five corners and nine
-  crossings lost its operating point at one of them: at ff_wcs_hot on one extraction of the core,
-  at ff_hot on another ("Transient op failed, timestep too small" after dynamic gmin, true gmin
+  crossings lost its operating point at one of them: at ff_wcs_hot on one extraction of the core
+  (649a646), at ff_hot on another (663b350) ("Transient op failed, timestep too small" after dynamic gmin, true gmin
   and source stepping had failed). Without the clamp each passed. Options did not help for long:
   ``.options noopiter`` passed ff_wcs_hot and then failed ff_hot; removing the clamp's n2 capacitor
   or swapping its pmos passed one corner and moved the failure.
@@ -542,19 +542,23 @@ README.md with the run that made them.
   could not land it.
 - Fix: the detector is turned over, C (the same 2.9 pF) from VDD to det and R (the same 730 kohm)
   from det to GND, so that det sits at GND in operation and gmin pulls it the way it already is;
-  the chain has two inverters. A thin-oxide N1 let TRIG rise to 0.6 V on the 10 us ramp, because
-  early in the ramp det stands at half the rail; N1 is now sg13_hv_nmos 16 um, and a weak
-  thin-oxide pull-up (0.5/5 um, gate at GND) lifts n1 with the rail before the thick-oxide P3 can
-  turn on. n1's capacitor is 15 um (22 um slowed n1 on the ramp: TRIG 0.37 V and 1.8 mA at
-  ss_hot). The MIM's top plate now has to be VDD, so the plates swap: GND on TopMetal2 over the
-  whole cell, VDD on TopMetal1 with islands for GND's stacks. The sparam bench passes at all
-  fourteen conditions, with and without ``noopiter``, and the bench keeps ngspice's default start.
-  Extracted clamp (``signoff run signoff/iguma_clamp.toml``): clamp_v 1.10-1.35 V, hold
-  1.38-1.89 us, on the ramp det at most 0.28 V, TRIG at most 0.29 V and the clamp's current at most
-  0.26 mA. In the package the powerup bench gives TRIG 0.21-0.39 V on the ramp and the clamp's
-  current at most 0.77 mA (ss_hot), where the first detector gave 0.20 V and 20 uA at tt; the
-  clamp alone moved the same way with n1's capacitor at 22 um, which the weak pull-up charges.
-  powerup stays 0 us at every corner.
+  the chain has two inverters. The chain was sized on the schematic clamp
+  (``signoff sim signoff/iguma_clamp.toml clamp_v --schematic`` at the five corners, working
+  tree before 8c631a4). A thin-oxide N1 let TRIG rise to 0.6 V on the 10 us ramp, because early
+  in the ramp det stands at half the rail; N1 is now sg13_hv_nmos 16 um, and a weak thin-oxide
+  pull-up (0.5/5 um, gate at GND) lifts n1 with the rail before the thick-oxide P3 can turn on.
+  n1's capacitor is 15 um (22 um slowed n1 on the ramp: TRIG 0.37 V and 1.8 mA at ss_hot). The
+  MIM's top plate now has to be VDD, so the plates swap: GND on TopMetal2 over the whole cell, VDD
+  on TopMetal1 with islands for GND's stacks. The sparam bench passes at all fourteen conditions,
+  with and without ``noopiter`` (``signoff sim crossings/iguma_crossings.toml sparam`` at all
+  fourteen, extracted core and pads, at 8c631a4), and the bench keeps ngspice's default start.
+  Extracted clamp (``signoff run signoff/iguma_clamp.toml`` at 8c631a4): clamp_v 1.10-1.35 V,
+  hold 1.38-1.89 us, on the ramp det at most 0.28 V, TRIG at most 0.29 V and the clamp's current
+  at most 0.26 mA. In the package the powerup bench (``signoff sim signoff/iguma.toml powerup``
+  at the five corners, extracted core and pads, 8c631a4) gives TRIG 0.21-0.39 V on the ramp and
+  the clamp's current at most 0.77 mA (ss_hot), where the first detector gave 0.20 V and 20 uA
+  at tt (same bench, at 663b350); the clamp alone moved the same way with n1's capacitor at
+  22 um, which the weak pull-up charges. powerup stays 0 us at every corner.
 - Fixed in: 8c631a4.
 
 Tool traps met (not design failures)

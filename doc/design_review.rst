@@ -6,7 +6,7 @@ The design was reviewed six times: the architecture before any circuit (DR-1 to 
 specification and the architecture (cases 1 and 2), the first cut before the core was drawn (R-1 to
 R-5), the model with its bench once built (M-1 to M-3), the built design with the additions
 beyond the specification (B-1 to B-3, X-1 to X-5, section 6), and the drawn RF pads with the HBM
-record and the plan for the rail clamp (P-1 to P-8, section 7). Each finding is listed below with its
+record and the proposed rail clamp (P-1 to P-8, section 7). Each finding is listed below with its
 severity, the fix or the reason for none, and the test or run that covers it. Severities for DR-1
 to DR-11, the second review and M-1 to M-3 are assigned here from the failing case's effect on a
 row; R-1 to R-5 carry the review's own.
@@ -757,7 +757,7 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
 7. Review of the drawn RF pads, the HBM record and the rail clamp
 =================================================================
 
-The drawn RF pads and the first HBM record were reviewed with the plan for the rail clamp and the
+The drawn RF pads and the first HBM record were reviewed with the proposed rail clamp and the
 power-up bench (P-1 to P-8). Figures come from the runs named in each row.
 
 .. list-table::
@@ -777,8 +777,8 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        built the other way up, and was turned over so that the operating point finds the clamp
        off (design notes 32).
      - Row clamp_v in signoff/iguma_clamp.toml (the extracted clamp, +2 kV, 3 us, at most 1.5 V):
-       1.10-1.35 V over the five corners (``signoff run signoff/iguma_clamp.toml``, SIGNOFF
-       PASS). ``make esd`` at b1bb869 (doc/esd.rst): the rail peaks at 1.29-1.32 V in every
+       1.10-1.35 V over the five corners (``signoff run signoff/iguma_clamp.toml`` in the CI run
+       at ee42b48, SIGNOFF PASS). ``make esd`` at b1bb869 (doc/esd.rst): the rail peaks at 1.29-1.32 V in every
        positive zap with VDD open, with and without the integrator's clamp, and every case
        passes.
    * - P-2: K is 1.0045 at 6.78 GHz at the ff_wcs_cold crossing
@@ -797,7 +797,7 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
    * - P-4: the control pad's secondary diode to VDD adds to the clamped rail
      - high
      - A sg13_lv_nmos from CORE to GND in each control pad, gated by TRIG. It is 150 um, not the
-       20-50 um planned: at a 1.2 V gate 50 um saturated under Rs's current (design notes 25),
+       20-50 um first estimated: at a 1.2 V gate 50 um saturated under Rs's current (design notes 25),
        and its gate is fed from TRIG through about 25 kohm and lifted with VDD by a 0.72 pF MIM so
        that it conducts before TRIG is up and with VDD grounded (design notes 30 and 31).
      - Row pad_trig_v in signoff/iguma_pad.toml (at most 1.0 V); ``make esd`` at b1bb869: enc and
@@ -808,7 +808,8 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        runs are resistors in circuits/iguma.spice, 20 mohm from the core and 60 mohm from each
        pad to the clamp, at most 80 mohm a rail; the cell's plates and via stacks are sized for
        1.3 A by the process specification's current densities (layout/iguma_clamp.py).
-     - clamp_v at ss_cold 1.35 V on the extracted clamp; the HBM record's rail at most 1.32 V
+     - clamp_v at ss_cold 1.35 V on the extracted clamp (CI run at ee42b48); the HBM record's
+       rail at most 1.32 V
        with the runs in place.
    * - P-6: a 12 us power-up transient and a 2600 um extracted clamp break the CI budget
      - medium
@@ -817,8 +818,9 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        junction areas and its extracted metal as three capacitances
        (circuits/iguma_clamp_wiring.spice); the extracted clamp is judged in its own configuration
        and in the HBM record.
-     - Row powerup (at most 2 us): 0 us at the five corners, 29-44 s a corner. CI at a29333c took
-       24 min 45 s in a clean clone (31 min 41 s at aeacf2f, before the model bench ran its tones
+     - Row powerup (at most 2 us): 0 us at the five corners, 24-35 s a corner. CI at ee42b48 took
+       22 min 39 s in a clean clone, 24 min 45 s at a29333c (31 min 41 s at aeacf2f, before the
+       model bench ran its tones
        at once and the cells' sign-offs ran beside the LNA's); each bench's time is in the
        README, section Results.
    * - P-7: the bypass switch will sit behind Cb with no clamp
@@ -830,6 +832,6 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
      - The record and clamp_v run 3 us and judge the whole window; a case set with the IP alone
        and pin pairs; the detector holds TRIG at least 1.1 us at its shortest RC and stays off on
        the 10 us ramp.
-     - clamp_v's deck: a 10 ns supply edge holds TRIG 1.45 us at ff_cold and at least 1.38 us at
-       every corner; on the 10 us ramp TRIG stays at or under 0.29 V and the clamp draws at most
-       0.26 mA. ``make esd`` at b1bb869: the rail within 0.22 V of gndc at the end of every case.
+     - clamp_v's deck (extracted clamp, CI run at ee42b48): a 10 ns supply edge holds TRIG
+       1.45 us at ff_cold and at least 1.38 us at every corner; on the 10 us ramp TRIG stays at
+       or under 0.29 V and the clamp draws at most 0.26 mA. ``make esd`` at b1bb869: the rail within 0.22 V of gndc at the end of every case.

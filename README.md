@@ -89,7 +89,7 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit a29333c, the kit's DRC deck found no violation, LVS matched 56 devices
+In the CI run at commit ee42b48, the kit's DRC deck found no violation, LVS matched 56 devices
 and 9 ports, the extraction gave 759.1 fF of wiring capacitance, and layout/rules.py counted 0
 LU.b and 0 wide-metal spacing violations.
 
@@ -118,7 +118,7 @@ as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef 
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-a29333c), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
+ee42b48), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
 from the **model** fitted on the extracted core at each corner. The LNA's benches carry the rail
 clamp's schematic and wire load; clamp_v is judged on the extracted clamp alone. Worst is over
 the five corners: tt 1.20 V 27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives
@@ -163,8 +163,9 @@ pads and the base clamp cost about 0.04 dB more (14.06 dB at tt against 14.45 dB
 The budget stands in signoff/pending and in doc/design_notes.rst (note 21). With the control
 pads the IREF pin sits at 0.56-0.80 V when enabled (enable bench at 335470c), 80 mV of it across
 the pad's 800 ohm. The supply current with EN low is 0.18 uA at tt and at most 10.5 uA (ff_hot),
-nearly all of it the rail clamp's 2800 um device below threshold (clamp_v's deck: 10.05 uA at
-ff_hot, at most 0.24 uA elsewhere).
+nearly all of it the rail clamp's 2800 um device below threshold (enable bench, extracted core and
+pads, and clamp_v's deck, extracted clamp: 10.05 uA at ff_hot, at most 0.24 uA elsewhere; both in
+the CI run at ee42b48).
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
 cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
@@ -189,28 +190,29 @@ and its extracted metal as a wire load of three capacitances (circuits/iguma_cla
 the extracted clamp is judged in its own configuration (signoff/iguma_clamp.toml, row clamp_v)
 and in the HBM record.
 
-The CI run at a29333c took 24 min 45 s on this machine's 8 cores, in a clean clone with an empty
+The CI run at ee42b48 took 22 min 39 s on this machine's 8 cores, in a clean clone with an empty
 HOME and nothing else of the project running: pytest and the drawing about 1 min, then the LNA's
-sign-off on 7 cores, spec 925 s and faults 518 s (the planted fault aimed at iip3 runs the model
+sign-off on 7 cores, spec 858 s and faults 472 s (the planted fault aimed at iip3 runs the model
 bench at the five corners, two at a time), while the core, pad and clamp sign-offs ran on the
 eighth core and were done within it. Each bench's time at each corner, wall clock in that run
 (from its run folder's first and last files, with the other runs of its configuration beside it):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| function | 596 s | 587 s | 922 s | 638 s | 687 s |
-| model | 196 s | 220 s | 299 s | 232 s | 204 s |
-| kick | 59 s | 85 s | 80 s | 74 s | 81 s |
-| loop | 49 s | 54 s | 55 s | 40 s | 38 s |
-| powerup | 35 s | 44 s | 35 s | 31 s | 29 s |
-| enable | 9 s | 8 s | 11 s | 7 s | 10 s |
-| sparam (and each of 10 mismatch samples at tt) | at most 6 s | | | | |
-| noise | 1 s | 1 s | 2 s | 2 s | 3 s |
-| clamp_v (signoff/iguma_clamp.toml, one core) | 172 s | 97 s | 151 s | 160 s | 175 s |
-| pad_c, pad_trig (signoff/iguma_pad.toml, one core) | 8 s, 6 s | 8 s, 1 s | 21 s, 1 s | 21 s, 1 s | 6 s, 0 s |
-| sparam, rules (signoff/iguma_core.toml, one core) | 24 s, 0 s | 25 s, 3 s | 4 s, 1 s | 4 s, 0 s | 4 s, 1 s |
+| function | 587 s | 601 s | 855 s | 583 s | 632 s |
+| model | 193 s | 212 s | 293 s | 218 s | 209 s |
+| kick | 55 s | 81 s | 75 s | 69 s | 72 s |
+| loop | 40 s | 39 s | 34 s | 29 s | 28 s |
+| powerup | 26 s | 35 s | 27 s | 24 s | 28 s |
+| enable | 5 s | 6 s | 8 s | 5 s | 5 s |
+| sparam (and each of 10 mismatch samples at tt) | at most 4 s | | | | |
+| noise | 1 s | 1 s | 2 s | 1 s | 1 s |
+| clamp_v (signoff/iguma_clamp.toml, one core) | 80 s | 233 s | 95 s | 137 s | 175 s |
+| pad_c, pad_trig (signoff/iguma_pad.toml, one core) | 4 s, 1 s | 16 s, 0 s | 13 s, 0 s | 1 s, 0 s | 1 s, 0 s |
+| sparam, rules (signoff/iguma_core.toml, one core) | 9 s, 0 s | 10 s, 2 s | 4 s, 1 s | 3 s, 0 s | 3 s, 1 s |
 
-The budget is 25 minutes, and the run is 15 s inside it. With the rail clamp in the package the
+The budget is 25 minutes. The run before it, at a29333c with the same circuits and figures, took
+24 min 45 s, so the margin is a couple of minutes at most. With the rail clamp in the package the
 CI run at aeacf2f took 31 min 41 s (the model bench's tones one after another, the four sign-offs
 in a row), and the one at 5df52a6 25 min 59 s (the tones at once, the cells' sign-offs beside the
 LNA's on all eight cores, which slowed function at ss_hot to 1000 s).
