@@ -8,7 +8,8 @@ PADS       := signoff/iguma_pad.toml
 CLAMP      := signoff/iguma_clamp.toml
 CROSSINGS  := crossings/iguma_crossings.toml
 SWEEPS     := sweeps/iguma_sweeps.toml
-BENCHES    := sparam noise function enable powerup kick loop model
+BENCHES    := sparam noise function enable powerup kick loop model \
+              sparam_bypass noise_bypass twotone_bypass step
 JOBS       ?= $(shell nproc)
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
@@ -93,11 +94,13 @@ datasheet: layout model
 	$(PYTHON) -m iguma.datasheet --twotone build/signoff/iguma.sim.model/spec/model/tt/twotone.csv \
 	    --label "model LNA at tt, fitted on the extracted core"
 
-# ---- records outside CI: transistor two-tone at five corners, compression; table in doc/ ---------
+# ---- records outside CI: transistor two-tone at five corners, compression in both modes; doc/ -----
 sweeps: layout model
 	signoff sim $(SWEEPS) twotone --samples 0 -j 5
 	signoff sim $(SWEEPS) compression --corner tt,ss_hot,ff_cold,ff_hot --samples 0 -j 4
-	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot,ff_cold,ff_hot > build/sweeps.rst
+	signoff sim $(SWEEPS) compression_bypass --corner tt,ss_hot,ff_hot --samples 0 -j 3
+	$(PYTHON) -m iguma.sweeps --compression tt,ss_hot,ff_cold,ff_hot --bypass tt,ss_hot,ff_hot \
+	    > build/sweeps.rst
 	mv build/sweeps.rst doc/sweeps.rst
 
 # ---- HBM record outside CI: every pin at +-2 kV, extracted core and RF pads at tt; doc/esd.rst ---

@@ -10,6 +10,8 @@ Iguma enable: start-up of the bias after EN rises, Q1's settling, supply power a
 VDD    vdd      0        {vdd}
 VEN    en_src   0        pwl(0 0 100n 0 101n {vdd})
 REN    en_src   en       1k
+VBY    by_src   0        0
+RBY    by_src   byp      1k
 XREF   iref_s   vdd      bench_iref
 
 * ---- pin current sensors ---------------------------------------------------------------------
@@ -21,13 +23,14 @@ VIDD   vdd      vdd_pin  0
 * both RF ports in 50 ohm, no tone
 RS     rfin     0        50
 RL     rfout    0        50
-XDUT   rfin     rfout    en  iref  vdd_pin  0  iguma
+XDUT   rfin     rfout    en  iref  byp  vdd_pin  0  iguma
 
 * ---- analysis --------------------------------------------------------------------------------
 * gear and the tighter reltol carry the kit's MOS and the self-heating npn13G2 through the
 * turn-on from zero current.
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 save v(vdd) v(en) v(iref) i(vidd) i(vim) v(xdut.xcore.b) v(xdut.xcore.qc)

@@ -16,19 +16,22 @@ Iguma function: the whole LNA enabled from EN amplifies a 5.5 GHz tone between 5
 VDD    vdd     0    {vdd}
 VEN    en_src  0    pwl(0 0 10n 0 11n {vdd})
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- source, load and device -----------------------------------------------------------------
 VEMF   emf     0      sin(0 {emf} {ftone})
 RS     emf     rfin   50
 RL     rfout   0      50
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
 * ---- analysis --------------------------------------------------------------------------------
 * gear and the tighter reltol carry the kit's MOS and the self-heating npn13G2 through the
 * turn-on from zero current.
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 * Step T/32 (5.682 ps), under the T/30 limit. Only RFOUT is saved, and only from 0.999 us on,

@@ -10,12 +10,14 @@ Iguma kick: ringing after short current kicks into tank 1 and the cascode gate, 
 VDD    vdd     0    {vdd}
 VEN    en_src  0    {vdd}
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- ports and device ------------------------------------------------------------------------
 RS     rfin    0      50
 RL     rfout   0      50
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
 * ---- kicks -----------------------------------------------------------------------------------
 * K and mu cannot show an internal oscillation; a kick into each internal node can.
@@ -26,8 +28,9 @@ IK2    xdut.xcore.vcas  0    pulse(0 1m 40n 2p 2p 18p 1)
 * ---- analysis --------------------------------------------------------------------------------
 * gear and the tighter reltol carry the kit's MOS and the self-heating npn13G2 through the
 * turn-on from zero current.
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 save xdut.t1 xdut.xcore.vcas xdut.gndc

@@ -10,12 +10,14 @@ Iguma loop: the bias block's feedback loop after a kick into the IREF pin, EN hi
 VDD    vdd     0    {vdd}
 VEN    en_src  0    {vdd}
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- ports and device ------------------------------------------------------------------------
 RS     rfin    0      50
 RL     rfout   0      50
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
 * ---- kick ------------------------------------------------------------------------------------
 * 100 uA for 1 ns (100 fC) into the IREF pin at 400 ns, long after start-up
@@ -24,8 +26,9 @@ IK     iref    0    pulse(0 100u 400n 0.1n 0.1n 1n 1)
 * ---- analysis --------------------------------------------------------------------------------
 * gear and the tighter reltol carry the kit's MOS and the self-heating npn13G2 through the
 * turn-on from zero current.
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 save iref

@@ -10,6 +10,8 @@ Iguma noise: noise figure of the packaged LNA from .noise, 5.15-5.85 GHz
 VDD    vdd     0    {vdd}
 VEN    en_src  0    {vdd}
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- source, load and device -----------------------------------------------------------------
@@ -18,12 +20,13 @@ XREF   iref    vdd  bench_iref
 VEMF   emf     0      dc 0 ac 1
 RS     emf     rfin   50  noisy=0
 RL     rfout   0      50  noisy=0
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
 * ---- analysis --------------------------------------------------------------------------------
 * Keep the default sparse solver: KLU breaks .noise.
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 noise v(rfout) VEMF lin 71 5.15e9 5.85e9

@@ -15,16 +15,19 @@ XREF   iref_s   vdd      bench_iref
 * VIDD senses the VDD pin alone; EN's pull-up and the bench mirror draw beside it.
 VIDD   vdd      vdd_pin  0
 REN    vdd      en       1k
+VBY    by_src   0        0
+RBY    by_src   byp      1k
 VIM    iref_s   iref     0
 
 * ---- ports and device ------------------------------------------------------------------------
 RS     rfin     0        50
 RL     rfout    0        50
-XDUT   rfin     rfout    en  iref  vdd_pin  0  iguma
+XDUT   rfin     rfout    en  iref  byp  vdd_pin  0  iguma
 
 * ---- analysis --------------------------------------------------------------------------------
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 set num_threads=1
 save v(vsup) v(vdd) v(vdd_pin) i(vidd) v(xdut.trig) v(xdut.vddc) v(xdut.vddk)

@@ -13,8 +13,8 @@
 * Emitter downbonds' inductance against their nominal length (crossings set 0.8 and 1.2)
 .param le_scale=1
 
-.subckt iguma RFIN RFOUT EN IREF VDD GND
-Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core
+.subckt iguma RFIN RFOUT EN IREF BYP VDD GND
+Xcore  IN EMIT T1 T2 RFOUT enc irefc bypc trig vddc gndc  iguma_core
 
 * ---- pads ------------------------------------------------------------------------------------
 * The drawn pads with the kit's 2 kV diodes, about 140 fF each at 5.5 GHz on the RF ports; their
@@ -25,6 +25,7 @@ XPi    RFIN  vddi gndi             iguma_pad
 XPo    RFOUT vddo gndo             iguma_pad
 XPen   EN   enc   vdde gnde  trig  iguma_pad_in
 XPir   IREF irefc vddr gndr  trig  iguma_pad_in
+XPby   BYP  bypc  vddb gndb  trig  iguma_pad_in
 
 * ---- rail clamp ------------------------------------------------------------------------------
 * The schematic, with its drain junctions, and the extracted cell's wiring as a wire load; the
@@ -46,6 +47,8 @@ Rve    vdde  vddk  60m
 Rge    gnde  gndk  60m
 Rvr    vddr  vddk  60m
 Rgr    gndr  gndk  60m
+Rvb    vddb  vddk  60m
+Rgb    gndb  gndk  60m
 Rvc    vddc  vddk  20m
 Rgc    gndc  gndk  20m
 

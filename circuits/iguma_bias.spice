@@ -9,7 +9,7 @@
 * the pmos mirror Mp1/Mp3 sources the base currents into X; Q1 then sits at 54.1-54.8 times IREF.
 * The loop crosses over at 10-20 MHz with 85-90 degrees of margin; each pole in the base path is
 * under 45 ns, and Q1 settles within 1 % in about 0.2 us.
-.subckt iguma_bias IREF EN B VCAS VDD GND
+.subckt iguma_bias IREF EN BYP BYPB B VCAS VDD GND
 
 * ---- replica ---------------------------------------------------------------------------------
 * One instance against Q1's eleven: the kit gives each npn13G2 instance the same area mismatch
@@ -54,15 +54,22 @@ XRL2   rl GND GND          rppd w=0.5u l=49u
 XCx    X GND               cap_cmim w=12u l=12u
 XCc    X IREF              cap_cmim w=30u l=30u
 
-* ---- enable ----------------------------------------------------------------------------------
-XMip   ENB EN VDD VDD      sg13_lv_pmos w=1u l=0.13u
-XMin   ENB EN GND GND      sg13_lv_nmos w=0.5u l=0.13u
-* EN low sinks the whole reference (the pin at 30-46 mV), which cuts M3, X, Q2 and Q1; the pin is
-* never left open to its source.
-XMsh   IREF ENB GND GND    sg13_lv_nmos w=2u l=0.13u
+* ---- enable and mode -------------------------------------------------------------------------
+XMip   ENB  EN   VDD VDD   sg13_lv_pmos w=1u l=0.13u
+XMin   ENB  EN   GND GND   sg13_lv_nmos w=0.5u l=0.13u
+XMbp   BYPB BYP  VDD VDD   sg13_lv_pmos w=1u l=0.13u
+XMbn   BYPB BYP  GND GND   sg13_lv_nmos w=0.5u l=0.13u
+* EN low or BYP high sinks the whole reference (the pin at 30-46 mV), which cuts M3, X, Q2 and
+* Q1; the pin is never left open to its source.
+XMsh   IREF ENB  GND GND   sg13_lv_nmos w=2u l=0.13u
+XMsb   IREF BYP  GND GND   sg13_lv_nmos w=2u l=0.13u
 
 * ---- cascode gate feed -----------------------------------------------------------------------
-* About 190 ohm on the 2.4 pF VCAS MIM: a 0.5 ns pole, so a kick on VCAS has died within 5 ns
-* (design notes 4), still a low-pass at 350 MHz against supply ripple.
-XRc    VDD VCAS GND        rppd w=2u l=1.2u
+* About 190 ohm of Rc and 40 ohm of pmos on the 2.4 pF VCAS MIM: a 0.5 ns pole, so a kick on VCAS
+* has died within 5 ns (design notes 4), still a low-pass at 350 MHz against supply ripple. In
+* bypass the pmos opens the feed and Mnc holds M1's gate at ground, so that Q1, which the bypassed
+* signal turns on at its peaks through Cdc, has no collector supply (design notes 34).
+XMpc   VC   BYP  VDD VDD   sg13_lv_pmos w=40u l=0.13u ng=8
+XRc    VC   VCAS GND       rppd w=2u l=1.2u
+XMnc   VCAS BYP  GND GND   sg13_lv_nmos w=10u l=0.13u ng=2
 .ends iguma_bias

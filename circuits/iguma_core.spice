@@ -1,18 +1,21 @@
 * ----------------------------------------------------------------------------------------------
-* iguma_core.spice: the drawn core, four blocks and decoupling
+* iguma_core.spice: the drawn core, five blocks and decoupling
 * ----------------------------------------------------------------------------------------------
-* layout/iguma_core.py draws this cell; QC is a port of the stage so that the stage's collector
-* node keeps one name in the schematic and the extracted netlist.
+* layout/iguma_core.py draws this cell; QC is a port of the stage, and SG1 and SG2 (the bypass
+* switch's series gates) of the bypass block, so that the nets that benches read keep one name in
+* the schematic and the extracted netlist.
 .include iguma_stage.spice
 .include iguma_input.spice
 .include iguma_load.spice
 .include iguma_bias.spice
+.include iguma_bypass.spice
 
-.subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND
+.subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF BYP TRIG VDD GND
 Xin    IN B EMIT GND                iguma_input
 Xst    B EMIT T1 VCAS QC GND        iguma_stage
 Xld    T1 T2 RFOUT VDD GND          iguma_load
-Xbi    IREF EN B VCAS VDD GND       iguma_bias
+Xbi    IREF EN BYP BYPB B VCAS VDD GND  iguma_bias
+Xby    IN T1 BYP BYPB TRIG SG1 SG2 GND  iguma_bypass
 
 * ---- supply decoupling -----------------------------------------------------------------------
 * 32 pF in four 73 um MIMs. Two return through Rdmp (rsil, about 9 ohm): the 1 nH VDD wire

@@ -1,19 +1,20 @@
 * ----------------------------------------------------------------------------------------------
 * iguma_load.spice: capacitively coupled double-tuned load, capacitive tap
 * ----------------------------------------------------------------------------------------------
-* Tank 1 is L1 (2.0 nH) with C1, M1's drain and Cc; tank 2 is L2 (2.04 nH) with Ct1 in series
-* with Ct2, and Cc. The tanks are stagger-tuned either side of 5.5 GHz and coupled through Cc,
-* which flattens the passband without lowering the tank impedance. Rd terminates tank 1, so the
+* Tank 1 is L1 (2.0 nH) with M1's drain, the off bypass path and Cc; tank 2 is L2 (2.04 nH) with
+* Ct1 in series with Ct2, and Cc. The tanks are stagger-tuned either side of 5.5 GHz and coupled
+* through Cc, which flattens the passband without lowering the tank impedance. Rd terminates tank 1, so the
 * output looks back into a matched source and S22 stays low across the band. First sizes came
 * from circuits/load_fit.py (flat S21 from 4.8 to 6.25 GHz at MIM 0.9x to 1.1x); the coils and
-* C1 were then trimmed on the whole circuit, and C1 and Ct2 again on the extracted core.
+* a trim capacitor C1 were then trimmed on the whole circuit, and C1 and Ct2 again on the
+* extracted core; C1 has since given way to the bypass path.
 .subckt iguma_load T1 T2 RFOUT VDD GND
 
 * ---- tank 1 ----------------------------------------------------------------------------------
-* About 700 ohm: with L1's own loss, tank 1 sees about 380 ohm, a Q near 5.5.
-XRd    T1 VDD GND      rppd w=2u l=5.2u
-* Trim only: M1's drain, its finger sidewalls to QC and the wiring bring the rest.
-XC1    T1 VDD          cap_cmim w=5.5u l=5.5u
+* About 880 ohm: with L1's own loss, tank 1 sees about 430 ohm. Rd went up from 700 ohm with the
+* bypass path, whose off capacitance at IN costs high gain about 0.4 dB. The tank has no trim
+* capacitor: the bypass path's off state puts about 40 fF on T1, where C1 (5.5 um) stood.
+XRd    T1 VDD GND      rppd w=2u l=6.5u
 
 * ---- coupling --------------------------------------------------------------------------------
 XCc    T1 T2           cap_cmim w=10.8u l=10.8u

@@ -561,6 +561,100 @@ README.md with the run that made them.
   22 um, which the weak pull-up charges. powerup stays 0 us at every corner.
 - Fixed in: 8c631a4.
 
+33. A capacitor and switch from IN to RFOUT could not match the bypass
+---------------------------------------------------------------------
+- Seen: ``python3 circuits/bypass_fit.py`` (the packaged LNA with EN low and the bypass block left
+  out, as a 5-port at the five corners, schematic core) shows IN, towards the source through Lg,
+  at 102-134 ohm with +8 to +40 ohm of reactance, and RFOUT, the 50 ohm load in parallel with the
+  off amplifier's output, at 19-33 ohm. The best series capacitors into RFOUT on a switch model of
+  two 80 um devices leave S11 at -5.4 dB and S21 at -9.6 dB at worst over the corners; into T2,
+  -7.5 and -8.7 dB with S22 at -6.8 dB.
+- Cause: Lg and the off stage's 0.2 pF at IN form an upward L-section, so IN sits near 120 ohm,
+  while the off amplifier's output, matched to 50 ohm, halves the load at RFOUT. Series capacitors
+  cannot step 120 ohm down to 28 ohm; a shunt element would need an inductor, and the core has
+  none.
+- Fix: the path ends at T1, tank 1 of the double-tuned load, which the off amplifier holds at
+  114-169 ohm with +15 to +84 ohm of reactance: the series capacitors tune out Lg's and tank 1's
+  reactance, and the load's tap then carries the signal to RFOUT matched, as it does in high gain.
+  The script gives Cb 0.6 pF and Co 1.0 pF (S21 -5.75 dB, S11 -12.2 dB, S22 -10.3 dB at worst on
+  the model); Cb is held small because the off switch reaches IN through it in high gain. On the
+  whole schematic circuit (sparam_bypass at the five corners, working tree before the bypass
+  mode's commit) S21 is -5.74 to -4.96 dB, S11 at most -12.1 dB, S22 at most -11.2 dB.
+- Fixed in: the commit that adds the bypass mode.
+
+34. In bypass, M1 still drew 0.3 mA from T1 with its gate grounded
+-----------------------------------------------------------------
+- Seen: twotone_bypass at two 0 dBm tones on the schematic core (working tree before the bypass
+  mode's commit, VCAS's feed opened and M1's gate pulled low by a 2 um nmos): the VDD pin's
+  current averaged 296 uA at tt and 332 uA at ss_hot, nearly all of it through L1; Q1's base
+  peaked at 0.88 V, QC fell to -0.36 V and VCAS rose to 0.14 V. IIP3 at that level was 10.7 dBm.
+- Cause: with M1 off, QC floats, and Q1's base-collector capacitance drags it below ground on the
+  negative half-waves, so M1's Vgs reaches 0.5 V and it conducts from T1 in pulses, while T1
+  swings to 2 V. A gate held at ground does not keep a source-follower off.
+- Tried: a 10 um nmos tying VCAS to QC in bypass, so that M1's Vgs stays at 0 and the 2.4 pF VCAS
+  MIM holds QC. At 0 dBm a tone the current fell to 1.5 uA at tt. But the tie puts Q1's
+  base-collector capacitance from B to an AC ground, and through Cdc on IN: on the extracted core
+  it cost the bypass path 0.7-0.8 dB of S21 (sparam_bypass with and without the tie's lines in
+  the extracted netlist, tt and ss_hot, working tree before the bypass mode's commit), which the
+  path could not spare.
+- Fix: no tie. M1's gate is held at ground by Mnc (10 um) and its feed opened by Mpc, as planned,
+  and the rows are judged at -5 dBm a tone, 15 dB under the +10 dBm that the bypass must reach,
+  where Q1's base peaks near 0.57 V and M1 stays off. Above that the current grows; the bypass
+  compression record of ``make sweeps`` gives it, with Q1's base peak, up to +10 dBm.
+- Fixed in: the commit that adds the bypass mode.
+
+35. The operating point failed at ff_hot as devices were added to the core
+--------------------------------------------------------------------------
+- Seen: with the bypass block's first netlist (no resistor at the T switch's middle node M), the
+  sparam bench's operating point failed at ff_hot in both modes on the schematic core ("Transient
+  op failed, timestep too small" after dynamic gmin, true gmin and source stepping), and the noise
+  bench with BYP high failed at ff_hot in another variant. On the extracted core the failure came
+  and went with the layout: each of the first two drawings failed at ff_hot, and single-element
+  changes of the netlist (Rd, Co) moved it between the modes. Taking out any one of the clamps,
+  the shunt device or the series devices passed, as did ``.options klu``, ``abstol=1e-10`` or
+  ``gmin=1e-11`` in one case and not in the next.
+- Cause: as in note 32, the plain Newton start fails on this circuit at every corner, and gmin
+  stepping must carry the rail clamp from on to off; ngspice also reported a singular matrix at the
+  base-bias chain's rppd nodes during the steps. The npn13G2 self-heating limit reports a NaN at
+  the start, from the devices that carry no current (the base clamp, Q2 before it starts and the
+  row's two dummy units, each found by turning self-heating off on the others). Whether a step
+  lands depends on the whole matrix, so a change anywhere can move the failure.
+- Fix: M has its own 25 kohm to ground, as A and N do, and every bench of the packaged LNA steps
+  gmin by a third (``gminfactor=3``) rather than ngspice's tenth. On the extracted core of the
+  working tree before the bypass mode's commit, sparam and sparam_bypass at the five corners, each
+  on the netlist as extracted and on seven variants with one element changed (Rd 5.8, 6.5 and
+  7 um, Ro 3.8 um, Co 29 and 31 um, Cb 23 um), failed 3 of 80 runs with the default steps, 3 with
+  a half, 4 with a fifth and none with a third. With a third, the operating point of every other
+  bench held at the five corners, but twotone_bypass's failed at ff_hot; that deck also skips the
+  plain Newton start (``noopiter``), which passed it at the five corners. The margin is not
+  understood, only measured: each change to the core is run at the five corners in both modes
+  before it lands. Self-heating
+  cannot be switched off in the signed-off runs, which simulate the extracted core as Magic
+  writes it.
+- Fixed in: the commit that adds the bypass mode.
+
+36. The first drawing of the bypass path cost high gain 0.8 dB at tt and 1.7 dB of S21 at ss_hot
+-----------------------------------------------------------------------------------------------
+- Seen: with the path drawn in two halves (Cb, S1, Sh and Ka by IN, Co, S2 and Kn by T1, the
+  middle node M run 120 um across the core on TopMetal2, S1 and S2 80 um, Ka and Kn 10 um), the
+  sparam bench on the extracted core (working tree before the bypass mode's commit) gave S21 at
+  5.5 GHz 13.11 dB at tt against 13.94 dB before the path, and S21 in band 10.95 dB at ss_hot,
+  under the 12 dB limit; sparam_bypass gave -8.65 dB at ss_hot, S11 -6.3 dB.
+- Cause: measured by cutting the path's capacitors out of the extracted netlist, one at a time,
+  and by a plain capacitor at IN in its place: every fF on IN costs high gain about 0.011 dB at
+  tt (30 fF, 0.31 dB; 65 fF, 0.72 dB), because IN lies inside the input match between Lg and Cdc;
+  Lg and the emitter wires could not buy it back. The 80 um S1, its clamp and A's wiring put about
+  65 fF there. At T1 the path's 70 fF detuned tank 1 on top of its trim capacitor C1. In bypass,
+  M's 45 fF and the tie of note 34 loaded the path.
+- Fix: S1 20 um, Ka and Kn 5 um, S2 and Sh 40 um, Cb 24 um and Co 30 um, chosen on the extracted
+  netlist with the devices' fingers and the capacitors edited in place, at the five corners and in
+  both modes; the whole path drawn as one block beside IN, with T1 carried to Co on TopMetal2, so
+  that only tank 1, which is retuned, takes the long wire; C1 removed; Rd from 700 to 880 ohm
+  (l = 6.5 um), which buys back 0.1-0.2 dB for about 0.02 of K. The path now costs high gain
+  0.34 dB at 5.5 GHz at tt on its IN side (sparam with Cb cut out of the extracted netlist, working
+  tree before the bypass mode's commit); the figures after the fix are in the CI run of that commit.
+- Fixed in: the commit that adds the bypass mode.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

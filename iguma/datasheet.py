@@ -27,12 +27,15 @@ CORNERS         = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ENABLE_CORNERS  = ("tt", "ss_cold")                  # typical, and the slowest start-up
 RUN_TIMEOUT     = 1800                               # s, one bench at one corner
 ENABLE_FIGURES  = ("settle_us", "power_mw", "ic_q1_ma")
+STEP_FIGURES    = ("to_gain_us", "to_bypass_us", "step_us")
 
 # what each bench leaves in its run folder, and the copy kept per corner
 KEPT = {
     "sparam": {"sparam.s2p": "iguma_{}.s2p"},
     "noise":  {"noise.dat":  "noise_{}.dat"},
     "enable": {"enable.dat": "enable_{}.dat", "run.log": "enable_{}.log"},
+    "sparam_bypass": {"sparam.s2p": "bypass_{}.s2p"},
+    "step":   {"step.dat": "step_{}.dat", "run.log": "step_{}.log"},
 }
 
 # ---- plots -----------------------------------------------------------------------------------
@@ -43,6 +46,8 @@ PNG_MAX         = 150e3                              # bytes
 SPAN_SPARAM     = (1e9, 12e9)                        # Hz
 SPAN_ENABLE     = (0.0, 1.0e-6)                      # s
 T_EN            = 0.1e-6                             # s, EN's rising edge in benches/enable.sp
+BYP_EDGES       = (0.1e-6, 2.1e-6)                   # s, BYP's fall and rise in benches/step.sp
+SPAN_STEP       = 0.6e-6                             # s, shown after each edge
 BAND_SHADE      = "0.88"
 COLOURS = {
     "tt":       "black",
@@ -177,10 +182,17 @@ def load(corners):
                         "nf_db": 10 * np.log10(noise_factor(on, hmag))}
         summary[corner] = {**band_figures(ntwk), **spot_figures(ntwk), **stability_figures(ntwk),
                            **noise_figure_db(freq, on, hmag)}
+        bypass = read_touchstone(OUT / f"bypass_{corner}.s2p")
+        data[corner]["bypass_f"], data[corner]["bypass_s"] = bypass.f, bypass.s
+        summary[corner].update({f"byp_{name}": value for name, value in
+                                {**band_figures(bypass), **stability_figures(bypass)}.items()})
         if corner in ENABLE_CORNERS:
             data[corner]["enable"] = read_columns(OUT / f"enable_{corner}.dat",
                                                   ("time", "ie", "v(iref)"))
             summary[corner].update(read_printed(OUT / f"enable_{corner}.log", ENABLE_FIGURES))
+            data[corner]["step"] = read_columns(OUT / f"step_{corner}.dat",
+                                                ("time", "ie", "v(xdut.xcore.sg1)", "v(byp)"))
+            summary[corner].update(read_printed(OUT / f"step_{corner}.log", STEP_FIGURES))
     return data, summary
 
 
@@ -279,6 +291,52 @@ def plot_enable(plt, data, path):
     axes[1].set_xlim(SPAN_ENABLE[0] * 1e6, SPAN_ENABLE[1] * 1e6)
     axes[0].legend(loc="lower right")
     axes[0].set_title(f"Iguma enable, bias start-up after EN rises ({SOURCE})", fontsize=9)
+    save(plt, fig, path)
+
+
+def plot_modes(plt, data, path):
+    """S21, S11 and S22 in high gain (solid) and in bypass (dashed) at each corner."""
+    fig, axes = plt.subplots(1, 3, figsize=SIZE, sharex=True, layout="constrained")
+    for corner, d in data.items():
+        for f, s, style, mode in ((d["f"], d["s"], "-", "high gain"),
+                                  (d["bypass_f"], d["bypass_s"], "--", "bypass")):
+            inside = (f >= SPAN_SPARAM[0]) & (f <= SPAN_SPARAM[1])
+            for ax, (i, j) in zip(axes, ((1, 0), (0, 0), (1, 1))):
+                ax.plot(f[inside] / 1e9, db20(s[inside, i, j]), style, color=COLOURS[corner],
+                        label=f"{corner}" if style == "-" else None)
+    for ax, name in zip(axes, ("|S21|", "|S11|", "|S22|")):
+        shade_band(ax)
+        ax.set_xlim(SPAN_SPARAM[0] / 1e9, SPAN_SPARAM[1] / 1e9)
+        ax.set_xlabel("Frequency (GHz)")
+        ax.set_ylabel(f"{name} (dB)")
+        ax.grid(True, alpha=0.5)
+    axes[2].legend(loc="lower right")
+    fig.suptitle(f"Iguma modes: high gain solid, bypass dashed, band shaded ({SOURCE})", fontsize=9)
+    save(plt, fig, path)
+
+
+def plot_step(plt, data, path):
+    """Q1's current and a series gate after BYP falls (left) and rises (right)."""
+    fig, axes = plt.subplots(2, 2, figsize=SIZE, sharey="row", layout="constrained")
+    for corner, d in data.items():
+        if "step" not in d:
+            continue
+        wave = d["step"]
+        for column, edge in enumerate(BYP_EDGES):
+            shown = (wave["time"] >= edge - 0.05e-6) & (wave["time"] <= edge + SPAN_STEP)
+            ns = (wave["time"][shown] - edge) * 1e9
+            axes[0, column].plot(ns, wave["ie"][shown] * 1e3, color=COLOURS[corner], label=corner)
+            axes[1, column].plot(ns, wave["v(xdut.xcore.sg1)"][shown], color=COLOURS[corner])
+    for column, title in enumerate(("BYP falls: into high gain", "BYP rises: into bypass")):
+        axes[0, column].set_title(title)
+        axes[1, column].set_xlabel("Time after BYP's edge (ns)")
+        for ax in axes[:, column]:
+            ax.axvline(0, color="0.3", ls="--", lw=1)
+            ax.grid(True, alpha=0.5)
+    axes[0, 0].set_ylabel("Q1 emitter current (mA)")
+    axes[1, 0].set_ylabel("series gate SG1 (V)")
+    axes[0, 0].legend(loc="lower right")
+    fig.suptitle(f"Iguma mode step, no tone ({SOURCE})", fontsize=9)
     save(plt, fig, path)
 
 
@@ -574,8 +632,8 @@ def main(argv=None):
 
         if not args.skip_sim:
             for corner in args.corners:
-                for bench in ("sparam", "noise", "enable"):
-                    if bench != "enable" or corner in ENABLE_CORNERS:
+                for bench in ("sparam", "noise", "enable", "sparam_bypass", "step"):
+                    if bench not in ("enable", "step") or corner in ENABLE_CORNERS:
                         simulate(bench, corner)
 
         data, summary = load(args.corners)
@@ -583,10 +641,13 @@ def main(argv=None):
         plot_sparam(plt, data, DOC / "datasheet_sparam.png")
         plot_nf(plt, data, DOC / "datasheet_nf.png")
         plot_stability(plt, data, DOC / "datasheet_stability.png")
+        plot_modes(plt, data, DOC / "datasheet_modes.png")
         if any(corner in ENABLE_CORNERS for corner in args.corners):
             plot_enable(plt, data, DOC / "datasheet_enable.png")
+            plot_step(plt, data, DOC / "datasheet_step.png")
         else:
-            print(f"doc/datasheet_enable.png: not made, no corner among {','.join(ENABLE_CORNERS)}")
+            print(f"doc/datasheet_enable.png, datasheet_step.png: not made, no corner among "
+                  f"{','.join(ENABLE_CORNERS)}")
         plot_out_of_band(plt, data, summary, DOC / "datasheet_out_of_band.png")
 
         write_summary(summary, OUT / "summary.csv")

@@ -30,12 +30,12 @@ TRIG_ON     = 0.6          # V over gndc, the rail clamp's trigger counted as on
 
 # ---- zap -------------------------------------------------------------------------------------
 ZAP_V       = 2000.0       # V on 100 pF
-PINS        = {"RFIN": "rfin", "RFOUT": "rfout", "EN": "en", "IREF": "iref", "VDD": "vdd",
-               "GND": "gnd"}
-ZAPPED      = ("RFIN", "RFOUT", "EN", "IREF", "VDD")
+PINS        = {"RFIN": "rfin", "RFOUT": "rfout", "EN": "en", "IREF": "iref", "BYP": "byp",
+               "VDD": "vdd", "GND": "gnd"}
+ZAPPED      = ("RFIN", "RFOUT", "EN", "IREF", "BYP", "VDD")
 POLARITIES  = (+1, -1)
 VDD_STATES  = ("floating", "grounded")
-PIN_PAIRS   = (("EN", "IREF"), ("RFIN", "RFOUT"))
+PIN_PAIRS   = (("EN", "IREF"), ("BYP", "EN"), ("RFIN", "RFOUT"))
 SETS        = {"package": "against the package ground, with the integrator's rail clamp",
                "alone":   "against the package ground, the IP alone",
                "pairs":   "pin to pin, the IP alone, every other pin open"}
@@ -54,11 +54,13 @@ GATE_MAX        = 1.6      # V
 # are the core's inner nets: xbi.g in the schematic, the label xbi_g in the extracted core, and
 # the rail clamp's trigger in the package.
 CORE_PORTS  = {"vddc": "VDD", "gndc": "GND", "emit": "EMIT", "t1": "T1", "enc": "EN",
-               "irefc": "IREF"}
-CORE_NETS   = {"b": "b", "qc": "qc", "g1": "xst.g1", "bq2": "xbi.bq2", "g": "xbi.g", "x": "xbi.x",
-               "enb": "xbi.enb"}
+               "irefc": "IREF", "bypc": "BYP"}
+CORE_NETS   = {"b": "b", "qc": "qc", "g1": "xst.g1", "vcas": "vcas", "bq2": "xbi.bq2",
+               "g": "xbi.g", "x": "xbi.x", "enb": "xbi.enb", "bypb": "bypb", "vc": "xbi.vc",
+               "sg1": "sg1", "sg2": "sg2", "gs": "xby.gs", "a": "xby.a", "m": "xby.m",
+               "n": "xby.n"}
 PACKAGE_NETS = {"trig": "trig"}
-PACKAGE     = ["RFIN", "RFOUT", "EN", "IREF", "VDD", "GND"]
+PACKAGE     = ["RFIN", "RFOUT", "EN", "IREF", "BYP", "VDD", "GND"]
 NET         = {name: f"p_{name}" for name in [*CORE_PORTS, *CORE_NETS, *PACKAGE_NETS]}
 ZAP_CURRENT = "vzap#branch"
 CLAMP       = "iguma_clamp"
@@ -74,11 +76,22 @@ GATES = {
     "Mip": ("enc",   {"drain": "enb", "source and bulk": "vddc"}),
     "Min": ("enc",   {"drain": "enb", "source and bulk": "gndc"}),
     "Msh": ("enb",   {"drain": "irefc", "source and bulk": "gndc"}),
+    "Mbp": ("bypc",  {"drain": "bypb", "source and bulk": "vddc"}),
+    "Mbn": ("bypc",  {"drain": "bypb", "source and bulk": "gndc"}),
+    "Msb": ("bypc",  {"drain": "irefc", "source and bulk": "gndc"}),
+    "Mpc": ("bypc",  {"drain": "vc", "source and bulk": "vddc"}),
+    "Mnc": ("bypc",  {"drain": "vcas", "source and bulk": "gndc"}),
+    "Mvq": ("bypc",  {"drain": "vcas", "source": "qc", "bulk": "gndc"}),
+    "S1":  ("sg1",   {"drain": "a", "source": "m", "bulk": "gndc"}),
+    "S2":  ("sg2",   {"drain": "n", "source": "m", "bulk": "gndc"}),
+    "Sh":  ("gs",    {"drain": "m", "source and bulk": "gndc"}),
+    "Ka":  ("trig",  {"drain": "a", "source and bulk": "gndc"}),
+    "Kn":  ("trig",  {"drain": "n", "source and bulk": "gndc"}),
 }
 # Reverse base-emitter voltage, emitter less base
 JUNCTIONS = {"Q1": ("emit", "b"), "Q2": ("gndc", "bq2")}
 # Nets held against gndc: the control inputs behind their pads, and the core rail
-AGAINST_GROUND = {"en_core": "enc", "iref_core": "irefc", "rail": "vddc"}
+AGAINST_GROUND = {"en_core": "enc", "iref_core": "irefc", "byp_core": "bypc", "rail": "vddc"}
 
 FIELDS = ["set", "pin", "polarity", "reference", "vdd", "pad_v", "zap_a", "vbe_q1_v",
           "vbe_q1_tail_v", "vbe_q2_v", *[f"{name}_v" for name in AGAINST_GROUND], "rail_end_v",
@@ -533,7 +546,11 @@ NET_NAMES = [
     ("enc, irefc", "the core's EN and IREF nets, behind any pad cell"),
     ("g, x", "M3's drain with the gates of Mp1 and Mp3, and Mp3's drain"),
     ("enb", "the enable inverter's output, Msh's gate"),
-    ("trig", "the rail clamp's trigger"),
+    ("bypc, bypb", "the core's BYP net behind its pad cell, and the mode inverter's output"),
+    ("vcas, vc", "M1's gate feed, and the node between Mpc and Rc"),
+    ("a, m, n", "the bypass switch's nodes: Cb's bottom plate, the middle, Co's bottom plate"),
+    ("sg1, sg2, gs", "the gates of the series devices S1, S2 and the shunt device Sh"),
+    ("trig", "the rail clamp's trigger, also the gate of the switch's clamps Ka and Kn"),
 ]
 
 
@@ -592,15 +609,17 @@ def table(rows, note):
            "because a grounded VDD pin takes no zap.",
            f"- IP alone: each pin against the package ground with VDD open and no integrator's "
            "clamp, so that the IP's own rail clamp carries every positive zap.",
-           "- Pin pairs: EN against IREF and RFIN against RFOUT, the second pin at the network's "
+           "- Pin pairs: EN against IREF, BYP against EN and RFIN against RFOUT, the second pin at "
+           "the network's "
            "return, the package ground and VDD open, no integrator's clamp.", "",
            "The other pins are open in every case.", "",
            "3. Limits", "---------", "",
            "The limits are the kit's stated figures, listed below. The kit documents no transient "
            "breakdown of the thin gate oxide, so the thin-oxide limit is its stated maximum, and "
            "a figure over it is a miss but not a proven breakdown. The control nets behind the "
-           "pads (enc, irefc) and the core rail (vddc) are held to the thin-oxide limit against "
-           "gndc, because each sits across a thin gate (Min, M3, and M1 and the bias pmos).", ""]
+           "pads (enc, irefc, bypc) and the core rail (vddc) are held to the thin-oxide limit "
+           "against gndc, because each sits across a thin gate (Min, M3, Mbn, and M1 and the "
+           "bias pmos).", ""]
     out += grid(("figure", "limit", "source"), [
         ("npn13G2 reverse base-emitter", f"{VBE_REVERSE_MAX:g} V",
          "SG13G2 Process Specification Rev. 1.2, section 3.1 (npn13g2): NPN13G2_BVEBO 1.0 V "
@@ -616,30 +635,32 @@ def table(rows, note):
             "network's return, with its sign. A reverse base-emitter voltage is the emitter's "
             "less the base's, so a figure at or below zero means that the junction was never "
             "reverse biased; Q1's is also given after the first 100 ns, the tail of the zap. "
-            "EN core, IREF core and the rail are enc, irefc and vddc against gndc, each at its "
+            "EN core, IREF core, BYP core and the rail are enc, irefc, bypc and vddc against gndc, "
+            "each at its "
             "peak of either sign, and the rail also at the end of the run. TRIG on is the last "
             f"time at which the rail clamp's trigger stood over {TRIG_ON:g} V against gndc. The "
             "gate figure is the largest magnitude of V(gate) - V(terminal) for any thin-oxide "
-            "device (M1, M3, Mp1, Mp3, Mip, Min, Msh) against its source, drain or bulk.", ""]
+            f"device ({', '.join(GATES)}) against its source, drain or bulk.", ""]
     for group, title in (("package", "Package"), ("alone", "IP alone"), ("pairs", "Pin pairs")):
         body = []
         for c in (c for c in cases() if c.group == group):
             against = c.reference if group == "pairs" else c.vdd
             if not c.applies:
                 body.append((c.pin, "+" if c.polarity > 0 else "-", against, "not run",
-                             *[""] * 10))
+                             *[""] * 11))
                 continue
             r = by_case[c.key]
             body.append((r["pin"], r["polarity"], against, f"{float(r['pad_v']):+.2f}",
                          f"{float(r['vbe_q1_v']):+.2f}", f"{float(r['vbe_q1_tail_v']):+.2f}",
                          f"{float(r['vbe_q2_v']):+.2f}", f"{float(r['en_core_v']):+.2f}",
-                         f"{float(r['iref_core_v']):+.2f}", f"{float(r['rail_v']):+.2f}",
+                         f"{float(r['iref_core_v']):+.2f}", f"{float(r['byp_core_v']):+.2f}",
+                         f"{float(r['rail_v']):+.2f}",
                          f"{float(r['rail_end_v']):+.3f}", f"{float(r['trig_on_ns']):.0f}",
                          f"{float(r['worst_gate_v']):.2f} {r['worst_gate']}", verdict(r)))
         out += ["", f"{title}: {SETS[group]}.", ""]
         out += grid(("pin", "zap", "against" if group == "pairs" else "VDD", "pad (V)",
                      "Q1 rev. Vbe (V)", "Q1 tail (V)", "Q2 rev. Vbe (V)", "EN core (V)",
-                     "IREF core (V)", "rail (V)", "rail at end (V)", "TRIG on (ns)",
+                     "IREF core (V)", "BYP core (V)", "rail (V)", "rail at end (V)", "TRIG on (ns)",
                      "worst gate (V)", "verdict"), body)
     if cooled:
         stops = ", ".join(sorted({f"{r['first_stop_ns']} ns" for r in cooled}))

@@ -13,6 +13,9 @@ BAND           = (5.15e9, 5.85e9)                              # Hz
 F_CENTRE       = 5.5e9                                         # Hz
 F_SPOTS        = {"s21_0p9_db": 0.9e9, "s21_2p44_db": 2.44e9}  # Hz, out of band
 STABILITY      = (0.1e9, 20e9)                                 # Hz, where K and mu must hold
+TONES          = (5.49e9, 5.51e9)                              # Hz, two-tone, 20 MHz apart
+TONE_WINDOW    = (50e-9, 150e-9)                               # s, two whole beat periods
+TONE_POINTS    = 40000                                         # even resampling of the window
 BAND_TOL       = 1e-9                                          # relative, for rounding in the file
 STABILITY_TOL  = 0.01                                          # relative
 MIN_POINTS     = 8                                             # fewer in a range: not measured
@@ -322,6 +325,37 @@ def compression_point(pin, gain, drop=1.0):
     return float(np.interp(drop, loss[k - 1:k + 1], pin[k - 1:k + 1]))
 
 
+def two_tone_figures(t, emf, out, window=TONE_WINDOW, points=TONE_POINTS):
+    """IIP3 of the worse IM3 side from one two-tone run, with the tones' input power read from
+    the source's EMF (available power, (EMF / 2)^2 / 2 Rs) and how far under the intercept it is."""
+    f1, f2 = TONES
+    source = tone_amplitudes(t, emf, [f1, f2], window, points)
+    output = tone_amplitudes(t, out, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], window, points)
+    pin = dbm(source / 2, RS)
+    if abs(pin[0] - pin[1]) > 0.1:
+        raise MeasureError(f"tones of {pin[0]:.2f} and {pin[1]:.2f} dBm, not equal")
+    pin = pin.mean()
+    fund_low, fund_high, im3_low, im3_high = dbm(output, RS)
+    sides = iip3_sides(pin, fund_low, fund_high, im3_low, im3_high)
+    iip3 = float(min(sides))
+    return _finite({
+        "iip3_dbm": iip3,
+        "pin_dbm": pin,
+        "backoff_db": iip3 - pin,
+        "gain_db": (fund_low + fund_high) / 2 - pin,
+    })
+
+
+def read_transient(path, columns):
+    """Rows of an ngspice wrdata table without a header: time and columns - 1 vectors."""
+    text = _read_text(path)
+    rows = [_numbers(line, f"{path}:{n}", columns)
+            for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return np.array(rows).T
+
+
 # ---- figures of each bench -------------------------------------------------------------------
 def sparam_figures(path):
     ntwk = read_touchstone(path)
@@ -330,6 +364,11 @@ def sparam_figures(path):
 
 def noise_figures(path):
     return noise_figure_db(*read_noise(path))
+
+
+def two_tone_file_figures(path):
+    t, emf, out = read_transient(path, 3)
+    return two_tone_figures(t, emf, out)
 
 
 def print_figures(figures):
@@ -342,12 +381,13 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iguma.measure",
                                      description="Iguma LNA figures from a bench's output.")
-    parser.add_argument("bench", choices=("sparam", "noise"))
+    parser.add_argument("bench", choices=("sparam", "noise", "twotone"))
     parser.add_argument("file", nargs="?",
-                        help="default $SIGNOFF_DIR/sparam.s2p or $SIGNOFF_DIR/noise.dat")
+                        help="default $SIGNOFF_DIR/sparam.s2p, noise.dat or twotone_bypass.dat")
     args = parser.parse_args(argv)
     measure, default = {"sparam": (sparam_figures, "sparam.s2p"),
-                        "noise": (noise_figures, "noise.dat")}[args.bench]
+                        "noise": (noise_figures, "noise.dat"),
+                        "twotone": (two_tone_file_figures, "twotone_bypass.dat")}[args.bench]
 
     try:
         path = args.file

@@ -377,32 +377,49 @@ def record_two_tone(folder, root, netlist_path, header_path):
 
 
 COMPRESSION_DBM = np.r_[-30.0, np.arange(-20.0, 2.0, 2.0)]   # one tone; -30 dBm sets the gain
+BYPASS_DBM      = np.r_[-20.0, np.arange(-10.0, 12.0, 2.0)]   # the same in bypass
 
 
-def record_compression(folder, root, netlist_path, header_path):
-    """make sweeps: input 1-dB compression at 5.5 GHz on transistors."""
+def compression(folder, root, netlist_path, header_path, powers, byp, table):
+    """Gain of one 5.5 GHz tone against its power, with the VDD pin's current and Q1's base peak,
+    until the gain has fallen 1.5 dB; the table in folder, the 1-dB point returned."""
     prepare(folder, root, header_path)
     files = {"package.spice": package(root), "core.spice": Path(netlist_path).read_text(),
              "nodeset.spice": "* none\n"}
     rows = []
-    for pin in COMPRESSION_DBM:
-        run_deck(folder, "lna_tone.sp", f"tone_{pin:g}",
-                 {**files, "tone.param": f".param pin_dbm={float(pin)!r}\n"})
+    for pin in powers:
+        op = run_deck(folder, "lna_tone.sp", f"tone_{pin:g}",
+                      {**files, "tone.param": f".param pin_dbm={float(pin)!r} byp={byp}\n"})
         data = read_columns(folder / "lna_tone.dat", 1)
         shutil.move(folder / "lna_tone.dat", folder / f"tone_{pin:g}.dat")
         amplitude = measure.tone_amplitudes(data[:, 0], data[:, 1], [measure.F_CENTRE],
                                             (100e-9, 150e-9), 20000)
-        rows.append([pin, measure.dbm(amplitude, RL)[0] - pin])
+        if "supply_ua" not in op or "b_peak_v" not in op:
+            raise ModelError(f"tone_{pin:g}: the supply current and base peak were not printed")
+        rows.append([pin, measure.dbm(amplitude, RL)[0] - pin, op["supply_ua"], op["b_peak_v"]])
         if rows[0][1] - rows[-1][1] > 1.5:
             break
     rows = np.array(rows)
-    np.savetxt(folder / "compression.csv", rows, delimiter=",", fmt="%.4f",
-               header="pin_dbm,gain_db", comments="")
-    return {"gain_small_db": rows[0, 1], "p1db_dbm": measure.compression_point(*rows.T, 1.0)}
+    np.savetxt(folder / table, rows, delimiter=",", fmt="%.4f",
+               header="pin_dbm,gain_db,supply_ua,b_peak_v", comments="")
+    return {"gain_small_db": rows[0, 1], "p1db_dbm": measure.compression_point(*rows[:, :2].T, 1.0)}
+
+
+def record_compression(folder, root, netlist_path, header_path):
+    """make sweeps: input 1-dB compression at 5.5 GHz on transistors, high gain."""
+    return compression(folder, root, netlist_path, header_path, COMPRESSION_DBM, "0",
+                       "compression.csv")
+
+
+def record_compression_bypass(folder, root, netlist_path, header_path):
+    """make sweeps: the same in bypass, BYP and EN high."""
+    return compression(folder, root, netlist_path, header_path, BYPASS_DBM, "{vdd}",
+                       "compression_bypass.csv")
 
 
 # ---- command ---------------------------------------------------------------------------------
-MODES = {"bench": bench, "two-tone": record_two_tone, "compression": record_compression}
+MODES = {"bench": bench, "two-tone": record_two_tone, "compression": record_compression,
+         "compression-bypass": record_compression_bypass}
 
 
 def main(argv=None):

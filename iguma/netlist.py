@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 CORE        = "iguma_core"
-PORTS       = ["IN", "EMIT", "T1", "T2", "RFOUT", "EN", "IREF", "VDD", "GND"]
+PORTS       = ["IN", "EMIT", "T1", "T2", "RFOUT", "EN", "IREF", "BYP", "TRIG", "VDD", "GND"]
 PROBES      = ["b", "qc", "g1", "vcas"]      # extra ports of the probed core: B, QC, M1's gate, VCAS
 Q1_UNITS    = 11                             # npn13G2 Nx=5
 M1_WIDTH    = 256e-6                         # m, all fingers

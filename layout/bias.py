@@ -7,7 +7,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import new_layout, pcell, place, rect, strap, via, write  # noqa: E402
+from common import (comb_mos, new_layout, pcell, place, place_pins, ptap, rect, strap,  # noqa: E402
+                    via, write)
 
 CELL_NAME = "bias_block"
 
@@ -44,6 +45,18 @@ PAIR_TAP_AT  = (18.0, 14.0)
 PTAP_AT      = (5.0, 6.0)
 RC_AT        = (78.0, 57.5)
 
+# ---- mode devices ----------------------------------------------------------------------------
+# The BYP inverter and the IREF shunt north of the enable row, Mpc under Rc, Mnc by the east edge.
+MODE_PTAP    = (4.6, 19.0, 15.6, 19.6)
+MSB_AT       = (5.2, 20.2)
+MBN_AT       = (8.2, 20.2)
+MBP_AT       = (8.2, 22.6)
+MBP_TAP_AT   = (8.2, 24.6)
+MPC_AT       = (78.6, 49.8)
+MPC_TAP      = (79.0, 47.9, 82.5, 48.7)
+MNC_AT       = (86.0, 40.0)
+MNC_PTAP     = (86.0, 36.4, 87.6, 37.2)
+
 CC_AT        = (6.0, 27.0)
 CX_AT        = (67.0, 28.0)
 CF_AT        = (69.0, 50.0)
@@ -68,6 +81,14 @@ CX_FOOT_Y    = 24.5
 GND_RAIL_Y   = (1.0, 3.5)
 VDD_RAIL_Y   = (4.5, 6.5)
 VDD_RISER_X  = (81.0, 83.5)
+BYP_TRUNK_Y  = (23.1, 23.4)      # Metal2, the inverter east to Mpc and Mnc
+BYP_EAST_X   = (84.7, 85.0)
+BYP_NORTH_X  = (4.3, 4.6)        # Metal2 up the west edge
+BYPB_X       = (3.5, 3.8)
+BYPB_Y       = (21.75, 22.05)
+IREF_HOP_Y   = (21.05, 21.35)
+GND_RISER_X  = (87.9, 88.7)      # Metal3 from the east GND pin to Mnc
+VCAS_HOP_Y   = (59.7, 60.0)
 
 # ---- pins ------------------------------------------------------------------------------------
 PIN          = 2.0
@@ -76,6 +97,8 @@ POWER_DEPTH  = 4.0
 B_PIN_X      = (53.25, 55.25)
 VCAS_PIN_X   = (78.0, 80.0)
 EN_PIN_X     = (8.13, 10.13)
+BYP_PIN_X    = (12.3, 14.3)
+BYP_STRAP_X  = (12.95, 13.65)
 IREF_WEST_Y  = (4.0, 6.0)
 GND_EAST_Y   = (1.0, 1.0 + POWER_PIN)
 GND_SOUTH_X  = (30.0, 30.0 + POWER_PIN)
@@ -131,6 +154,105 @@ def head_centre(index, high):
 
 def mim(cell, layout, x, y, side):
     place(cell, pcell(layout, "cmim", w=f"{side}u", l=f"{side}u"), x, y)
+
+
+# ---- mode devices ----------------------------------------------------------------------------
+def draw_mode(cell, layout):
+    """Mbn and Mbp (BYPB), Msb (IREF shunt), Mpc (cascode feed) and Mnc (VCAS to GND), all gated
+    by BYP, which enters at the south pin and leaves north up the west edge for the switch."""
+
+    # ---- tie under the mode row --------------------------------------------------------------
+    ptap(cell, *MODE_PTAP)
+
+    # ---- Msb: IREF to GND ----------------------------------------------------------------------
+    place(cell, pcell(layout, "nmos", w="2u", l="0.13u"), *MSB_AT)
+    x, y = MSB_AT
+    rect(cell, "Metal1", x + 0.07, MODE_PTAP[1] + 0.3, x + 0.23, y)
+    msb_gate = gate_contact(cell, x + 0.34, x + 0.47, y + 2.18)
+    rect(cell, "Metal1", msb_gate[0] - 0.13, msb_gate[1], msb_gate[0] + 0.13, BYP_TRUNK_Y[1] + 0.05)
+    via1(cell, msb_gate[0], sum(BYP_TRUNK_Y) / 2)
+    via1(cell, x + 0.66, sum(IREF_HOP_Y) / 2)
+    strap(cell, "Metal2", sum(IREF_X) / 2, IREF_HOP_Y[0], x + 0.81, IREF_HOP_Y[1])
+    stack(cell, "Metal2", "Metal3", sum(IREF_X) / 2, sum(IREF_HOP_Y) / 2)
+
+    # ---- Mbn and Mbp: BYPB, sharing one poly line as Min and Mip do --------------------------
+    place(cell, pcell(layout, "nmos", w="0.5u", l="0.13u"), *MBN_AT)
+    place(cell, pcell(layout, "pmos", w="1u", l="0.13u"), *MBP_AT)
+    place(cell, pcell(layout, "ntap1", w="2u", l="1u"), *MBP_TAP_AT)
+    rect(cell, "NWell", MBP_AT[0] - 0.31, MBP_AT[1] - 0.31, MBP_TAP_AT[0] + 2.24,
+         MBP_TAP_AT[1] + 1.24)
+    x, y = MBN_AT
+    rect(cell, "Metal1", x + 0.07, MODE_PTAP[1] + 0.3, x + 0.23, y)
+    rect(cell, "GatPoly", x + 0.34, y + 0.68, x + 0.47, MBP_AT[1] - 0.18)
+    rect(cell, "GatPoly", x - 0.05, y + 0.95, x + 0.47, y + 1.37)
+    rect(cell, "Cont", x + 0.04, y + 1.08, x + 0.20, y + 1.24)
+    rect(cell, "Metal1", x - 0.9, y + 0.95, x + 0.25, y + 1.37)
+    rect(cell, "Metal1", x + 0.58, y + 0.5, x + 0.74, MBP_AT[1])
+    rect(cell, "Metal1", MBP_AT[0] + 0.07, MBP_AT[1] + 1.0, MBP_AT[0] + 0.23, MBP_TAP_AT[1] + 0.2)
+
+    # BYP from the poly contact west and up to the trunk
+    rect(cell, "Metal1", x - 0.9, y + 0.95, x - 0.6, BYP_TRUNK_Y[1] + 0.05)
+    via1(cell, x - 0.75, sum(BYP_TRUNK_Y) / 2)
+
+    # BYPB from the joined drains west to its line up the west edge
+    via1(cell, x + 0.66, sum(BYPB_Y) / 2)
+    strap(cell, "Metal2", BYPB_X[0], BYPB_Y[0], x + 0.81, BYPB_Y[1])
+    strap(cell, "Metal2", BYPB_X[0], BYPB_Y[0], BYPB_X[1], HEIGHT)
+
+    # the tap to VDD, down to Mip's tap strap
+    tap_x = MBP_TAP_AT[0] + 1.0
+    stack(cell, "Metal1", "Metal4", tap_x, MBP_TAP_AT[1] + 0.5, 1.8, 0.8)
+    strap(cell, "Metal4", MIP_TAP_AT[0] + 0.5, MIP_TAP_AT[1] + 0.8, MIP_TAP_AT[0] + 1.5,
+          MBP_TAP_AT[1] + 0.9)
+
+    # GND: the mode row's tie to the enable row's tie, west of Msh
+    rect(cell, "Metal1", 4.4, PTAP_AT[1] + 0.1, 4.7, MODE_PTAP[1] + 0.4)
+    rect(cell, "Metal1", 4.4, MODE_PTAP[1] + 0.1, MODE_PTAP[0] + 0.5, MODE_PTAP[1] + 0.4)
+    rect(cell, "Metal1", 4.4, PTAP_AT[1] + 0.1, PTAP_AT[0] + 0.5, PTAP_AT[1] + 0.9)
+
+    # ---- BYP: south pin, trunk east, line north -----------------------------------------------
+    strap(cell, "Metal3", BYP_PIN_X[0], 0.0, BYP_PIN_X[1], PIN)
+    strap(cell, "Metal3", BYP_STRAP_X[0], PIN, BYP_STRAP_X[1], BYP_TRUNK_Y[1] + 0.45)
+    stack(cell, "Metal2", "Metal3", sum(BYP_STRAP_X) / 2, sum(BYP_TRUNK_Y) / 2)
+    strap(cell, "Metal2", BYP_NORTH_X[0], BYP_TRUNK_Y[0], BYP_EAST_X[1], BYP_TRUNK_Y[1])
+    strap(cell, "Metal2", BYP_NORTH_X[0], BYP_TRUNK_Y[0], BYP_NORTH_X[1], HEIGHT)
+    strap(cell, "Metal2", BYP_EAST_X[0], BYP_TRUNK_Y[0], BYP_EAST_X[1], MPC_AT[1] - 0.35)
+
+    # ---- Mpc: VDD to VC, under Rc ------------------------------------------------------------
+    mpc_cell, mpc = comb_mos(layout, "bias_mpc", "pmos", 40.0, 8)
+    mpc = place_pins(cell, mpc_cell, mpc, *MPC_AT)
+    place(cell, pcell(layout, "ntap1", w=f"{MPC_TAP[2] - MPC_TAP[0]:.2f}u",
+                      l=f"{MPC_TAP[3] - MPC_TAP[1]:.2f}u"), MPC_TAP[0], MPC_TAP[1])
+    rect(cell, "NWell", MPC_AT[0] - 0.31, MPC_TAP[1] - 0.24, MPC_AT[0] + 4.69, MPC_AT[1] + 5.31)
+    via(cell, "Metal1", "Metal2", MPC_TAP[0] + 0.2, mpc["S"].bottom, MPC_TAP[2] - 0.2, MPC_TAP[3] - 0.1)
+    via(cell, "Metal2", "Metal4", VDD_RISER_X[0] + 0.2, mpc["S"].bottom, VDD_RISER_X[1] - 0.2,
+        mpc["S"].top)
+    rect(cell, "Metal2", MPC_AT[0], mpc["D"].bottom, mpc["D"].right, mpc["D"].top)
+    rect(cell, "Metal2", MPC_AT[0], mpc["D"].bottom, RC_AT[0] + 1.9, RC_AT[1] - 0.13)
+    rect(cell, "Metal1", mpc["G"].right - 0.1, mpc["G"].bottom, BYP_EAST_X[1], mpc["G"].top)
+    via1(cell, sum(BYP_EAST_X) / 2, mpc["G"].center().y)
+
+    # ---- Mnc: VCAS to GND --------------------------------------------------------------------
+    mnc_cell, mnc = comb_mos(layout, "bias_mnc", "nmos", 10.0, 2)
+    mnc = place_pins(cell, mnc_cell, mnc, *MNC_AT)
+    ptap(cell, *MNC_PTAP)
+    rect(cell, "Metal1", MNC_AT[0] + 0.4, MNC_PTAP[1] + 0.2, MNC_AT[0] + 1.0, mnc["S"].top - 0.1)
+    via(cell, "Metal1", "Metal2", MNC_AT[0] + 0.4, mnc["S"].bottom, MNC_AT[0] + 1.0,
+        mnc["S"].top - 0.1)
+    rect(cell, "Metal2", mnc["S"].left, mnc["S"].bottom, GND_RISER_X[1], mnc["S"].top)
+    via(cell, "Metal2", "Metal3", GND_RISER_X[0], mnc["S"].bottom, GND_RISER_X[1], mnc["S"].top)
+    strap(cell, "Metal3", GND_RISER_X[0], GND_EAST_Y[0] + 1.0, GND_RISER_X[1], mnc["S"].top)
+    via(cell, "Metal3", "Metal4", GND_RISER_X[0], GND_EAST_Y[0] + 1.0, GND_RISER_X[1],
+        GND_EAST_Y[1] - 1.0)
+    rect(cell, "Metal1", BYP_EAST_X[0], mnc["G"].bottom, mnc["G"].left + 0.1, mnc["G"].top)
+    via1(cell, sum(BYP_EAST_X) / 2, mnc["G"].center().y)
+
+    # VCAS from the drain north, then west to Rc's north stack
+    line = (mnc["D"].center().x - 0.25, mnc["D"].center().x + 0.25)
+    rect(cell, "Metal2", line[0], mnc["D"].bottom, line[1], VCAS_HOP_Y[1])
+    rect(cell, "Metal2", VCAS_PIN_X[1] - 0.6, VCAS_HOP_Y[0], line[1], VCAS_HOP_Y[1])
+    via(cell, "Metal2", "Metal3", VCAS_PIN_X[1] - 0.6, VCAS_HOP_Y[0] - 0.15, VCAS_PIN_X[1],
+        VCAS_HOP_Y[1] + 0.15)
 
 
 # ---- block -----------------------------------------------------------------------------------
@@ -355,8 +477,7 @@ def draw(layout):
     # ---- cascode gate bias Rc ----------------------------------------------------------------
     place(cell, pcell(layout, "rppd", w="2u", l="1.2u"), *RC_AT)
     rc_x = RC_AT[0] + 1.0
-    stack(cell, "Metal1", "Metal4", rc_x, RC_AT[1] - 0.28, 1.8, 0.3)
-    strap(cell, "Metal4", rc_x - 0.6, RC_AT[1] - 0.6, VDD_RISER_X[1], RC_AT[1])
+    stack(cell, "Metal1", "Metal2", rc_x, RC_AT[1] - 0.28, 1.8, 0.3)
     stack(cell, "Metal1", "Metal3", rc_x, RC_AT[1] + 1.48, 1.8, 0.3)
     strap(cell, "Metal3", VCAS_PIN_X[0], RC_AT[1] + 1.2, VCAS_PIN_X[1], HEIGHT)
 
@@ -365,8 +486,10 @@ def draw(layout):
     strap(cell, "Metal4", WIDTH - POWER_DEPTH, GND_EAST_Y[0], WIDTH, GND_EAST_Y[1])
     strap(cell, "Metal4", GND_SOUTH_X[0], 0.0, GND_SOUTH_X[1], GND_RAIL_Y[1])
     strap(cell, "Metal4", tap_x - 0.5, VDD_RAIL_Y[0], VDD_RISER_X[1], VDD_RAIL_Y[1])
-    strap(cell, "Metal4", VDD_RISER_X[0], VDD_RAIL_Y[0], VDD_RISER_X[1], RC_AT[1])
+    strap(cell, "Metal4", VDD_RISER_X[0], VDD_RAIL_Y[0], VDD_RISER_X[1], MPC_TAP[3] + 0.1)
     strap(cell, "Metal4", VDD_RISER_X[0], VDD_EAST_Y[0], WIDTH, VDD_EAST_Y[1])
+
+    draw_mode(cell, layout)
 
     # ---- access rectangles -------------------------------------------------------------------
     box = pya.DBox
@@ -374,6 +497,9 @@ def draw(layout):
         "IREF": [("Metal3", box(IREF_X[0], HEIGHT - PIN, IREF_X[1], HEIGHT)),
                  ("Metal3", box(0.0, IREF_WEST_Y[0], PIN, IREF_WEST_Y[1]))],
         "EN":   [("Metal3", box(EN_PIN_X[0], 0.0, EN_PIN_X[1], PIN))],
+        "BYP":  [("Metal3", box(BYP_PIN_X[0], 0.0, BYP_PIN_X[1], PIN)),
+                 ("Metal2", box(BYP_NORTH_X[0], HEIGHT - 1.0, BYP_NORTH_X[1], HEIGHT))],
+        "BYPB": [("Metal2", box(BYPB_X[0], HEIGHT - 1.0, BYPB_X[1], HEIGHT))],
         "B":    [("Metal3", box(B_PIN_X[0], HEIGHT - PIN, B_PIN_X[1], HEIGHT))],
         "BQ2":  [("Metal3", box(BQ2_X[0], HEIGHT - PIN, BQ2_X[1], HEIGHT))],
         "VCAS": [("Metal3", box(VCAS_PIN_X[0], HEIGHT - PIN, VCAS_PIN_X[1], HEIGHT))],

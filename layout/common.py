@@ -148,3 +148,87 @@ def write(layout, top, path):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell_rec(cell.cell_index())
     layout.write(path)
+
+
+# ---- multi-finger MOS with source and drain combs ---------------------------------------------
+# Odd strips are the drain and leave north into a Metal2 bus, even strips the source and leave
+# south into another. Each strip takes Via1 on its own half of the finger only, so that the two
+# combs' Metal2 never run side by side. A poly bar south of the Activ joins the gates, contacted
+# at each finger under a Metal1 strap; the caller runs the strap on to the gate's feed.
+DRAIN_BUS    = (0.3, 1.3)        # above the Activ
+SOURCE_BUS   = (-2.0, -1.0)      # below it
+GATE_BAR     = (-0.72, -0.30)    # poly
+GATE_STRAP   = (-0.77, -0.35)    # Metal1
+STRIP_HALF   = 0.13
+VIA1_SIDE    = 0.19
+VIA1_ENDCAP  = 0.05
+
+
+def boxes(cell, name):
+    """The distinct boxes of one layer under cell, in um."""
+    found = set()
+    shapes = cell.begin_shapes_rec(layer(cell.layout(), name))
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        shapes.next()
+    return [pya.DBox(*box) for box in sorted(found)]
+
+
+def via1_column(cell, x, y1, y2):
+    """A single column of Via1 centred on x between y1 and y2."""
+    count = int((y2 - y1 - 2 * VIA1_ENDCAP - VIA1_SIDE) // VIA_PITCH) + 1
+    span = (count - 1) * VIA_PITCH + VIA1_SIDE
+    y = y1 + (y2 - y1 - span) / 2
+    for _ in range(count):
+        rect(cell, "Via1", x - VIA1_SIDE / 2, y, x + VIA1_SIDE / 2, y + VIA1_SIDE)
+        y += VIA_PITCH
+
+
+def comb_mos(layout, name, kind, width, fingers, length=0.13):
+    """A kit MOS PCell of `fingers` gates with its combs, as cell `name` (origin at the Activ's
+    lower left). Returns the cell and its pins {"D", "S": Metal2 buses, "G": Metal1 strap}."""
+    cell = layout.create_cell(name)
+    device = pcell(layout, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+    place(cell, device, 0, 0)
+    height = device.dbbox_per_layer(layer(layout, "Activ")).height()
+    gates = [box for box in boxes(device, "GatPoly") if box.height() > height]
+    strips = sorted({round(box.center().x, 3) for box in boxes(device, "Metal1")
+                     if abs(box.height() - height) < 1e-6})
+    middle = height / 2
+
+    # strips, vias and combs
+    for k, x in enumerate(strips):
+        if k % 2:
+            y1, y2, top = middle + 0.1, height, height + DRAIN_BUS[1]
+            rect(cell, "Metal2", x - STRIP_HALF, y1, x + STRIP_HALF, top)
+        else:
+            y1, y2 = 0.0, middle - 0.1
+            rect(cell, "Metal2", x - STRIP_HALF, SOURCE_BUS[0], x + STRIP_HALF, y2)
+        rect(cell, "Metal1", x - STRIP_HALF, y1, x + STRIP_HALF, y2)
+        via1_column(cell, x, y1, y2)
+    drains, sources = strips[1::2], strips[0::2]
+    drain_bus = pya.DBox(drains[0] - STRIP_HALF, height + DRAIN_BUS[0],
+                         drains[-1] + STRIP_HALF, height + DRAIN_BUS[1])
+    source_bus = pya.DBox(sources[0] - STRIP_HALF, SOURCE_BUS[0],
+                          sources[-1] + STRIP_HALF, SOURCE_BUS[1])
+    for box in (drain_bus, source_bus):
+        rect(cell, "Metal2", box.left, box.bottom, box.right, box.top)
+
+    # gate bar, contacts and strap
+    bar = (gates[0].left - 0.1, gates[-1].right + 0.1)
+    rect(cell, "GatPoly", bar[0], GATE_BAR[0], bar[1], GATE_BAR[1])
+    for gate in gates:
+        centre = gate.center().x
+        rect(cell, "GatPoly", gate.left, GATE_BAR[1], gate.right, -0.18)
+        rect(cell, "Cont", centre - 0.08, -0.59, centre + 0.08, -0.43)
+    strap = pya.DBox(bar[0], GATE_STRAP[0], bar[1], GATE_STRAP[1])
+    rect(cell, "Metal1", strap.left, strap.bottom, strap.right, strap.top)
+    return cell, {"D": drain_bus, "S": source_bus, "G": strap}
+
+
+def place_pins(parent, child, pins, x, y, rotation=0, mirror=False):
+    """Places child as place() does and returns its pins moved into parent's coordinates."""
+    place(parent, child, x, y, rotation, mirror)
+    trans = pya.DTrans(rotation // 90, mirror, pya.DVector(x, y))
+    return {net: box.transformed(trans) for net, box in pins.items()}

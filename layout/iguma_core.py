@@ -11,22 +11,25 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import label, new_layout, place, rect, via, write  # noqa: E402
 import bias        # noqa: E402
+import bypass      # noqa: E402
 import passives    # noqa: E402
 import stage       # noqa: E402
 
 OUTPUT = os.environ.get("IGUMA_GDS", "build/gds/iguma_core.gds")
 
 # ---- floorplan: block origins, um --------------------------------------------------------------
-# South row: the DC block at the west edge beside the bias block. A routing channel above them,
-# then the stage with the load to its east, the cascode-gate MIM over the stage's west end, and
-# the supply decoupling across the top. The emitter bus runs down the west edge, the ground spine
-# (TopMetal2) down the east edge.
+# South row: the DC block at the west edge beside the bias block, and the bypass block on the DC
+# block's north edge. A routing channel above them, then the stage with the load to its east, the
+# cascode-gate MIM over the stage's west end, and the supply decoupling across the top. The
+# emitter bus runs down the west edge, the ground spine (TopMetal2) down the east edge.
+STAGE_Y   = 119.5                # above the bypass block and the channel's two top tracks
 INPUT_AT  = (0.0,    0.0)
 BIAS_AT   = (65.2,   0.0)
-STAGE_AT  = (10.0,  80.0)
-LOAD_AT   = (117.5, 78.5)
-VCAS_AT   = (0.0,  136.2)
-DECAP_AT  = (0.0,  186.4)
+BYPASS_AT = (0.0,   48.2)
+STAGE_AT  = (10.0,  STAGE_Y)
+LOAD_AT   = (117.5, STAGE_Y - 1.5)
+VCAS_AT   = (0.0,   STAGE_Y + 56.2)
+DECAP_AT  = (0.0,   STAGE_Y + 106.4)
 
 CORE_EAST  = 180.0
 SPINE_X    = (170.0, 180.0)      # GND, TopMetal2
@@ -36,13 +39,33 @@ VDD_RISER  = (166.5, 169.5)      # bias supply, Metal2
 IREF_TRACK = (63.0, 65.0)
 BQ2_TRACK  = (67.0, 69.0)
 B_TRACK    = (71.0, 73.0)
-VCAS_TRACK = (75.0, 77.0)
-GND_STRAP  = (77.5, 79.5)        # Metal3, stage and load grounds to the spine
+VCAS_TRACK = (STAGE_Y - 5.0, STAGE_Y - 3.0)
+B_TAP_X    = (45.2, 53.2)        # TopVia2 on the DC block's top plate
+B_RISER_X  = (57.0, 59.0)        # TopMetal2
+B_TOP_Y    = (STAGE_Y + 0.25, STAGE_Y + 2.25)
+B_DROP     = 6.0                 # stack depth on the stage's B pin
+GND_STRAP  = (STAGE_Y - 2.5, STAGE_Y - 0.5)    # Metal3, stage and load grounds to the spine
 
 # ---- west edge ---------------------------------------------------------------------------------
 EMIT_BUS   = (0.0, 6.0)          # Metal3
 VCAS_RISER = (6.5, 9.5)          # Metal4
-TOP_GAP    = (132.7, 135.7)      # between the stage and the cascode-gate MIM
+TOP_GAP    = (STAGE_Y + 52.7, STAGE_Y + 55.7)    # between the stage and the cascode-gate MIM
+
+# ---- bypass routes -----------------------------------------------------------------------------
+# BYP and BYPB leave the bias block's north-west corner on Metal2 and run west along the channel
+# to the bars' far heads. T1 runs on TopMetal2 from Co's top plate north over the stage, between
+# Q1's units 2 and 3, and east along the T1 bus to a stack. Where it crosses the Q1 row a 12 um
+# TopMetal1 strip under it, tied to the substrate ring at both ends, takes most of the field that
+# would couple tank 1 to the emitter sheet (0.45 fF without it, 0.12 fF with it). The block's
+# ground line enters the stage's substrate ring.
+BYPB_RUN_Y = (STAGE_Y - 2.3, STAGE_Y - 2.0)
+BYP_RUN_Y  = (STAGE_Y - 1.2, STAGE_Y - 0.9)
+T1_RISE_X  = (38.0, 40.0)
+T1_RUN_Y   = (STAGE_Y + 45.0, STAGE_Y + 47.0)
+T1_STACK   = (44.3, STAGE_Y + 43.0, 46.9, STAGE_Y + 47.0)    # Metal3 to TopMetal2, on T1
+T1_SHIELD  = (33.0, STAGE_Y + 11.3, 45.0, STAGE_Y + 32.6)    # TopMetal1, ring to ring
+RING_TIE_X = (38.18, 39.82)
+RING_Y     = STAGE_Y + 12.3
 
 
 def shifted(pins, origin):
@@ -83,18 +106,29 @@ def draw():
         placed[name] = shifted(pins, origin)
     st, bi, inp, ld, vc, dc = (placed[k] for k in ("stage", "bias", "input", "load", "vcas", "decap"))
 
+    bypass_cell, path = bypass.draw(layout)
+    place(core, bypass_cell, *BYPASS_AT)
+    path = {net: box.moved(pya.DVector(*BYPASS_AT)) for net, box in path.items()}
+
     # ------------------------------------------------------------------------------------------
     # Channel: bias block to stage
     # ------------------------------------------------------------------------------------------
-    # B: the DC block's east pin and Rb's north pin both reach the stage's south B pin
+    # B: the DC block's top plate up the gap beside the bias block to the stage's south B pin,
+    # Rb's north pin joining on the Metal4 track. The rise carries the input's RF current into
+    # Q1's bases over 100 um, so it runs on TopMetal2 between long via arrays: about 2 ohm in
+    # series with the base, vias included, against about 4 ohm for 2.5 um of Metal3.
     b_stage = pin(st, "B", index=1)
     b_input = pin(inp, "B", "Metal3")
-    wire(core, "Metal3", b_input.left, b_input.bottom, b_stage.right, b_input.top)
-    wire(core, "Metal3", b_stage.left, b_input.bottom, b_stage.right, b_stage.top)
     b_bias = pin(bi, "B")
+    via(core, "TopMetal1", "TopMetal2", B_TAP_X[0], b_input.bottom, b_input.right, b_input.top)
+    wire(core, "TopMetal2", B_TAP_X[0], b_input.bottom, B_RISER_X[1], b_input.top)
+    wire(core, "TopMetal2", B_RISER_X[0], b_input.bottom, B_RISER_X[1], B_TOP_Y[1])
+    wire(core, "TopMetal2", b_stage.left, B_TOP_Y[0], B_RISER_X[1], B_TOP_Y[1])
+    via(core, "Metal3", "TopMetal2", b_stage.left, b_stage.bottom, b_stage.right,
+        b_stage.bottom + B_DROP)
     wire(core, "Metal3", b_bias.left, b_bias.bottom, b_bias.right, B_TRACK[1])
-    wire(core, "Metal4", b_stage.left, B_TRACK[0], b_bias.right, B_TRACK[1])
-    via(core, "Metal3", "Metal4", b_stage.left, B_TRACK[0], b_stage.right, B_TRACK[1])
+    wire(core, "Metal4", B_RISER_X[0], B_TRACK[0], b_bias.right, B_TRACK[1])
+    via(core, "Metal4", "TopMetal2", B_RISER_X[0], B_TRACK[0], B_RISER_X[1], B_TRACK[1])
     via(core, "Metal3", "Metal4", b_bias.left, B_TRACK[0], b_bias.right, B_TRACK[1])
 
     # BQ2: the replica's base
@@ -187,6 +221,34 @@ def draw():
     via(core, "Metal2", "Metal4", VDD_RISER[0], d_east.bottom, VDD_RISER[1], d_east.top)
 
     # ------------------------------------------------------------------------------------------
+    # Bypass path
+    # ------------------------------------------------------------------------------------------
+    # T1: TopMetal2 from Co's top plate to a stack on the stage's T1 bus
+    landing = path["T1"]
+    wire(core, "TopMetal2", T1_RISE_X[0], landing.bottom, T1_RISE_X[1], T1_RUN_Y[1])
+    wire(core, "TopMetal2", T1_RISE_X[0], T1_RUN_Y[0], T1_STACK[2], T1_RUN_Y[1])
+    via(core, "Metal3", "TopMetal2", *T1_STACK)
+    wire(core, "TopMetal1", *T1_SHIELD)
+    for y in (T1_SHIELD[1] + 0.18, T1_SHIELD[3] - 1.82):
+        via(core, "Metal1", "TopMetal1", RING_TIE_X[0], y, RING_TIE_X[1], y + 1.64)
+
+    # BYPB: bias block to Rgs's far head
+    b_north, lead = pin(bi, "BYPB"), path["BYPB"]
+    wire(core, "Metal2", b_north.left, b_north.bottom, b_north.right, BYPB_RUN_Y[1])
+    wire(core, "Metal2", lead.left, BYPB_RUN_Y[0], b_north.right, BYPB_RUN_Y[1])
+    wire(core, "Metal2", lead.left, lead.bottom, lead.right, BYPB_RUN_Y[1])
+
+    # BYP: bias block to Rg1's and Rg2's far heads
+    y_north, lead = pin(bi, "BYP", "Metal2"), path["BYP"]
+    wire(core, "Metal2", y_north.left, y_north.bottom, y_north.right, BYP_RUN_Y[1])
+    wire(core, "Metal2", lead.left, BYP_RUN_Y[0], y_north.right, BYP_RUN_Y[1])
+    wire(core, "Metal2", lead.left, lead.bottom, lead.right, BYP_RUN_Y[1])
+
+    # GND: the block's ground line on into the stage's substrate ring
+    line = path["GND"]
+    wire(core, "Metal1", line.left, line.bottom, line.right, RING_Y)
+
+    # ------------------------------------------------------------------------------------------
     # Ports on the core's edge, and the inner nets that the model reads
     # ------------------------------------------------------------------------------------------
     d_port = pin(dc, "VDD", "Metal3", index=1)
@@ -203,6 +265,10 @@ def draw():
     label(core, "Metal3", "IREF", i_port.left - 3.2, 1.0)
     en = pin(bi, "EN")
     label(core, "Metal3", "EN", en.center().x, 1.0)
+    byp = pin(bi, "BYP", "Metal3")
+    label(core, "Metal3", "BYP", byp.center().x, 1.0)
+    trig = path["TRIG"]
+    label(core, "Metal3", "TRIG", trig.center().x, trig.center().y)
     g_south = pin(bi, "GND", index=1)
     label(core, "Metal4", "GND", g_south.center().x, 1.0)
     label(core, "TopMetal2", "GND", (SPINE_X[0] + SPINE_X[1]) / 2, top - 2.0)

@@ -27,8 +27,9 @@ DRAWING        = 0
 LABEL_TYPES    = (25, 2)
 
 # ---- pin kinds by port name --------------------------------------------------------------------
-DIRECTIONS = {"IN": "INPUT", "EN": "INPUT", "IREF": "INPUT", "RFOUT": "OUTPUT"}
-USES       = {"VDD": "POWER", "GND": "GROUND", "EN": "SIGNAL"}
+DIRECTIONS = {"IN": "INPUT", "EN": "INPUT", "IREF": "INPUT", "BYP": "INPUT", "TRIG": "INPUT",
+              "RFOUT": "OUTPUT"}
+USES       = {"VDD": "POWER", "GND": "GROUND", "EN": "SIGNAL", "BYP": "SIGNAL", "TRIG": "SIGNAL"}
 
 
 class LefError(Exception):

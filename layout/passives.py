@@ -12,8 +12,7 @@ from common import layer, new_layout, on_grid, pcell, place, rect, via  # noqa: 
 # ---- device sizes, um (MIM: side of the square; resistors: w, l) ------------------------------
 SIZES = {
     "Cdc":   {"kind": "cmim",  "w": 45.0,  "l": 45.0},
-    "Rd":    {"kind": "rppd",  "w": 2.0,   "l": 5.2},
-    "C1":    {"kind": "cmim",  "w": 5.5,   "l": 5.5},
+    "Rd":    {"kind": "rppd",  "w": 2.0,   "l": 6.5},
     "Cc":    {"kind": "cmim",  "w": 10.8,  "l": 10.8},
     "Ct1":   {"kind": "cmim",  "w": 21.3,  "l": 21.3},
     "Ct2":   {"kind": "cmim",  "w": 8.5,  "l": 8.5},
@@ -302,15 +301,15 @@ def draw_decap(layout):
 # ----------------------------------------------------------------------------------------------
 # load_block: the double-tuned load
 # ----------------------------------------------------------------------------------------------
-# T1 is a TopMetal1 bus across the north half, over C1 and Cc, with a via stack at each end.
+# T1 is a TopMetal1 bus across the north half, over Cc, with a via stack at each end.
 # Below Cc the chain runs Cc, Ct1 and Ct2 plate to plate: each bottom plate carries on in
 # Metal5 under a TopMetal1 tongue of the next top plate. RFOUT stays in the south, two plates
 # away from T1, and each resistor has a tie of its own on GND.
 def draw_load(layout):
     cell = layout.create_cell("load_block")
-    margin = {name: plate_margin(layout, name) for name in ("C1", "Cc", "Ct1", "Ct2")}
-    top = {name: top_margin(layout, name) for name in ("C1", "Cc", "Ct1", "Ct2")}
-    side = {name: SIZES[name]["w"] for name in ("C1", "Cc", "Ct1", "Ct2")}
+    margin = {name: plate_margin(layout, name) for name in ("Cc", "Ct1", "Ct2")}
+    top = {name: top_margin(layout, name) for name in ("Cc", "Ct1", "Ct2")}
+    side = {name: SIZES[name]["w"] for name in ("Cc", "Ct1", "Ct2")}
     rd = SIZES["Rd"]
     ro = SIZES["Ro"]
     half = SIGNAL_PIN / 2
@@ -354,7 +353,7 @@ def draw_load(layout):
 
     width = on_grid(max(ct1.plate.right, cc.plate.right) + PLATE_GAP + TAB)
 
-    # ---- west: Rd over the west T1 stack, its tie, C1 ----------------------------------------
+    # ---- west: Rd over the west T1 stack, its tie ----------------------------------------------
     rd_x = on_grid(EDGE - resistor_outline(layout, "Rd").left)
     t1_depth = max(TAB, rd_x + rd["w"])
     west = stack(cell, "Metal3", "TopMetal1", pya.DBox(0, bus.bottom, t1_depth, bus.top))
@@ -365,24 +364,17 @@ def draw_load(layout):
     rd_tie_x = on_grid(max(resistor.box.right, t1_depth) + DEVICE_GAP)
     rd_tie = tie(cell, rd_tie_x, resistor.box.bottom, rd_tie_x + TIE, resistor.box.top)
 
-    c1_x = on_grid(rd_tie_x + TIE + PLATE_GAP + margin["C1"])
-    c1 = Mim(cell, "C1", c1_x, bus_y - side["C1"] / 2)
-    if c1.plate.right + PLATE_GAP > cc.plate.left:
-        raise ValueError("C1 runs into Cc: move Cc east")
-
-    # VDD strap along the north, to C1's plate and Rd's north head
-    vdd_bottom = on_grid(max(resistor.north.top + PAD, c1.plate.top + PLATE_GAP))
+    # VDD strap along the north, from Rd's north head to the pin
+    vdd_bottom = on_grid(resistor.north.top + PAD)
     vdd_top = vdd_bottom + STRAP
     height = on_grid(vdd_top + EDGE)
     north_pad = resistor.pad(cell, resistor.north, vdd_top - resistor.north.bottom)
     stack(cell, "Metal1", "Metal4",
           pya.DBox(north_pad.left, vdd_bottom, north_pad.right, vdd_top))
-    fill(cell, "Metal5", c1.plate.left, c1.plate.top - OVERLAP, c1.plate.right, vdd_top)
-    stack(cell, "Metal3", "Metal5", pya.DBox(c1.plate.left, vdd_bottom, c1.plate.right, vdd_top))
-    fill(cell, "Metal3", EDGE, vdd_bottom, c1.plate.right, vdd_top)
-    fill(cell, "Metal4", EDGE, vdd_bottom, c1.plate.right, vdd_top)
-    vdd_x = on_grid(max(c1.plate.center().x, EDGE + POWER_PIN / 2))
+    vdd_x = on_grid(EDGE + POWER_PIN / 2)
     vdd_pin = pya.DBox(vdd_x - POWER_PIN / 2, vdd_bottom, vdd_x + POWER_PIN / 2, height)
+    fill(cell, "Metal3", EDGE, vdd_bottom, vdd_pin.right, vdd_top)
+    fill(cell, "Metal4", EDGE, vdd_bottom, vdd_pin.right, vdd_top)
     fill(cell, "Metal3", vdd_pin.left, vdd_pin.bottom, vdd_pin.right, vdd_pin.top)
     fill(cell, "Metal4", vdd_pin.left, vdd_pin.bottom, vdd_pin.right, vdd_pin.top)
     pins["VDD"] = pin(pya.DBox(vdd_pin.left, height - TAB, vdd_pin.right, height))

@@ -7,7 +7,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import on_grid, pcell, place, ptap, rect, via  # noqa: E402
+from common import pcell, place, ptap, rect, via  # noqa: E402
 
 CELL_NAME = "stage_block"
 

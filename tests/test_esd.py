@@ -169,20 +169,27 @@ def test_read_waves_refuses_a_garbled_file(tmp_path, damage, words):
 # ---- netlists --------------------------------------------------------------------------------
 PACKAGE = """.include iguma_core.spice
 .include iguma_pad.spice
-.subckt iguma RFIN RFOUT EN IREF VDD GND
-Xcore  IN EMIT T1 T2 RFOUT enc IREF vddc gndc  iguma_core
+.subckt iguma RFIN RFOUT EN IREF BYP VDD GND
+Xcore  IN EMIT T1 T2 RFOUT enc IREF bypc trig vddc gndc  iguma_core
 XPen   EN enc vddc gndc trig  iguma_pad_in
+XPby   BYP bypc vddc gndc trig  iguma_pad_in
 Xclamp vddc gndc trig  iguma_clamp
 .ends iguma
 """
 SCHEMATIC = ".subckt iguma_stage B EMIT T1 VCAS QC GND\n.ends\n" \
-            ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND\n.ends iguma_core\n"
-EXTRACTED = ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND\n" \
+            ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF BYP TRIG VDD GND\n.ends iguma_core\n"
+EXTRACTED = ".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF BYP TRIG VDD GND\n" \
             "X2 qc xst_g1 T1 GND sg13_lv_nmos w=4u l=0.25u\n" \
             "X3 xbi_enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u\n" \
             "X4 xbi_x xbi_g VDD VDD sg13_lv_pmos w=4u l=0.5u\n" \
             "X5 IREF xbi_bq2 GND GND npn13g2 nx=1\n" \
-            "X6 qc b EMIT GND npn13g2 nx=5\n.ends iguma_core\n"
+            "X6 qc b EMIT GND npn13g2 nx=5\n" \
+            "X7 bypb BYP VDD VDD sg13_lv_pmos w=1u l=0.13u\n" \
+            "X8 xbi_vc BYP VDD VDD sg13_lv_pmos w=40u l=0.13u\n" \
+            "X9 vcas BYP GND GND sg13_lv_nmos w=10u l=0.13u\n" \
+            "X10 xby_a sg1 xby_m GND sg13_lv_nmos w=80u l=0.13u\n" \
+            "X11 xby_n sg2 xby_m GND sg13_lv_nmos w=80u l=0.13u\n" \
+            "X12 xby_m xby_gs GND GND sg13_lv_nmos w=40u l=0.13u\n.ends iguma_core\n"
 
 
 def probe_targets(lines):
@@ -198,6 +205,8 @@ def test_probes_follow_the_package_and_the_core_view():
     assert schematic["p_g1"] == "xdut.xcore.xst.g1"
     extracted = probe_targets(esd.probes(PACKAGE, EXTRACTED))
     assert extracted["p_g1"] == "xdut.xcore.xst_g1" and extracted["p_bq2"] == "xdut.xcore.xbi_bq2"
+    assert schematic["p_bypc"] == "xdut.bypc" and schematic["p_a"] == "xdut.xcore.xby.a"
+    assert extracted["p_a"] == "xdut.xcore.xby_a" and extracted["p_sg1"] == "xdut.xcore.sg1"
 
 
 def test_a_package_without_the_clamp_trigger_is_refused():
@@ -219,7 +228,7 @@ def test_case_netlist_places_the_return_and_the_clamp(case, present, absent):
 
 def test_case_names_are_unique():
     names = [case.name for case in esd.cases()]
-    assert len(names) == len(set(names)) == 34
+    assert len(names) == len(set(names)) == 42
 
 
 def test_an_extracted_core_without_a_probed_label_is_refused():
@@ -275,14 +284,14 @@ def write_record(folder, drop=None, garble=None):
         writer.writerows(rows)
     (folder / esd.RUN_NOTE).write_text(
         "corner = tt\ncore = extracted\ncells = iguma_core (extracted by Magic)\ncommit = 0000000\n"
-        "changed = \ncases = 32\nfailed = 0\nseconds = 40\nparallel = 4\n")
+        "changed = \ncases = 40\nfailed = 0\nseconds = 40\nparallel = 4\n")
 
 
 def test_a_quiet_record_passes_every_case(tmp_path):
     write_record(tmp_path)
     rows = esd.read_results(tmp_path / esd.RESULTS)
     text = esd.table(rows, esd.read_note(tmp_path / esd.RUN_NOTE))
-    assert "Every case passes." in text and text.count("| pass ") == 32 and "not run" in text
+    assert "Every case passes." in text and text.count("| pass ") == 40 and "not run" in text
 
 
 @pytest.mark.parametrize("drop, garble, words", [
@@ -321,7 +330,7 @@ def test_a_miss_is_written_with_its_cause(tmp_path):
         writer.writeheader()
         writer.writerows(rows)
     text = esd.table(esd.read_results(path), esd.read_note(tmp_path / esd.RUN_NOTE))
-    assert "1 of 32 cases miss" in text and "  - Q1 reverse base-emitter 2.00 V at 11.0 ns" in text
+    assert "1 of 40 cases miss" in text and "  - Q1 reverse base-emitter 2.00 V at 11.0 ns" in text
     assert text.count("| miss ") == 1
 
 

@@ -13,7 +13,8 @@ import numpy as np
 import pytest
 
 from iguma.measure import (MeasureError, band_figures, noise_figure_db, noise_figures, read_noise,
-                           read_touchstone, sparam_figures, spot_figures, stability_figures)
+                           read_touchstone, sparam_figures, spot_figures, stability_figures,
+                           read_transient, two_tone_figures, two_tone_file_figures)
 
 ROOT          = Path(__file__).resolve().parents[1]
 CASES         = ROOT / "tests" / "cases"
@@ -390,3 +391,77 @@ def test_good_noise_lines_pass(tmp_path):
     path = tmp_path / "noise.dat"
     path.write_text("\n".join([" frequency       on              hmag", *good_noise_lines()]) + "\n")
     assert noise_figures(path)["nf_max_db"] == pytest.approx(3.0103, abs=1e-4)   # F = 2
+
+
+# ---- two-tone through the bypass -------------------------------------------------------------
+F1, F2 = 5.49e9, 5.51e9
+
+
+def bypass_two_tone(amplitude, a1=0.5, a3=-0.05, im3_low=0.0, im3_high=0.0, points=120000):
+    """EMF and output of y = a1 x + a3 x^3, x the matched input (EMF / 2) of two tones of this
+    peak amplitude, with extra IM3 lines of given amplitude added at 2 f1 - f2 and 2 f2 - f1."""
+    t = np.sort(np.r_[np.linspace(0, 151e-9, points), 100.0123e-9])   # uneven steps
+    x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    y = a1 * x + a3 * x ** 3
+    y += im3_low * np.cos(2 * np.pi * (2 * F1 - F2) * t) + im3_high * np.cos(2 * np.pi * (2 * F2 - F1) * t)
+    return t, 2 * x, y
+
+
+def test_two_tone_of_a_known_cubic():
+    # IIP3 amplitude of y = a1 x + a3 x^3: A^2 = 4/3 |a1 / a3|, as power into 50 ohm at the input
+    a = 0.05
+    figures = two_tone_figures(*bypass_two_tone(a))
+    expected = 10 * np.log10(4 / 3 * 0.5 / 0.05 / (2 * RS) / 1e-3)
+    pin = 10 * np.log10(a ** 2 / (2 * RS) / 1e-3)
+    assert figures["pin_dbm"] == pytest.approx(pin, abs=0.005)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["backoff_db"] == pytest.approx(expected - pin, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.5 - 9 / 4 * 0.05 * a ** 2), abs=1e-3)
+
+
+@pytest.mark.parametrize("low_worse", [True, False])
+def test_two_tone_takes_the_worse_side_in_both_orders(low_worse):
+    # The cubic's IM3, 0.75 |a3| A^3 = 1.9e-5 at A = 0.08, in phase with -cos; 4e-5 more on one
+    # side lowers that side's intercept by 10 log10(3.1), 4.9 dB.
+    a, extra = 0.08, 4e-5
+    low, high = (-extra, 0.0) if low_worse else (0.0, -extra)
+    worse = two_tone_figures(*bypass_two_tone(a, im3_low=low, im3_high=high))
+    plain = two_tone_figures(*bypass_two_tone(a))
+    im3 = 0.75 * 0.05 * a ** 3
+    drop = 10 * np.log10((im3 + extra) / im3)
+    assert worse["iip3_dbm"] == pytest.approx(plain["iip3_dbm"] - drop, abs=0.05)
+
+
+def test_two_tone_file(tmp_path):
+    t, emf, out = bypass_two_tone(0.05, points=60000)
+    path = tmp_path / "twotone_bypass.dat"
+    np.savetxt(path, np.c_[t, emf, out])
+    assert two_tone_file_figures(path) == pytest.approx(two_tone_figures(t, emf, out))
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    run = cli("twotone", env=env)
+    assert run.returncode == 0, run.stderr
+    assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == \
+        ["iip3_dbm", "pin_dbm", "backoff_db", "gain_db"]
+
+
+def test_two_tone_refuses_bad_input(tmp_path):
+    t, emf, out = bypass_two_tone(0.05, points=60000)
+    with pytest.raises(MeasureError, match="no such file"):
+        read_transient(tmp_path / "none.dat", 3)
+    path = tmp_path / "garbled.dat"
+    rows = [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, emf, out)]
+    path.write_text("\n".join(rows[:100] + [rows[100].replace("e", "x", 1)] + rows[101:]) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        two_tone_file_figures(path)
+    path.write_text("\n".join(rows[:100] + [rows[100] + " 1.0"] + rows[101:]) + "\n")
+    with pytest.raises(MeasureError, match="fields"):
+        two_tone_file_figures(path)
+    path.write_text("")
+    with pytest.raises(MeasureError, match="no data"):
+        two_tone_file_figures(path)
+    short = t < 120e-9
+    with pytest.raises(MeasureError, match="does not cover"):
+        two_tone_figures(t[short], emf[short], out[short])
+    with pytest.raises(MeasureError, match="not equal"):
+        two_tone_figures(t, emf + 0.05 * np.cos(2 * np.pi * F1 * t), out)
+    fails(cli("twotone", str(tmp_path / "none.dat")), "none.dat", "no such file")

@@ -204,7 +204,7 @@ def test_tone_amplitudes_refuse_a_short_or_garbled_transient():
 
 # ---- the extracted core's stage --------------------------------------------------------------
 def core_text(q1_units=11, fingers=64, gate="xst_g1", extra=""):
-    lines = [".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND"]
+    lines = [".subckt iguma_core IN EMIT T1 T2 RFOUT EN IREF BYP TRIG VDD GND"]
     lines += [f"X{k} qc b EMIT GND npn13g2 nx=5" for k in range(q1_units)]
     lines += [f"X{100 + k} qc {gate} T1 GND sg13_lv_nmos w=4u l=0.25u" for k in range(fingers)]
     lines += ["X300 vcas xst_g1 GND rppd l=0.77u w=20u b=0", "C1 b GND 1e-15", extra,

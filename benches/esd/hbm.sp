@@ -30,7 +30,7 @@ RHBM    hl     zap    1.5k
 
 * ---- device ----------------------------------------------------------------------------------
 * Pins other than the zapped one and the return, and VDD in the floating cases, are left open.
-XDUT    rfin   rfout  en  iref  vdd  gnd  iguma
+XDUT    rfin   rfout  en  iref  byp  vdd  gnd  iguma
 
 * ---- analysis --------------------------------------------------------------------------------
 * 3 us (20 decay constants) with steps of at most 0.2 ns. The pads' peaks fall in the first
@@ -40,13 +40,15 @@ XDUT    rfin   rfout  en  iref  vdd  gnd  iguma
 
 .control
 set num_threads=1
-save rfin rfout en iref vdd gnd vzap#branch p_vddc p_gndc p_emit p_t1 p_enc p_irefc
-+    p_b p_qc p_g1 p_bq2 p_g p_x p_enb p_trig
+save rfin rfout en iref byp vdd gnd vzap#branch p_vddc p_gndc p_emit p_t1 p_enc p_irefc
++    p_bypc p_b p_qc p_g1 p_vcas p_bq2 p_g p_x p_enb p_bypb p_vc p_sg1 p_sg2 p_gs p_a p_m p_n
++    p_trig
 tran 0.2n 3u 0 0.2n uic
 
 set wr_singlescale
 set wr_vecnames
-wrdata hbm.dat rfin rfout en iref vdd gnd vzap#branch p_vddc p_gndc p_emit p_t1 p_enc p_irefc
-+    p_b p_qc p_g1 p_bq2 p_g p_x p_enb p_trig
+wrdata hbm.dat rfin rfout en iref byp vdd gnd vzap#branch p_vddc p_gndc p_emit p_t1 p_enc
++    p_irefc p_bypc p_b p_qc p_g1 p_vcas p_bq2 p_g p_x p_enb p_bypb p_vc p_sg1 p_sg2 p_gs p_a
++    p_m p_n p_trig
 .endc
 .end

@@ -16,15 +16,18 @@ Iguma model check: S-parameters of the packaged LNA in the band, transistor or m
 VDD    vdd     0    {vdd}
 VEN    en_src  0    {vdd}
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- ports and device ------------------------------------------------------------------------
 VP1    rfin    0    dc 0 ac 1 portnum 1 z0 50
 VP2    rfout   0    dc 0 ac 0 portnum 2 z0 50
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
-.options method=gear reltol=1e-4
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=gear reltol=1e-4 gminfactor=3
 .control
 op
 print v(xdut.xcore.b) v(xdut.xcore.qc) v(xdut.emit)

@@ -18,6 +18,8 @@ Iguma model check: two tones 20 MHz apart at 5.5 GHz through the packaged LNA
 VDD    vdd     0    {vdd}
 VEN    en_src  0    {vdd}
 REN    en_src  en   1k
+VBY    by_src  0    0
+RBY    by_src  byp  1k
 XREF   iref    vdd  bench_iref
 
 * ---- two tones from 50 ohm into the LNA, 50 ohm load -----------------------------------------
@@ -25,13 +27,14 @@ VT1    emf     mid  sin(0 {emf} {f1})
 VT2    mid     0    sin(0 {emf} {f2})
 RS     emf     rfin 50
 RL     rfout   0    50
-XDUT   rfin    rfout  en  iref  vdd  0  iguma
+XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 
 * IM3 lies 50 to 70 dB under the tones. Trapezoidal steps of 2.5 ps at reltol 1e-5 give the
 * IIP3 of 1.25 ps or reltol 1e-6 within 0.2 dB there; gear or 4-5 ps steps move IM3 by 3 dB,
 * and 80 dB under the tones reltol 1e-5 is 1 dB off.
-.options method=trap reltol=1e-5
-
+* Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
+* (design notes 35).
+.options method=trap reltol=1e-5 gminfactor=3
 * The bias starts from its operating point, and the base's bias network settles the tones'
 * rectified part in tens of ns; the 100 ns window of whole beat periods starts at 100 ns.
 .control

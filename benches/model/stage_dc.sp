@@ -12,6 +12,8 @@ Iguma model fit: the stage's DC currents against its base voltage inside the ext
 * ---- supply, enable and reference ------------------------------------------------------------
 VDD    vdd     0     {vdd + supply_step}
 VEN    en      0     {vdd + supply_step}
+VBY    byp     0     0
+VTR    trig    0     0
 XREF   iref    vdd   bench_iref
 IXTRA  vdd     iref  {iref_step}
 
@@ -24,7 +26,7 @@ VT2    vdd     t2    0
 RIN    in      0     50
 ROUT   rfout   0     50
 VB     b       0     {vb0}
-XCORE  in emit t1 t2 rfout en iref vdd 0  b qc g1 vcas  iguma_core_probed
+XCORE  in emit t1 t2 rfout en iref byp trig vdd 0  b qc g1 vcas  iguma_core_probed
 
 .options method=gear reltol=1e-5 abstol=1e-14
 

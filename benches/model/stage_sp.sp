@@ -12,6 +12,8 @@ Iguma model fit: S-parameters of the stage at B, QC, T1 and M1's gate inside the
 * ---- supply, enable and reference ------------------------------------------------------------
 VDD    vdd     0     {vdd + supply_step}
 VEN    en      0     {vdd + supply_step}
+VBY    byp     0     0
+VTR    trig    0     0
 XREF   iref    vdd   bench_iref
 IXTRA  vdd     iref  {iref_step}
 
@@ -22,7 +24,7 @@ LT1    vdd     t1    1u
 LT2    vdd     t2    1u
 RIN    in      0     50
 ROUT   rfout   0     50
-XCORE  in emit t1 t2 rfout en iref vdd 0  b qc g1 vcas  iguma_core_probed
+XCORE  in emit t1 t2 rfout en iref byp trig vdd 0  b qc g1 vcas  iguma_core_probed
 
 * ---- ports -----------------------------------------------------------------------------------
 VP1    p1      0     dc 0 ac 1 portnum 1 z0 50

@@ -46,8 +46,8 @@ collector in the stage, is left out of the core's layout script, a slip a design
 when editing the channel. The replica's collector is then open, and lvs must fail."
 
 # ---- the emitter tied to the core's ground ------------------------------------------------------
-plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT enc irefc vddc gndc  iguma_core' \
-'Xcore  IN gndc T1 T2 RFOUT enc irefc vddc gndc  iguma_core' emitter_to_core_ground \
+plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT enc irefc bypc trig vddc gndc  iguma_core' \
+'Xcore  IN gndc T1 T2 RFOUT enc irefc bypc trig vddc gndc  iguma_core' emitter_to_core_ground \
 "The core's EMIT port is tied to the core's ground net in the package netlist, a slip a designer
 could make when wiring the core: Q1's emitter then returns through the six ground downbonds that
 it shares with everything else, and the three emitter downbonds hang from an open net. Le, the
@@ -61,3 +61,31 @@ for 44 um, a slip a designer could make when editing the detector's sizes. The d
 about a tenth of its 2.9 pF, and the detector lets TRIG fall about 0.25 us after a zap, while the
 HBM capacitor still holds hundreds of volts: its current lifts the released rail above 1.5 V, and
 row clamp_v must fail."
+
+# ---- the bypass switch's shunt gate fed from the wrong phase -------------------------------------
+plant layout/bypass.py '    rect(cell, "Metal1", BARS["Rg1"][0] + HEAD_X[0], far1[1] - 0.15,
+         BARS["Rg2"][0] + HEAD_X[1], far1[1] + 0.15)
+    via1(cell, sum(BYP_LEAD_X) / 2, far1[1])
+    lead_top = COLLECTOR_Y[1] + 1.0
+    rect(cell, "Metal2", BYP_LEAD_X[0], far1[1] - 0.15, BYP_LEAD_X[1], lead_top)
+    pins["BYP"] = box(BYP_LEAD_X[0], lead_top - 0.5, BYP_LEAD_X[1], lead_top)
+
+    _, far = heads["Rgs"]
+    via1(cell, *far)
+    rect(cell, "Metal2", BYPB_LEAD_X[0], far[1] - 0.15, BYPB_LEAD_X[1], lead_top)' \
+'    rect(cell, "Metal1", BARS["Rg1"][0] + HEAD_X[0], far1[1] - 0.15,
+         BARS["Rgs"][0] + HEAD_X[1], far1[1] + 0.15)
+    via1(cell, sum(BYP_LEAD_X) / 2, far1[1])
+    lead_top = COLLECTOR_Y[1] + 1.0
+    rect(cell, "Metal2", BYP_LEAD_X[0], far1[1] - 0.15, BYP_LEAD_X[1], lead_top)
+    pins["BYP"] = box(BYP_LEAD_X[0], lead_top - 0.5, BYP_LEAD_X[1], lead_top)
+
+    _, far = heads["Rgs"]
+    rect(cell, "Metal2", BYPB_LEAD_X[0], far[1] + 0.35, BYPB_LEAD_X[1], lead_top)' bypass_shunt_phase \
+"Rgs, the gate resistor of the bypass path's shunt device Sh, is fed from BYP instead of BYPB in
+the bypass block's layout script, a slip a designer could make when routing the bars' far heads:
+the Metal1 jumper that joins Rg1's and Rg2's far heads runs on to Rgs's, and BYPB's Metal2 lead,
+drawn without its via, stops short of that head. Sh's gate then takes the series devices' phase:
+in bypass Sh is on and holds the T switch's middle node at ground while S1 and S2 carry the
+signal, so the path's S21 on the extracted core falls far below -8 dB, and row byp_s21_min must
+fail."

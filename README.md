@@ -8,30 +8,44 @@ enable pin from a 100 uA reference. The circuits are hand-written SPICE on the k
 the package (bond wires and their mutual inductance), the RF pads and the lumped coils around the
 core. The core is drawn with the kit's PCells by a klayout.db script, and every row is judged on
 its extracted netlist; IIP3 is judged on a Verilog-A model of the stage, fitted on the extracted
-core at each corner. The datasheet is doc/datasheet.rst. Iguma has no logic: EN drives
-transistor switches, so no logic bench, Icarus reset test or OpenROAD flow applies.
+core at each corner. A BYP pin switches a bypass mode for strong signals: the amplifier is turned
+off and a T switch of sg13_lv_nmos devices between two MIMs carries the signal from IN to tank 1,
+whose tap then matches it to RFOUT. The datasheet is doc/datasheet.rst. Iguma has no logic: EN
+and BYP drive transistor switches, so no logic bench, Icarus reset test or OpenROAD flow applies.
 
 ## Block diagram
 
 ```
  VDD pin ─ Lvdd 1 nH ─ vddc ─┬──────────────┬──────────┬── 2 x 8 pF MIM ── core GND
                              L1 2.0 nH      L2 2.04 nH ├── 2 x 8 pF MIM ── Rdmp 9 ohm ── core GND
-                             │  Rd, C1      │          Rc ── VCAS ── 2.4 pF MIM ── EMIT
+                             │  Rd          │          Mpc, Rc ── VCAS ── 2.4 pF MIM ── EMIT
                              T1 ──── Cc ─── T2 ── Ct1 ──┬── RFOUT pad (50 ohm, 2 kV diodes)
                              │                          Ct2, Ro ── core GND
                  M1 sg13_lv_nmos 256/0.25 um, gate VCAS (10 ohm)
                              │ QC
  RFIN ─ Lg 2.0 nH ── IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
- pad, 2 kV diodes                    │ ├─ base clamp, npn13G2 Nx=1 diode from EMIT
-                                     │ │ EMIT
- IREF pad ─ Q2 replica + follower ── Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
- EN pad ─── inverter, IREF shunt         core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
+ pad, 2 kV diodes    │               │ ├─ base clamp, npn13G2 Nx=1 diode from EMIT
+                     │               │ │ EMIT
+                     │               Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
+                     │                   core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
+                     Cb ─ A ─ S1 ─ M ─ S2 ─ N ─ Co ─ T1     bypass path: Cb 0.87 pF, Co 1.35 pF,
+                          Ka       Sh       Kn              S1 20 um, S2 and Sh 40 um, Ka and Kn
+                                   core GND                 5 um on TRIG, gates through 25 kohm
+ IREF pad ─ Q2 replica + follower loop, drives Rb
+ EN pad ─── inverter, IREF shunt
+ BYP pad ── inverter (BYPB to Sh), IREF shunt, series gates SG1 and SG2, Mpc, Mnc on VCAS
  (control pads: 2 kV diodes, 800 ohm, gate-tied nmos and pmos clamps, pull-down gated by TRIG)
 
  vddc ─ 20 mohm ─ vddk ─┬─ iguma_clamp: C 2.9 pF from vddk, R 730 kohm to gndk, two inverters ─ TRIG
  each pad's VDD ─ 60 mohm┘  2800 um sg13_lv_nmos from vddk to gndk, gate TRIG
  gndc ─ 20 mohm ─ gndk ─┬─ (and each pad's GND through 60 mohm)
 ```
+
+| EN | BYP | mode | what is on |
+|---|---|---|---|
+| 1 | 0 | high gain | the amplifier; S1 and S2 off, Sh on |
+| x | 1 | bypass | S1 and S2 on, Sh off; IREF shunted, VCAS's feed open and M1's gate at ground |
+| 0 | 0 | off | nothing; IREF shunted |
 
 Coils are lumped models (on-chip Q 12, bond wires Q 30) outside the drawn core. The rail clamp is
 the IP's own, a cell beside the core; TRIG also gates the control pads' pull-downs. Both RF ports
@@ -44,24 +58,26 @@ The circuits, the layout and the sign-off configurations are listed below.
 
 | file | contents |
 |---|---|
-| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF VDD GND`: core, RF and control pads, rail clamp and rail runs, Lg, L1, L2, bond wires |
+| circuits/iguma.spice | `iguma RFIN RFOUT EN IREF BYP VDD GND`: core, RF and control pads, rail clamp and rail runs, Lg, L1, L2, bond wires |
 | circuits/iguma_clamp.spice | `iguma_clamp VDD GND TRIG`: the rail clamp, RC detector (MIM and rppd), two inverters, 2800 um sg13_lv_nmos with its drawn junction areas |
 | circuits/iguma_clamp_wiring.spice | the clamp's extracted metal as a wire load (three capacitances) for the LNA's benches |
 | circuits/iguma_pad.spice | `iguma_pad PAD VDD GND`: the RF pad, 80 um octagon with the kit's 2 kV diodes to both rails |
-| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN and IREF, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 150 um sg13_lv_nmos from CORE to GND whose gate is fed from the rail clamp's TRIG through rppd and lifted with VDD by a MIM |
-| circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF VDD GND`: the drawn core, decoupling |
+| circuits/iguma_pad_in.spice | `iguma_pad_in PAD CORE VDD GND TRIG`: the control pad at EN, IREF and BYP, the same with an rppd and a gate-tied sg13_lv_nmos and sg13_lv_pmos before CORE, and a 150 um sg13_lv_nmos from CORE to GND whose gate is fed from the rail clamp's TRIG through rppd and lifted with VDD by a MIM |
+| circuits/iguma_core.spice | `iguma_core IN EMIT T1 T2 RFOUT EN IREF BYP TRIG VDD GND`: the drawn core, decoupling |
 | circuits/iguma_stage.spice | Q1 (11 repeated npn13G2 units), M1 cascode, gate resistor, base clamp |
 | circuits/iguma_input.spice | Cdc, the DC block of the input match |
-| circuits/iguma_load.spice | the double-tuned load: Rd, C1, Cc, Ct1, Ct2, Ro |
-| circuits/iguma_bias.spice | replica Q2, Rb, the replica's follower loop, EN switches, VCAS feed |
+| circuits/iguma_load.spice | the double-tuned load: Rd, Cc, Ct1, Ct2, Ro |
+| circuits/iguma_bias.spice | replica Q2, Rb, the replica's follower loop, EN and BYP switches, VCAS feed |
+| circuits/iguma_bypass.spice | the bypass path: Cb, the T switch S1, Sh, S2 with gate and node resistors, clamps Ka and Kn on TRIG, Co |
+| circuits/bypass_fit.py | design aid: the off amplifier as a 5-port at each corner, and where the bypass path should end |
 | circuits/iguma_coil.spice | lumped coil: L with the series loss that gives Q at 5.5 GHz |
 | layout/iguma_core.py | the core's top cell: blocks placed, channel, buses, ports and labels |
-| layout/stage.py, bias.py, passives.py | the blocks: Q1 row with Q2, M1 and the base clamp; resistor array, loop and enable; MIMs |
+| layout/stage.py, bias.py, passives.py, bypass.py | the blocks: Q1 row with Q2, M1 and the base clamp; resistor array, loop, enable and mode devices; MIMs; the bypass path |
 | layout/rules.py | the project's own check of LU.b and the wide-metal spacing rule |
 | layout/iguma_pad.py, pad_netlist.py | the two pad cells, and their netlists with capacitance from the drawn metal (Magic cannot extract the kit's ESD diodes) |
 | layout/iguma_clamp.py | the rail clamp cell, 90 um x 111 um: big device in a guard ring, detector under its MIM, inverters, GND and VDD plates |
 | layout/lef.py | LEF abstracts of the core, the pad cells and the clamp, from their GDS, into build/lef/ |
-| benches/*.sp | sparam, noise, function, enable, powerup, kick, loop, pad_c, pad_trig, clamp_v: plain ngspice decks |
+| benches/*.sp | sparam, noise, function, enable, powerup, kick, loop, sparam_bypass, noise_bypass, twotone_bypass, step, pad_c, pad_trig, clamp_v: plain ngspice decks |
 | benches/model/*.sp | the model bench's decks: the stage's DC and S-parameter runs, the model LNA's S21, two-tone and single tone |
 | model/iguma_stage.va | the Verilog-A stage: Q1 and M1 as cubics, charges and access resistances |
 | iguma/measure.py | S-parameter, noise-figure and two-tone measurement (scikit-rf), the benches' post |
