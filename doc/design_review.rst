@@ -725,12 +725,29 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - The README, section Results.
    * - X-1: the bypass path cannot reach -7 dB of S11 with a plain series capacitor and switch
      - high
-     - Open until the bypass mode is built.
-     - None yet.
+     - Confirmed and answered by where the path ends. Simulated off-state impedances at the five
+       corners (``python3 circuits/bypass_fit.py``): IN towards the source 102-134 ohm, RFOUT
+       with its load 19-33 ohm, T1 114-169 ohm. Into RFOUT the best series capacitors leave S11
+       at -5.4 dB and S21 at -9.6 dB; into T2, S22 at -6.8 dB. The path ends at tank 1, and the
+       double-tuned load's tap is its matching element (design notes 33); Cb and Co were then
+       sized on the extracted core (note 36).
+     - Rows byp_s21_min, byp_s21_max, byp_s11, byp_s22 and byp_k on sparam_bypass, extracted core
+       and pads at the five corners (``signoff sim signoff/iguma.toml sparam_bypass`` at 79b61d8,
+       the same in the CI run): S21 -7.16 to -6.07 dB, S11 at most -9.81 dB, S22 at most
+       -11.41 dB, K at least 1.189.
    * - X-2: in bypass Q1 turns on at the signal peaks, and M1 still feeds its collector
      - high
-     - Open until the bypass mode is built.
-     - None yet.
+     - In bypass Mpc opens VCAS's feed and Mnc grounds M1's gate, as proposed. At two 0 dBm
+       tones that was not enough: Q1's Cbc pulls the floating QC 0.36 V under ground and M1
+       conducts from T1, 0.3 mA on average (schematic run, design notes 34). A tie from VCAS to QC
+       stopped it but cost the path 0.7-0.8 dB, and was taken out. The rows are judged at -5 dBm
+       a tone, 15 dB under the +10 dBm limit, where B peaks near 0.57 V and M1 stays off; the
+       current above that level is recorded, not gated.
+     - twotone_bypass at the five corners (``signoff sim signoff/iguma.toml twotone_bypass`` at
+       79b61d8): IIP3 15.40-17.91 dBm, at least 20.4 dB over the tones; B's peak 0.56-0.58 V; the
+       VDD pin at most 19.06 uA on average (ff_hot, 10.7 uA of it the rail clamp's leakage) and
+       0.23 mA at its peak. The bypass compression record of ``make sweeps`` gives the current and
+       B's peak at each level up to the 1-dB point (doc/sweeps.rst).
    * - X-3: thin-oxide gates and Q1's base-emitter junction face the pads directly
      - high
      - In part. RF pads with the kit's 2 kV diodes are in the package, and so are the control
@@ -743,12 +760,15 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        largest thin-oxide figure 1.55 V (Mp3), Q1's reverse Vbe at most 1.12 V.
    * - X-4: a switch wide enough for bypass breaks the high-gain noise budget
      - medium
-     - Open until the bypass mode is built. The pads alone already take S21 at 5.5 GHz 0.35 dB
-       down at tt (budget 0.2 dB for the pads, 0.3 dB with the bypass path), which leaves no
-       room for the off path's capacitance.
-     - ``signoff sim signoff/iguma.toml sparam --corner tt``: S21 at 5.5 GHz 14.10 dB with the RF
-       pads, 13.94 dB at 8c631a4 with the control pads, the base clamp, the shorter cascode gate
-       resistor and the rail clamp; signoff/pending row pad_s21_budget.
+     - Confirmed, and worse than estimated: on the extracted core every fF on IN costs about
+       0.011 dB of S21 at tt, so 80 fF would cost 0.9 dB. The first drawing (S1 80 um) cost
+       0.8 dB (design notes 36). S1 is now 20 um and Ka 5 um, and the whole path sits beside IN;
+       the off path costs S21 0.34 dB on its IN side, and tank 1 was retuned (C1 out, Rd
+       880 ohm). The bypass path's budget against the tt figures before it (13.94 dB, 1.33 dB) is
+       met; the pads' own budget stays missed (pending row pad_s21_budget).
+     - ``signoff sim signoff/iguma.toml sparam noise`` at 79b61d8, extracted: S21 at 5.5 GHz at tt
+       13.74 dB (-0.21 dB, budget -0.3 dB), NF at 5.5 GHz 1.34 dB (+0.01 dB, budget +0.15 dB);
+       S21 in band at least 12.25 dB (ss_hot), K at least 1.134. byp_s21_min at ss_hot -7.16 dB.
    * - X-5: the CI budget left no room for the mode's benches
      - medium
      - CI is timed in a clean clone with nothing else of the project running (B-3).
@@ -825,8 +845,15 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
        README, section Results.
    * - P-7: the bypass switch will sit behind Cb with no clamp
      - medium
-     - Open until the bypass mode is built.
-     - None yet.
+     - Confirmed, not yet fixed. The path has a TRIG-gated 5 um nmos on the switch side of each
+       capacitor, its drain junction the diode to gndc. On the RFOUT side (N) it holds every
+       zap; on the RFIN side it is too weak and too late: A follows IN to 3.8-6.2 V in the first
+       2-4 ns, while TRIG is at 0.5-0.7 V. Ka is small because A's capacitance reaches IN in high
+       gain (design notes 36). Listed in signoff/pending as bypass_input_clamp.
+     - ``make esd`` at 79b61d8 (tt, 40 cases with BYP, 3 us; table in doc/esd.rst): 4 misses, all
+       positive RFIN zaps, S1's gate-to-drain 3.73-6.20 V and Ka's 3.06-5.78 V; the other 36 cases
+       pass, the worst thin-oxide figure 1.55 V (Mp3, negative RFIN-to-RFOUT zap), the core rail at most 1.32 V, enc, irefc
+       and bypc at most 1.21 V, Q1's reverse Vbe at most 1.04 V.
    * - P-8: the HBM record ends at 400 ns, before the clamp lets go
      - medium
      - The record and clamp_v run 3 us and judge the whole window; a case set with the IP alone

@@ -81,7 +81,6 @@ GATES = {
     "Msb": ("bypc",  {"drain": "irefc", "source and bulk": "gndc"}),
     "Mpc": ("bypc",  {"drain": "vc", "source and bulk": "vddc"}),
     "Mnc": ("bypc",  {"drain": "vcas", "source and bulk": "gndc"}),
-    "Mvq": ("bypc",  {"drain": "vcas", "source": "qc", "bulk": "gndc"}),
     "S1":  ("sg1",   {"drain": "a", "source": "m", "bulk": "gndc"}),
     "S2":  ("sg2",   {"drain": "n", "source": "m", "bulk": "gndc"}),
     "Sh":  ("gs",    {"drain": "m", "source and bulk": "gndc"}),

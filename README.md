@@ -97,10 +97,14 @@ own node behind the ground downbonds, so a plain ngspice run of these netlists n
 
 ## Layout
 
-The core measures 180.0 um x 340.8 um, 0.0613 mm2 (at most 0.1 mm2 is budgeted). The supply
+The core measures 180.0 um x 380.3 um, 0.0685 mm2 (at most 0.1 mm2 is budgeted). The supply
 decoupling takes the north half; the stage sits at the west edge beside the emitter bus, the load
-east of it, and the bias block and DC block south of a routing channel. A TopMetal2 ground spine
-runs down the east edge. `make layout` writes build/gds/iguma_core.gds, and `make picture` the
+east of it, and the bias block and DC block south of a routing channel. The bypass path is one
+block on the DC block's north edge, beside IN: Cb on a tab of IN's plate, Co above it behind a
+grounded strip, the T switch and its clamps between them, and T1 carried from Co's top plate to
+the stage on a 2 um TopMetal2 run, so that only tank 1 takes the long wire. B rises on TopMetal2
+beside the bias block. A TopMetal2 ground spine runs down the east edge; TRIG enters on the west
+edge, BYP on the south edge beside EN. `make layout` writes build/gds/iguma_core.gds, and `make picture` the
 picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
