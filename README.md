@@ -89,7 +89,7 @@ The circuits, the layout and the sign-off configurations are listed below.
 | signoff/iguma_clamp.toml | the rail clamp (kind analog): DRC, LVS, extraction by Magic, LEF, clamp_v, the clamp's fault |
 | signoff/iguma.toml | the packaged LNA on the extracted core and pads (kind models): every row, mismatch, circuit fault |
 | crossings/iguma_crossings.toml | the crossing corners, outside CI (`make crossings`) |
-| sweeps/iguma_sweeps.toml | the transistor two-tone and compression records, outside CI (`make sweeps`) |
+| sweeps/iguma_sweeps.toml | the transistor two-tone and compression records of both modes, outside CI (`make sweeps`) |
 
 ngspice takes every node named GND as its reference unless `set no_auto_gnd`; the core's GND is its
 own node behind the ground downbonds, so a plain ngspice run of these netlists needs that line in its
@@ -198,12 +198,15 @@ transistors' (doc/sweeps.rst), a miss of the record's 1 dB at every corner (note
 8c631a4 is -15.76 dBm at tt and -16.46 dBm at worst (ff_cold); the ss_hot run did not finish
 within signoff's 60 minutes and stands in signoff/pending.
 
-The HBM record (`make esd` at b1bb869, doc/esd.rst and the datasheet's section 10) zaps every
-pin at +-2 kV for 3 us each, with the extracted core, pads and rail clamp: against the package
-ground with VDD open and grounded, with the IP alone, and pin against pin (EN-IREF, RFIN-RFOUT),
-32 cases in 1050 s. Every case passes: the core rail peaks at 1.32 V, enc and irefc at 1.21 V over
-gndc, Q1's reverse Vbe at 1.12 V, and the largest thin-oxide figure is 1.55 V (the bias block's
-Mp3, in the RFIN-RFOUT pair), each against the kit's 1.6 V.
+The HBM record (`make esd` at 79b61d8, doc/esd.rst and the datasheet's section 10) zaps every
+pin at +-2 kV for 3 us each, with the extracted core, pads and rail clamp and the bypass path:
+against the package ground with VDD open and grounded, with the IP alone, and pin against pin
+(EN-IREF, BYP-EN, RFIN-RFOUT), 40 cases in 829 s. 36 pass: the core rail peaks at 1.32 V, enc,
+irefc and bypc at 1.21 V over gndc, Q1's reverse Vbe at 1.04 V, and the largest thin-oxide figure
+is 1.55 V (the bias block's Mp3, in the RFIN-RFOUT pair). The four positive RFIN zaps miss: the
+bypass path's Cb carries IN's edge to the switch node A before the rail clamp's trigger is up,
+and S1's gate-to-drain reaches 3.73-6.20 V, its clamp Ka's 3.06-5.78 V, against the kit's 1.6 V.
+The clamp that would hold A is not built (signoff/pending row bypass_input_clamp).
 
 The LNA's benches simulate the rail clamp's schematic, with the big device's drawn junction areas,
 and its extracted metal as a wire load of three capacitances (circuits/iguma_clamp_wiring.spice);
@@ -256,8 +259,9 @@ LNA's on all eight cores, which slowed function at ss_hot to 1000 s).
   the sign-off).
 - `make datasheet`: the datasheet's curves in doc/ and the Touchstone files of each corner in
   build/datasheet/.
-- `make sweeps`: the transistor two-tone at the five corners beside the model's, and input
-  compression at tt, ss_hot, ff_cold and ff_hot; the table goes to doc/sweeps.rst.
+- `make sweeps`: the transistor two-tone at the five corners beside the model's, input
+  compression at tt, ss_hot, ff_cold and ff_hot, and in bypass at tt, ss_hot and ff_hot with the
+  supply current and Q1's base peak; the table goes to doc/sweeps.rst.
 - `make esd`: the HBM record (doc/esd.rst), outside CI.
 - `make layout` (core, pad cells and the pads' netlists, rail clamp), `make lef`, `make picture`,
   `make crossings`.
