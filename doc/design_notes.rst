@@ -600,7 +600,7 @@ README.md with the run that made them.
 - Fix: no tie. M1's gate is held at ground by Mnc (10 um) and its feed opened by Mpc, as planned,
   and the rows are judged at -5 dBm a tone, 15 dB under the +10 dBm that the bypass must reach,
   where Q1's base peaks near 0.57 V and M1 stays off. Above that the current grows; the bypass
-  compression record of ``make sweeps`` gives it, with Q1's base peak, up to +10 dBm.
+  compression record of ``make sweeps`` is to give it, with Q1's base peak, up to the 1-dB point.
 - Fixed in: the commit that adds the bypass mode.
 
 35. The operating point failed at ff_hot as devices were added to the core

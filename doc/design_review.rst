@@ -746,8 +746,9 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
      - twotone_bypass at the five corners (``signoff sim signoff/iguma.toml twotone_bypass`` at
        79b61d8): IIP3 15.40-17.91 dBm, at least 20.4 dB over the tones; B's peak 0.56-0.58 V; the
        VDD pin at most 19.06 uA on average (ff_hot, 10.7 uA of it the rail clamp's leakage) and
-       0.23 mA at its peak. The bypass compression record of ``make sweeps`` gives the current and
-       B's peak at each level up to the 1-dB point (doc/sweeps.rst).
+       0.23 mA at its peak. The bypass compression record of ``make sweeps``, which gives the
+       current and B's peak at each level, has not been run to its end (pending row
+       bypass_compression).
    * - X-3: thin-oxide gates and Q1's base-emitter junction face the pads directly
      - high
      - In part. RF pads with the kit's 2 kV diodes are in the package, and so are the control
@@ -771,8 +772,15 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        S21 in band at least 12.25 dB (ss_hot), K at least 1.134. byp_s21_min at ss_hot -7.16 dB.
    * - X-5: the CI budget left no room for the mode's benches
      - medium
-     - CI is timed in a clean clone with nothing else of the project running (B-3).
-     - The README, section Results.
+     - Confirmed, not met. The step bench has no tone (10-17 s a corner), the mode's fault aims at
+       sparam_bypass (2-4 s a corner) and was caught (byp_s21_min -21.1 to -19.6 dB), and noise in
+       bypass runs only outside the sign-off. But twotone_bypass takes 167-183 s a corner, the
+       model bench grew from 193-293 s to 273-367 s, and the listed-miss fault on the model bench
+       took 1232 s: CI took 38 min 3 s against 25 min. Listed in signoff/pending as ci_time.
+     - ``bash .ci/run`` in a clean clone at 74e8f07: 2283 s; the LNA's spec phase 1018 s, its
+       faults 1232 s; every row met, the cell configurations SIGNOFF PASS; the coupling
+       capacitor's fault patch did not apply (written before Rd's last change) and was written
+       again at 6d571f0. Each bench's time is in the README, section Results.
 
 7. Review of the drawn RF pads, the HBM record and the rail clamp
 =================================================================

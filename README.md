@@ -109,9 +109,9 @@ picture below.
 
 ![Layout of the drawn core](doc/iguma_core_layout.png)
 
-In the CI run at commit ee42b48, the kit's DRC deck found no violation, LVS matched 56 devices
-and 9 ports, the extraction gave 759.1 fF of wiring capacitance, and layout/rules.py counted 0
-LU.b and 0 wide-metal spacing violations.
+In the CI run at commit 74e8f07, the kit's DRC deck found no violation, LVS matched the core
+(73 devices and 11 ports), Magic extracted it, and layout/rules.py counted 0 LU.b and 0
+wide-metal spacing violations.
 
 The pad cells are drawn by layout/iguma_pad.py with the kit's PCells. The RF pad iguma_pad (100 um
 x 81 um) is the 80 um bondpad from TopMetal1 up, with diodevss_2kv and diodevdd_2kv east of it and
@@ -138,39 +138,48 @@ as a PIN on its labelled metal, the rest of the metal under OBS); signoff's lef 
 ## Results
 
 All figures come from `make test` as CI runs it (`bash .ci/run` in a clean clone at commit
-ee42b48), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
+74e8f07), on the **extracted** core, pads and rail clamp, except iip3 and model_s21, which come
 from the **model** fitted on the extracted core at each corner. The LNA's benches carry the rail
 clamp's schematic and wire load; clamp_v is judged on the extracted clamp alone. Worst is over
 the five corners: tt 1.20 V 27 C; ss_cold 1.14 V -40 C and ss_hot 1.14 V 85 C with wcs passives
 and HBT; ff_cold 1.26 V -40 C and ff_hot 1.26 V 85 C with bcs. Mismatch is 10 fixed-seed samples
 at tt. The verdicts were SIGNOFF PASS for signoff/iguma_core.toml, signoff/iguma_pad.toml and
-signoff/iguma_clamp.toml, and SIGNOFF OPEN for signoff/iguma.toml, whose one open item is a
-planted fault that its row cannot catch (signoff/pending); the other four planted faults (three
-in the LNA's and the core's configurations, one in the clamp's) were caught. The datasheet
+signoff/iguma_clamp.toml, and SIGNOFF FAIL for signoff/iguma.toml: every row was met, but the
+coupling capacitor's fault patch did not apply (it was written before Rd's last change; written
+again at 6d571f0), beside the listed fault that its row cannot catch. The bypass mode's fault
+was caught (byp_s21_min -21.1 to -19.6 dB), as were the layout and clamp faults. A second CI run
+at 6d571f0 was started; its result is not recorded here. The datasheet
 (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.82 dB | 13.82 dB (tt) | met |
-| function: the same at every corner | at least 12 dB | 13.82 dB | 12.83 dB (ss_hot) | met |
-| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.82 dB | 12.65 dB (ss_hot) | met |
-| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 14.06 dB | 12.59 dB (ss_hot) | met |
-| s21_ripple | at most 2 dB | 0.12 dB | 0.37 dB (ss_hot) | met |
-| s11_max | at most -7 dB | -9.83 dB | -8.02 dB (ff_cold) | met |
-| k_min, 0.1-20 GHz | at least 1 | 1.204 | 1.103 (ss_cold) | met |
-| mu_min, 0.1-20 GHz | at least 1 | 1.088 | 1.076 (ss_hot) | met |
-| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.80 dB | met |
-| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.40 dB | 2.00 dB (ss_hot) | met |
-| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.33 dB | (tt only) | met |
-| settle: bias settling after EN | at most 1 us | 0.184 us | 0.224 us (ss_cold) | met |
+| function_tt: tone gain 1 us after EN, transient | at least 12 dB | 13.59 dB | 13.59 dB (tt) | met |
+| function: the same at every corner | at least 12 dB | 13.59 dB | 12.52 dB (ss_hot) | met |
+| s21_min: S21, 5.15-5.85 GHz | at least 12 dB | 13.46 dB | 12.25 dB (ss_hot) | met |
+| core_s21: the same, core configuration (schematic pads) | at least 12 dB | 13.51 dB | 12.07 dB (ss_hot) | met |
+| s21_ripple | at most 2 dB | 0.33 dB | 0.61 dB (ss_hot) | met |
+| s11_max | at most -7 dB | -8.57 dB | -7.76 dB (ss_hot) | met |
+| k_min, 0.1-20 GHz | at least 1 | 1.175 | 1.134 (ss_cold) | met |
+| mu_min, 0.1-20 GHz | at least 1 | 1.089 | 1.077 (ss_hot) | met |
+| s21_mismatch: S21 over mismatch | at least 12 dB | 10 samples at tt | 13.21 dB | met |
+| nf_max: NF, 5.15-5.85 GHz | at most 4 dB | 1.41 dB | 2.02 dB (ss_hot) | met |
+| nf_5p5 (stretch): NF at 5.5 GHz | at most 2.5 dB at tt | 1.34 dB | (tt only) | met |
+| settle: bias settling after EN | at most 1 us | 0.189 us | 0.231 us (ss_cold) | met |
 | power, EN high, with the 100 uA reference | at most 14 mW at tt | 6.69 mW | (tt only) | met |
-| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -3.44 dBm | -5.37 dBm (ff_hot) | met |
-| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.019 dB | 0.029 dB (ss_hot) | met |
-| s22_max (project row) | at most -10 dB | -12.58 dB | -11.92 dB (ss_cold) | met |
-| ring (project row): kicks into T1 and VCAS | at most -40 dB | -82.9 dB | -77.6 dB (ss_hot) | met |
-| core_ground (project row) | at least 1 mV | 19.0 mV | 19.0 mV (ss_hot) | met |
-| bias_loop (project row): kick into IREF | at most -40 dB | -125.1 dB | -85.9 dB (ss_hot) | met |
+| iip3: IIP3 at 5.5 GHz, 20 MHz spacing, model | at least -12 dBm | -2.95 dBm | -5.12 dBm (ff_hot) | met |
+| model_s21: model against transistors, S21 at 5.5 GHz | at most 0.5 dB | 0.016 dB | 0.023 dB (ss_hot) | met |
+| s22_max (project row) | at most -10 dB | -13.35 dB | -12.62 dB (ss_cold) | met |
+| ring (project row): kicks into T1 and VCAS | at most -40 dB | -72.8 dB | -63.9 dB (ss_hot) | met |
+| core_ground (project row) | at least 1 mV | 18.8 mV | 18.7 mV (ss_hot) | met |
+| bias_loop (project row): kick into IREF | at most -40 dB | -133.4 dB | -85.5 dB (ss_hot) | met |
 | powerup (project row): VDD at 99 % until the supply current stays within 1 % | at most 2 us | 0 us | 0 us | met |
+| byp_s21_min, byp_s21_max (project rows): bypass S21 in band | -8 to -3 dB | -6.64 / -6.13 dB | -7.16 dB (ss_hot) / -6.07 dB (ss_cold) | met |
+| byp_s11, byp_s22 (project rows) | at most -7 dB | -11.3 / -12.2 dB | -9.81 dB (ss_hot) / -11.41 dB (ss_cold) | met |
+| byp_k (project row): bypass K, 0.1-20 GHz | at least 1 | 1.203 | 1.189 (ss_cold) | met |
+| byp_iip3 (project row): two tones at -5 dBm each, transistors | at least +10 dBm | 16.88 dBm | 15.40 dBm (ss_hot) | met |
+| byp_backoff (project row): tones under their intercept | at least 10 dB | 21.9 dB | 20.4 dB (ss_hot) | met |
+| byp_supply (project row): VDD pin in bypass with the tones | at most 20 uA | 0.20 uA | 19.06 uA (ff_hot) | met |
+| byp_step (project row): BYP falls and rises, the slower | at most 1 us | 0.187 us | 0.229 us (ss_cold) | met |
 | lu_b (project row, own script) | 0 violations | 0 | 0 | met |
 | wide_space (project row, own script) | 0 violations | 0 | 0 | met |
 | pad_c (project row): RF pad at 5.5 GHz, extracted | at most 150 fF | 140.7 fF | 143.4 fF (ss_hot) | met |
@@ -182,20 +191,24 @@ after Ct2 and Lg were retuned, over the 0.2 dB budgeted, and NF at 5.5 GHz 0.09 
 pads and the base clamp cost about 0.04 dB more (14.06 dB at tt against 14.45 dB before any pad).
 The budget stands in signoff/pending and in doc/design_notes.rst (note 21). With the control
 pads the IREF pin sits at 0.56-0.80 V when enabled (enable bench at 335470c), 80 mV of it across
-the pad's 800 ohm. The supply current with EN low is 0.18 uA at tt and at most 10.5 uA (ff_hot),
+the pad's 800 ohm. The supply current with EN low is 0.19 uA at tt and at most 10.7 uA (ff_hot),
 nearly all of it the rail clamp's 2800 um device below threshold (enable bench, extracted core and
-pads, and clamp_v's deck, extracted clamp: 10.05 uA at ff_hot, at most 0.24 uA elsewhere; both in
-the CI run at ee42b48).
+pads, ``signoff sim signoff/iguma.toml enable`` at 79b61d8). In bypass with two -5 dBm tones the
+VDD pin draws at most 19.06 uA (ff_hot, row byp_supply), 10.7 uA of it the same leakage. The
+bypass path costs high gain 0.21 dB of S21 at 5.5 GHz at tt (13.74 dB against 13.94 dB before it,
+budget 0.3 dB) and 0.01 dB of NF (budget 0.15 dB).
 
 The planted faults: the coupling capacitor mistyped in the load's size table fails s21_min, a
-cut IREF strap in the core's layout fails LVS, and the emitter tied to the core's ground fails
+cut IREF strap in the core's layout fails LVS, the bypass switch's shunt gate fed from BYP
+instead of BYPB in the layout fails byp_s21_min, and the emitter tied to the core's ground fails
 s11_max but not iip3 (a listed miss, doc/design_notes.rst, note 19). No second slip that the
 model bench can judge moves its IIP3 under -12 dBm: nine were tried, the lowest at -7.42 dBm
 (note 23), and the part stays in signoff/pending. The transistor two-tone of `make sweeps` at
 8c631a4, with the drawn pads and the rail clamp, puts the model's IIP3 1.26 to 2.16 dB above the
 transistors' (doc/sweeps.rst), a miss of the record's 1 dB at every corner (note 20; 0.98 to
 1.97 dB at 1b8a8a9, before the pads). Input 1-dB compression at 5.5 GHz on the transistors at
-8c631a4 is -15.76 dBm at tt and -16.46 dBm at worst (ff_cold); the ss_hot run did not finish
+8c631a4, before the bypass mode, is -15.76 dBm at tt and -16.46 dBm at worst (ff_cold); the
+bypass compression record has not been run to its end (signoff/pending); the ss_hot run did not finish
 within signoff's 60 minutes and stands in signoff/pending.
 
 The HBM record (`make esd` at 79b61d8, doc/esd.rst and the datasheet's section 10) zaps every
@@ -213,29 +226,32 @@ and its extracted metal as a wire load of three capacitances (circuits/iguma_cla
 the extracted clamp is judged in its own configuration (signoff/iguma_clamp.toml, row clamp_v)
 and in the HBM record.
 
-The CI run at ee42b48 took 22 min 39 s on this machine's 8 cores, in a clean clone with an empty
-HOME and nothing else of the project running: pytest and the drawing about 1 min, then the LNA's
-sign-off on 7 cores, spec 858 s and faults 472 s (the planted fault aimed at iip3 runs the model
-bench at the five corners, two at a time), while the core, pad and clamp sign-offs ran on the
-eighth core and were done within it. Each bench's time at each corner, wall clock in that run
-(from its run folder's first and last files, with the other runs of its configuration beside it):
+The CI run at 74e8f07 took 38 min 3 s on this machine's 8 cores, in a clean clone with an empty
+HOME and nothing else of the project running, over the 25-minute budget (signoff/pending row
+ci_time): pytest and the drawing about 1 min, then the LNA's sign-off on 7 cores, spec 1018 s
+and faults 1232 s (the listed fault aimed at iip3 runs the model bench at the five corners, two
+at a time, 240-499 s each), while the core, pad and clamp sign-offs ran on the eighth core and
+were done within it. Each bench's time at each corner, wall clock in that run (from its run
+folder's first and last files, with the other runs of its configuration beside it):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| function | 587 s | 601 s | 855 s | 583 s | 632 s |
-| model | 193 s | 212 s | 293 s | 218 s | 209 s |
-| kick | 55 s | 81 s | 75 s | 69 s | 72 s |
-| loop | 40 s | 39 s | 34 s | 29 s | 28 s |
-| powerup | 26 s | 35 s | 27 s | 24 s | 28 s |
-| enable | 5 s | 6 s | 8 s | 5 s | 5 s |
-| sparam (and each of 10 mismatch samples at tt) | at most 4 s | | | | |
+| function | 691 s | 692 s | 862 s | 685 s | 667 s |
+| model | 308 s | 330 s | 367 s | 324 s | 273 s |
+| twotone_bypass | 167 s | 182 s | 183 s | 178 s | 180 s |
+| kick | 56 s | 67 s | 66 s | 56 s | 55 s |
+| loop | 33 s | 39 s | 41 s | 34 s | 33 s |
+| powerup | 26 s | 28 s | 28 s | 30 s | 36 s |
+| step | 10 s | 11 s | 17 s | 10 s | 10 s |
+| enable | 9 s | 10 s | 9 s | 7 s | 7 s |
+| sparam (and each of 10 mismatch samples at tt), sparam_bypass | at most 4 s | | | | |
 | noise | 1 s | 1 s | 2 s | 1 s | 1 s |
-| clamp_v (signoff/iguma_clamp.toml, one core) | 80 s | 233 s | 95 s | 137 s | 175 s |
-| pad_c, pad_trig (signoff/iguma_pad.toml, one core) | 4 s, 1 s | 16 s, 0 s | 13 s, 0 s | 1 s, 0 s | 1 s, 0 s |
-| sparam, rules (signoff/iguma_core.toml, one core) | 9 s, 0 s | 10 s, 2 s | 4 s, 1 s | 3 s, 0 s | 3 s, 1 s |
+| clamp_v (signoff/iguma_clamp.toml, one core) | 48 s | 92 s | 104 s | 176 s | 60 s |
+| pad_c, pad_trig (signoff/iguma_pad.toml, one core) | 10 s, 1 s | 11 s, 0 s | 0 s, 1 s | 0 s, 0 s | 0 s, 0 s |
+| sparam, rules (signoff/iguma_core.toml, one core) | 14 s, 1 s | 12 s, 1 s | 2 s, 1 s | 4 s, 1 s | 4 s, 1 s |
 
-The budget is 25 minutes. The run before it, at a29333c with the same circuits and figures, took
-24 min 45 s, so the margin is a couple of minutes at most. With the rail clamp in the package the
+Before the bypass mode the CI run at ee42b48 took 22 min 39 s (spec 858 s, faults 472 s, the
+model bench 193-293 s a corner). With the rail clamp in the package the
 CI run at aeacf2f took 31 min 41 s (the model bench's tones one after another, the four sign-offs
 in a row), and the one at 5df52a6 25 min 59 s (the tones at once, the cells' sign-offs beside the
 LNA's on all eight cores, which slowed function at ss_hot to 1000 s).
