@@ -148,7 +148,9 @@ signoff/iguma_clamp.toml, and SIGNOFF FAIL for signoff/iguma.toml: every row was
 coupling capacitor's fault patch did not apply (it was written before Rd's last change; written
 again at 6d571f0), beside the listed fault that its row cannot catch. The bypass mode's fault
 was caught (byp_s21_min -21.1 to -19.6 dB), as were the layout and clamp faults. A second CI run
-at 6d571f0 was started; its result is not recorded here. The datasheet
+at 6d571f0, with the patch written again, gave every row met and SIGNOFF OPEN for
+signoff/iguma.toml (its only open item the listed fault; 3 of 4 faults caught, spec 996 s,
+faults 1303 s). Its full time and the cells' verdicts were not recorded before this commit. The datasheet
 (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | tt | worst (corner) | status |
