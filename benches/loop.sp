@@ -29,8 +29,11 @@ IK     iref    0    pulse(0 100u 400n 0.1n 0.1n 1n 1)
 * Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
 * (design notes 35).
 .options method=gear reltol=1e-4 gminfactor=3
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 save iref
 tran 50p 1u 0 50p
 

@@ -27,14 +27,18 @@ XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 * Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
 * (design notes 35).
 .options method=gear reltol=1e-4 gminfactor=3
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 noise v(rfout) VEMF lin 71 5.15e9 5.85e9
-ac lin 71 5.15e9 5.85e9
 
-* output noise, and |H| from EMF to RFOUT
-let hmag = mag(v(rfout))
-let on = noise1.onoise_spectrum
+* output noise, and |H| from EMF to RFOUT as the ratio of output to input-referred noise: one
+* analysis, so that the gain is taken at the noise run's own operating point
+setplot noise1
+let on = onoise_spectrum
+let hmag = onoise_spectrum / inoise_spectrum
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat on hmag

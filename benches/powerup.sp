@@ -28,8 +28,11 @@ XDUT   rfin     rfout    en  iref  byp  vdd_pin  0  iguma
 * Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
 * (design notes 35).
 .options method=gear reltol=1e-4 gminfactor=3
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 save v(vsup) v(vdd) v(vdd_pin) i(vidd) v(xdut.trig) v(xdut.vddc) v(xdut.vddk)
 * ngspice keeps one step limit for the whole run: 1 ns holds both the ramp's 20 ns and the
 * settling's 1 ns.

@@ -26,8 +26,11 @@ XDUT   rfin    rfout  en  iref  byp  vdd  0  iguma
 * Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
 * (design notes 35).
 .options method=gear reltol=1e-4 gminfactor=3
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 sp lin 1991 0.1e9 20e9 0
 wrs2p sparam.s2p
 .endc

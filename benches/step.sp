@@ -26,8 +26,11 @@ XDUT   rfin     rfout    en  iref  byp  vdd  0  iguma
 * Gmin steps of a third, not a tenth, carry the operating point past the rail clamp's fold
 * (design notes 35).
 .options method=gear reltol=1e-4 gminfactor=3
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 save v(vdd) v(byp) v(xdut.xcore.sg1) v(xdut.xcore.sg2) i(l.xdut.le1) i(l.xdut.le2) i(l.xdut.le3)
 * Limit the step to 1 ns: it follows the base-path poles and times the figures to about 1 ns.
 tran 0.2n 3.1u 0 1n

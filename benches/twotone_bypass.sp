@@ -37,8 +37,11 @@ XDUT   rfin    rfout    en  iref  byp  vdd_pin  0  iguma
 .options method=trap reltol=1e-5 gminfactor=3 noopiter
 * The switch nodes' 25 kohm and the base's bias network settle the tones' rectified part within
 * 40 ns; the window of whole beat periods is 50-150 ns.
+* Where gmin and source stepping both fail, the operating point comes from a 10 us supply ramp
+* rather than ngspice's default start from zero at full supply (design notes 38).
 .control
 set num_threads=1
+optran 1 1 1 10n 20u 10u
 save v(emf) v(rfout) i(vidd) v(xdut.xcore.b)
 tran 2.5p 150n 0 2.5p
 

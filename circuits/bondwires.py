@@ -6,7 +6,7 @@ import math
 # ---- wires, m --------------------------------------------------------------------------------
 MU0_2PI  = 2e-7        # H/m
 R_WIRE   = 12.5e-6     # 25 um gold wire
-L_EMIT   = 0.72e-3     # emitter downbonds, pad to paddle, arc included
+L_EMIT   = 0.63e-3     # emitter downbonds, pad to paddle, arc included
 L_GND    = 0.5e-3      # ground downbonds
 PITCH    = 150e-6      # pad pitch along the die edge
 

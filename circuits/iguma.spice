@@ -53,27 +53,28 @@ Rvc    vddc  vddk  20m
 Rgc    gndc  gndk  20m
 
 * ---- coils -----------------------------------------------------------------------------------
-XLg    RFIN IN     iguma_coil l=2.0n  q=12
-XL1    vddc T1     iguma_coil l=2.0n  q=12
-XL2    vddc T2     iguma_coil l=2.04n q=12
+XLg    RFIN IN     iguma_coil l=1.72n q=12
+XL1    vddc T1     iguma_coil l=2.06n q=12
+XL2    vddc T2     iguma_coil l=1.9n  q=12
 XLvdd  VDD  vddc   iguma_coil l=1n    q=30
 
 * ---- downbonds -------------------------------------------------------------------------------
 * Three emitter wires leave the die's west edge at 150 um pitch; six ground wires leave the north
 * and south edges in rows of three near the east corners, perpendicular to the emitter wires and
 * at least 0.5 mm from them. 25 um gold; circuits/bondwires.py prints the values below. Emitter
-* wires 0.72 mm give Le 0.315 nH, above the first 0.15-0.22 nH budget: the longer wires hold the
-* input's real part at ss_hot with the wires 20 % short (design notes 10). Perpendicular
-* filaments have no partial mutual inductance; k 0.02 a pair stands for the arcs and the paddle.
-Le1 EMIT e1 {0.576n*le_scale}
-Le2 EMIT e2 {0.576n*le_scale}
-Le3 EMIT e3 {0.576n*le_scale}
-Re1 e1 GND {0.663*le_scale}
-Re2 e2 GND {0.663*le_scale}
-Re3 e3 GND {0.663*le_scale}
-Ke12 Le1 Le2 0.365
-Ke23 Le2 Le3 0.365
-Ke13 Le1 Le3 0.236
+* wires 0.63 mm give Le 0.262 nH, above the first 0.15-0.22 nH budget. Le, Lg and the load were
+* retuned together (design notes 37): S11 holds -7 dB at ss_hot with the wires 20 % short, with
+* little margin, and shorter wires would lose it. Perpendicular filaments have no partial mutual
+* inductance; k 0.02 a pair stands for the arcs and the paddle.
+Le1 EMIT e1 {0.487n*le_scale}
+Le2 EMIT e2 {0.487n*le_scale}
+Le3 EMIT e3 {0.487n*le_scale}
+Re1 e1 GND {0.561*le_scale}
+Re2 e2 GND {0.561*le_scale}
+Re3 e3 GND {0.561*le_scale}
+Ke12 Le1 Le2 0.350
+Ke23 Le2 Le3 0.350
+Ke13 Le1 Le3 0.222
 Lg1 gndc g1 0.363n
 Lg2 gndc g2 0.363n
 Lg3 gndc g3 0.363n

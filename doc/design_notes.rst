@@ -655,6 +655,54 @@ README.md with the run that made them.
   tree before the bypass mode's commit); the figures after the fix are in the CI run of that commit.
 - Fixed in: the commit that adds the bypass mode.
 
+37. S21 fell to 11.5 dB with slow transistors against bcs resistors and capacitors
+-------------------------------------------------------------------------------------
+- Seen: the crossing ss_bcs_hot (ss MOS, wcs HBT, bcs resistors and capacitors, 1.14 V, 85 C)
+  gave S21 of 11.52 dB at 5.85 GHz (limit 12 dB); ss_hot gave 12.25 dB. The crossing file had
+  set the HBT to bcs for this case, which gives 12.75 dB, so slow transistors against fast
+  passives had not been simulated; it now carries the wcs HBT of the slow corners. The same run
+  of the nine sparam crossings also gave S21 11.98 dB at ss_hot with the emitter wires 20 % long,
+  and S11 -6.76 dB with them 20 % short.
+- Cause: S21 at ss_hot had 0.25 dB of margin, less than the passives' spread. The rppd sheet
+  falls 18 % from wcs to bcs, which lowers tank 1's level through Rd and adds loss at the tap
+  through Ro (0.35 dB at ss_hot with only the resistors at bcs); the MIMs at 0.9x take another
+  0.35 dB, most at the band's upper edge, where the slow stage's gain already falls with
+  frequency.
+- Attempts, on the extracted netlist with values edited in place, at the five corners, the nine
+  crossings and in bypass: (1) one element at a time: Rd 8 um alone gave 11.78 dB at
+  ss_bcs_hot and took K at ff_wcs_cold to 1.054; Lg 1.9 nH, Ro 5 um or Cc 11.5 um gave 0.03 to
+  0.11 dB each. (2) A coordinate search of Lg, L1, L2, Le, Rd, Ro, Cc, Ct1 and Ct2 for the
+  greatest least S21 under margins on S11, S22, K, mu and the bypass rows reached 12.59 dB,
+  but widened the passband's low side: S21 at 2.44 GHz rose from -4.91 to -1.55 dB at
+  ff_wcs_cold. Not kept. (3) The same search with S21 at 0.9 and 2.44 GHz held within 0.5 dB of
+  their former values at each corner and crossing.
+- Fix: attempt 3. Rd 9 um (about 1.2 kohm), Ro 4.3 um (about 590 ohm), Cc 11.2 um, Ct1 20.7 um,
+  Ct2 9.3 um, L1 2.06 nH, L2 1.9 nH, Lg 1.72 nH and emitter wires 0.63 mm (Le 0.262 nH). On the
+  drawn and extracted core: S21 at least 12.38 dB at ss_bcs_hot, 12.95 dB at ss_hot and 14.25
+  dB at tt; every row holds at the five corners and the nine crossings, S11 at most -7.16 dB
+  (ff_cold with the wires 20 % short), K at least 1.091 and mu at least 1.067. S21 at 5.5 GHz
+  at tt rose from 13.74 to 14.59 dB and NF at 5.5 GHz fell from 1.32 to 1.22 dB. S21 at
+  2.44 GHz is at most -4.88 dB over the corners (-5.19 dB before).
+- Fixed in: the commit that adds this note.
+
+38. The bypass benches' operating point failed at ff_hot after the load was retuned
+------------------------------------------------------------------------------------
+- Seen: with note 37's sizes, noise_bypass and twotone_bypass stopped at ff_hot with "Transient
+  op failed, timestep too small"; every other bench and corner held.
+- Cause: as in note 35, gmin and source stepping land or fail by the whole matrix, and ngspice's
+  last resort, a transient from zero at full supply, failed too. The operating point alone
+  (``op`` in place of each deck's analysis) of eleven benches at the five corners, on the
+  extracted core as drawn and with four single-element variants (Rd 8.5 and 9.5 um, Ct2 9 um,
+  Ro 4 um), failed 3 of 250 times with the decks' options, 8 with ``noopiter`` everywhere, 3 to
+  18 with a nodeset that starts the rail clamp off (gmin steps of a tenth, a third or a half), and
+  2 to 17 with ``rshunt`` of 1e10 or 1e12 ohm. Every failure was at ff_hot.
+- Fix: ``optran 1 1 1 10n 20u 10u`` in every deck of the packaged LNA, so that ngspice's last
+  resort ramps the supplies over 10 us, as at power-up: 0 of 500 failed, with and without
+  ``noopiter``. A supply-ramped start leaves a second analysis in the same run at zero supply, so
+  the noise benches no longer run ``ac`` after ``noise``: |H| is the noise run's own ratio of
+  output to input-referred noise, which gave the same NF to the printed digits at tt.
+- Fixed in: the commit that adds note 37.
+
 Tool traps met (not design failures)
 ------------------------------------
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with

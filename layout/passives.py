@@ -12,11 +12,11 @@ from common import layer, new_layout, on_grid, pcell, place, rect, via  # noqa: 
 # ---- device sizes, um (MIM: side of the square; resistors: w, l) ------------------------------
 SIZES = {
     "Cdc":   {"kind": "cmim",  "w": 45.0,  "l": 45.0},
-    "Rd":    {"kind": "rppd",  "w": 2.0,   "l": 6.5},
-    "Cc":    {"kind": "cmim",  "w": 10.8,  "l": 10.8},
-    "Ct1":   {"kind": "cmim",  "w": 21.3,  "l": 21.3},
-    "Ct2":   {"kind": "cmim",  "w": 8.5,  "l": 8.5},
-    "Ro":    {"kind": "rppd",  "w": 2.0,   "l": 3.5},
+    "Rd":    {"kind": "rppd",  "w": 2.0,   "l": 9.0},
+    "Cc":    {"kind": "cmim",  "w": 11.2,  "l": 11.2},
+    "Ct1":   {"kind": "cmim",  "w": 20.7,  "l": 20.7},
+    "Ct2":   {"kind": "cmim",  "w": 9.3,   "l": 9.3},
+    "Ro":    {"kind": "rppd",  "w": 2.0,   "l": 4.3},
     "Cd1":   {"kind": "cmim",  "w": 73.0,  "l": 73.0},
     "Cd2":   {"kind": "cmim",  "w": 73.0,  "l": 73.0},
     "Cd3":   {"kind": "cmim",  "w": 73.0,  "l": 73.0},

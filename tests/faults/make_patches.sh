@@ -31,11 +31,11 @@ PY
 }
 
 # ---- the coupling capacitor mistyped in the load's size table -----------------------------------
-plant layout/passives.py '    "Cc":    {"kind": "cmim",  "w": 10.8,  "l": 10.8},' \
-'    "Cc":    {"kind": "cmim",  "w": 1.8,   "l": 1.8},' coupling_cap_mistyped \
-"The coupling capacitor Cc is typed into the load's size table as 1.8 um square for 10.8 um, a
-slip a designer could make when editing the table. The drawn Cc is then about 5 fF against
-175 fF, so the two tanks are barely coupled: S21 in band falls far below 12 dB on the extracted
+plant layout/passives.py '    "Cc":    {"kind": "cmim",  "w": 11.2,  "l": 11.2},' \
+'    "Cc":    {"kind": "cmim",  "w": 1.2,   "l": 1.2},' coupling_cap_mistyped \
+"The coupling capacitor Cc is typed into the load's size table as 1.2 um square for 11.2 um, a
+slip a designer could make when editing the table. The drawn Cc is then about 2 fF against
+190 fF, so the two tanks are barely coupled: S21 in band falls far below 12 dB on the extracted
 core, and row s21_min must fail."
 
 # ---- a cut strap in the core's channel -----------------------------------------------------------
@@ -51,7 +51,7 @@ plant circuits/iguma.spice 'Xcore  IN EMIT T1 T2 RFOUT enc irefc bypc trig vddc 
 "The core's EMIT port is tied to the core's ground net in the package netlist, a slip a designer
 could make when wiring the core: Q1's emitter then returns through the six ground downbonds that
 it shares with everything else, and the three emitter downbonds hang from an open net. Le, the
-degeneration that sets the input's real part and the stage's linearity, falls from 0.315 nH to
+degeneration that sets the input's real part and the stage's linearity, falls from 0.262 nH to
 the ground wires' share, so the model's IIP3 must fall below -12 dBm and row iip3 must fail."
 
 # ---- the clamp's detector capacitor mistyped -------------------------------------------------------
