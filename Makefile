@@ -11,7 +11,9 @@ SWEEPS     := sweeps/iguma_sweeps.toml
 BENCHES    := sparam noise function enable powerup kick loop model \
               sparam_bypass noise_bypass twotone_bypass step
 JOBS       ?= $(shell nproc)
-KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so two
+# checkouts drawing at once (signoff's fault copies) would remove each other's files.
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp klayout -zz -r
 
 # ---- crossings: each block's shortest bench beyond the five corners ------------------------------
 CROSS_SPARAM := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_hot_low \
@@ -27,7 +29,7 @@ install:
 
 # ---- the drawn core, pads and rail clamp, the pads' own netlists ---------------------------------
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
 	$(KLAYOUT) layout/iguma_core.py
 	$(KLAYOUT) layout/iguma_pad.py
 	$(PYTHON) layout/pad_netlist.py iguma_pad iguma_pad_in

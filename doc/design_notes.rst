@@ -286,8 +286,8 @@ README.md with the run that made them.
   -6.97 dB. S21 at 5.5 GHz is 14.10 dB at tt, 0.35 dB under the figure without pads against a
   budget of 0.2 dB; NF at 5.5 GHz rose 0.09 dB. Ct2 at 8 um left a Metal3 notch of its link under
   0.21 um (M3.b) and failed the wide-metal spacing rule; 8.5 um is clean. Emitter wires 10 % longer raised the input's real
-  part by only 0.5 ohm and cost 0.28 dB of S21, and were not kept. The budget stays a listed miss
-  (signoff/pending, pad_s21_budget).
+  part by only 0.5 ohm and cost 0.28 dB of S21, and were not kept. The budget was a listed miss
+  (signoff/pending, pad_s21_budget) until the retune of note 37.
 - Fixed in: the commit that adds the pad cells, in part.
 
 22. The kit's antenna diodes are no clamps and stalled the enable transient at 85 C
@@ -682,7 +682,10 @@ README.md with the run that made them.
   dB at tt; every row holds at the five corners and the nine crossings, S11 at most -7.16 dB
   (ff_cold with the wires 20 % short), K at least 1.091 and mu at least 1.067. S21 at 5.5 GHz
   at tt rose from 13.74 to 14.59 dB and NF at 5.5 GHz fell from 1.32 to 1.22 dB. S21 at
-  2.44 GHz is at most -4.88 dB over the corners (-5.19 dB before).
+  2.44 GHz is at most -4.88 dB over the corners (-5.19 dB before). With S21 at 5.5 GHz at tt
+  above the 14.45 dB of the design before the pads, the pads' budget (at most 0.2 dB under
+  that figure, note 21) is met, and its row left signoff/pending; at a fixed tune the pads still
+  cost about 0.35 dB.
 - Fixed in: the commit that adds this note.
 
 38. The bypass benches' operating point failed at ff_hot after the load was retuned
@@ -703,8 +706,31 @@ README.md with the run that made them.
   output to input-referred noise, which gave the same NF to the printed digits at tt.
 - Fixed in: the commit that adds note 37.
 
+39. The model bench gave no IIP3 at ff_cold and ff_hot after the load was retuned
+----------------------------------------------------------------------------------
+- Seen: the CI run at 89b746b (clean clone): at ff_cold the model's IM3 rose 3.322 dB per dB over
+  its three tones (-37.1 to -27.1 dBm), outside the bench's 3 within 0.3; at ff_hot the stage's
+  DC deck stopped with "Transient op failed" where its second sweep returns the base to its first
+  voltage with T1 0.225 V under the supply. The other three corners gave slopes 3.07-3.27.
+- Cause: the retune of note 37 raised S21 about 1 dB and tank 1's level, so T1, and M1's drain
+  with it, swings more for the same input; at ff_cold, the highest gain, the fifth-order terms of
+  note 20 reached the top tone (IM3 17.4 dB per 5 dB there, 15.9 dB between the lower two). The
+  DC deck kept ngspice's gmin steps of a tenth, which the packaged benches left in note 35.
+- Fix: the tones at 40, 35 and 30 dB under the probe's intercept, where IM3 lies 60 to 80 dB
+  under them: slopes 3.18 at ff_cold, 3.14 at ff_hot and 3.15 at tt (``signoff sim
+  signoff/iguma.toml model`` on the working tree of this fix). At 80 dB under the tones, reltol
+  1e-5 reads IM3 within 1.1 dB (lower side) and 0.3 dB (upper side) of reltol 1e-6 (tt, -42.07
+  dBm a tone), high and so on the safe side for the row. IIP3 at tt reads -2.30 dBm against -2.84
+  dBm at the former powers. The DC deck steps gmin by a third, which held at ff_hot and at the
+  four other corners.
+- Fixed in: the commit that adds this note.
+
 Tool traps met (not design failures)
 ------------------------------------
+- The kit's PCell library writes its preprocessed modules to fixed names in the temporary
+  folder and removes them after loading: in the CI run at 89b746b the coupling capacitor's fault
+  copy failed to draw (``/tmp/ptap1_code_pre.py`` missing) while another copy drew at the same
+  time. The Makefile's KLayout runs set TMPDIR to the checkout's build/tmp.
 - The kit's bondpad has no device in the kit's KLayout LVS deck, which signoff uses for cells with
   ESD diodes: a schematic line ``XP PAD bondpad`` made LVS stop on an unknown subcircuit. The pad
   cells' schematics leave it out; the kit's bondpad model has no elements, so nothing changes

@@ -549,20 +549,28 @@ table gives the figures without the 3 pF, and K and mu with it.
      - 1.261
      - 1.112
 
-4.4 Crossings with the rail clamp
---------------------------------
+4.4 Crossings of the present design
+-----------------------------------
 
-Both crossing sets were run again with the rail clamp in the package (its schematic with the drawn
-junction areas and its extracted metal as a wire load), by ``make crossings`` at commit e37073d.
-Every row holds at every crossing. K is at least 1.070 and mu at least 1.073, above the 1.03 that
-P-2 asks (section 7); the thinnest are K at ff_wcs_cold and mu at ss_hot with the emitter wires
-20 % long. S11 is thinnest at ff_cold with the emitter wires 20 % long, -7.09 dB. The enable
-bench settled within 0.160-0.212 us at the five supply and passive crossings, at 6.08-7.20 mW.
+Both crossing sets were run on the present design, with the bypass path, the rail clamp and the
+load, gate coil and emitter wires retuned for S21 with slow transistors against bcs passives
+(design notes 37), by ``make crossings`` at commit 89b746b. Each crossing's corners are given in
+the table as MOS, HBT, resistors, capacitors, supply and temperature; the emitter-wire crossings
+scale the wires' inductance at ss_hot or ff_cold. The ss crossings carry the wcs HBT of the slow
+corners; the runs of sections 4 to 4.3 set it to bcs there, so slow transistors against bcs
+passives had not been simulated before this run. Every row holds at every crossing. The
+thinnest figures are S21 12.38 dB at ss_bcs_hot, S11 -7.16 dB at ff_cold with the emitter wires
+20 % short, K 1.091 at ff_wcs_cold and mu 1.067 at ss_hot with the wires 20 % long, all above the
+1.03 that P-2 asks (section 7). The enable bench settled within 0.156-0.217 us at the five supply
+and passive crossings, at 6.15-7.21 mW. The design before the retune missed S21 at ss_bcs_hot
+and at ss_hot with the wires 20 % long, and S11 at ss_hot with the wires 20 % short; those runs
+are in design notes 37.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - Corners
      - S21 min, dB
      - Ripple, dB
      - S11 max, dB
@@ -572,84 +580,93 @@ bench settled within 0.160-0.212 us at the five supply and passive crossings, at
      - Settle, us
 
    * - ss_bcs_cold
-     - 14.14
-     - 0.29
-     - -8.58
-     - -12.46
-     - 1.210
-     - 1.100
-     - 0.182
+     - ss, wcs, bcs, bcs, 1.14 V, -40 C
+     - 14.10
+     - 0.64
+     - -8.29
+     - -15.29
+     - 1.268
+     - 1.093
+     - 0.173
 
    * - ss_bcs_hot
-     - 12.87
-     - 0.19
-     - -9.62
-     - -13.49
-     - 1.262
-     - 1.095
-     - 0.168
+     - ss, wcs, bcs, bcs, 1.14 V, 85 C
+     - 12.38
+     - 0.70
+     - -8.34
+     - -15.21
+     - 1.372
+     - 1.083
+     - 0.156
 
    * - ff_wcs_cold
-     - 14.65
-     - 0.19
-     - -9.78
-     - -12.04
-     - 1.070
-     - 1.083
-     - 0.212
+     - ff, wcs, wcs, wcs, 1.26 V, -40 C
+     - 14.95
+     - 0.63
+     - -8.31
+     - -12.48
+     - 1.091
+     - 1.078
+     - 0.217
 
    * - ff_wcs_hot
-     - 12.96
-     - 0.33
-     - -9.41
-     - -12.94
-     - 1.208
-     - 1.078
-     - 0.178
+     - ff, wcs, wcs, wcs, 1.26 V, 85 C
+     - 13.26
+     - 0.71
+     - -8.19
+     - -12.70
+     - 1.268
+     - 1.072
+     - 0.184
 
    * - ff_hot_low
-     - 12.95
-     - 0.18
-     - -9.17
-     - -13.66
-     - 1.265
-     - 1.096
-     - 0.160
+     - ff, bcs, bcs, bcs, 1.14 V, 85 C
+     - 13.67
+     - 0.59
+     - -7.85
+     - -15.97
+     - 1.376
+     - 1.088
+     - 0.164
 
    * - ss_hot_le_long
-     - 12.35
-     - 0.21
-     - -10.70
-     - -11.53
-     - 1.126
-     - 1.073
+     - ss_hot, wires x1.2
+     - 12.65
+     - 0.60
+     - -9.16
+     - -11.10
+     - 1.167
+     - 1.067
      - not run
 
    * - ss_hot_le_short
-     - 12.95
-     - 0.61
-     - -8.03
-     - -14.07
-     - 1.424
-     - 1.080
+     - ss_hot, wires x0.8
+     - 13.25
+     - 0.90
+     - -7.26
+     - -13.33
+     - 1.486
+     - 1.075
      - not run
 
    * - ff_cold_le_long
-     - 13.37
-     - 0.57
-     - -7.09
-     - -11.59
-     - 1.104
-     - 1.085
+     - ff_cold, wires x1.2
+     - 14.74
+     - 0.35
+     - -7.36
+     - -13.57
+     - 1.141
+     - 1.089
      - not run
 
    * - ff_cold_le_short
-     - 15.21
-     - 0.10
-     - -8.65
-     - -13.32
-     - 1.266
-     - 1.112
+     - ff_cold, wires x0.8
+     - 15.79
+     - 0.73
+     - -7.16
+     - -17.33
+     - 1.305
+     - 1.107
      - not run
 
 5. Review of the model and its bench
@@ -670,8 +687,9 @@ transistors once built. The table lists what that review found.
        -30 dBm), because fifth-order terms from M1's drain bend IM3 and reltol 1e-5 loses IM3 80
        dB under the tones
      - medium
-     - A probe at -40 dBm places the three tones 35, 30 and 25 dB under its intercept; the slope
-       is held to 3 within 0.3 (design notes 18 and 20).
+     - A probe at -40 dBm places the three tones 40, 35 and 30 dB under its intercept (35, 30
+       and 25 dB until the load's retune, design notes 39); the slope is held to 3 within 0.3
+       (design notes 18 and 20).
      - Model bench in CI: slopes 3.19 to 3.28 over the five corners.
    * - M-2: the emitter tied to the core's ground cannot fail iip3
      - medium
@@ -766,7 +784,7 @@ far. Figures come from the runs named in each row, at the commit that follows 9c
        0.8 dB (design notes 36). S1 is now 20 um and Ka 5 um, and the whole path sits beside IN;
        the off path costs S21 0.34 dB on its IN side, and tank 1 was retuned (C1 out, Rd
        880 ohm). The bypass path's budget against the tt figures before it (13.94 dB, 1.33 dB) is
-       met; the pads' own budget stays missed (pending row pad_s21_budget).
+       met; the pads' own budget, missed then, is met since the retune of design notes 37.
      - ``signoff sim signoff/iguma.toml sparam noise`` at 79b61d8, extracted: S21 at 5.5 GHz at tt
        13.74 dB (-0.21 dB, budget -0.3 dB), NF at 5.5 GHz 1.34 dB (+0.01 dB, budget +0.15 dB);
        S21 in band at least 12.25 dB (ss_hot), K at least 1.134. byp_s21_min at ss_hot -7.16 dB.
@@ -813,8 +831,8 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
      - medium
      - The cascode gate's rppd shortened to about 10 ohm (design notes 26); the clamp's schematic
        and wire load are in every packaged bench.
-     - ``make crossings`` at e37073d with the rail clamp (section 4.4): K at least 1.070
-       (ff_wcs_cold) and mu at least 1.073 at every crossing; rows k_min and mu_min at the five
+     - ``make crossings`` at 89b746b, the present design (section 4.4): K at least 1.091
+       (ff_wcs_cold) and mu at least 1.067 at every crossing; rows k_min and mu_min at the five
        corners in CI.
    * - P-3: Cdc's charge pulls Q1's base under its emitter in the tail of a positive RFIN zap
      - medium
@@ -870,3 +888,7 @@ power-up bench (P-1 to P-8). Figures come from the runs named in each row.
      - clamp_v's deck (extracted clamp, CI run at ee42b48): a 10 ns supply edge holds TRIG
        1.45 us at ff_cold and at least 1.38 us at every corner; on the 10 us ramp TRIG stays at
        or under 0.29 V and the clamp draws at most 0.26 mA. ``make esd`` at b1bb869: the rail within 0.22 V of gndc at the end of every case.
+   * - S21 11.52 dB with slow transistors against bcs passives (crossing ss_bcs_hot)
+     - medium
+     - Load, Lg and emitter wires retuned (design notes 37); the crossing now carries the slow HBT.
+     - ``make crossings`` at 89b746b: 12.38 dB, every row held (section 4.4).

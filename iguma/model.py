@@ -34,7 +34,7 @@ TONES          = (5.49e9, 5.51e9)      # Hz
 WINDOW         = (100e-9, 200e-9)      # s, two beat periods, 10 MHz bins
 WINDOW_POINTS  = 40000
 PROBE_DBM      = -40.0                 # per tone, the first run, which places the others
-BACKOFF_DB     = (35.0, 30.0, 25.0)    # the tones under the probe's IIP3
+BACKOFF_DB     = (40.0, 35.0, 30.0)    # the tones under the probe's IIP3
 SLOPE_TOL      = 0.3                   # IM3 slope must be 3 within this
 RL             = 50.0                  # ohm
 
@@ -287,8 +287,8 @@ def tone_run(folder, files, tag, pin):
 
 
 def two_tone(folder, files, tag, powers=None):
-    """A two-tone table at the given powers; by default 35, 30 and 25 dB under the IIP3 that a
-    probe at PROBE_DBM reads, so that IM3 lies 50 to 70 dB under the tones whatever the corner.
+    """A two-tone table at the given powers; by default 40, 35 and 30 dB under the IIP3 that a
+    probe at PROBE_DBM reads, so that IM3 lies 60 to 80 dB under the tones whatever the corner.
     Further down, reltol 1e-5 no longer resolves IM3; further up, fifth-order terms bend it."""
     if powers is None:
         probe = np.array([tone_run(folder, files, f"{tag}_probe", PROBE_DBM)])

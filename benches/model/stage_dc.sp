@@ -28,7 +28,9 @@ ROUT   rfout   0     50
 VB     b       0     {vb0}
 XCORE  in emit t1 t2 rfout en iref byp trig vdd 0  b qc g1 vcas  iguma_core_probed
 
-.options method=gear reltol=1e-5 abstol=1e-14
+* Gmin steps of a third, as in the package's benches: at ff_hot the second sweep's return to its
+* first base voltage failed with ngspice's tenth (design notes 39).
+.options method=gear reltol=1e-5 abstol=1e-14 gminfactor=3
 
 * The first sweep is the base alone; the second moves T1 as well, and M1's current is read from
 * the emitter's, since Rd then carries current between T1 and the supply.

@@ -17,16 +17,16 @@ and BYP drive transistor switches, so no logic bench, Icarus reset test or OpenR
 
 ```
  VDD pin ─ Lvdd 1 nH ─ vddc ─┬──────────────┬──────────┬── 2 x 8 pF MIM ── core GND
-                             L1 2.0 nH      L2 2.04 nH ├── 2 x 8 pF MIM ── Rdmp 9 ohm ── core GND
+                             L1 2.06 nH     L2 1.9 nH  ├── 2 x 8 pF MIM ── Rdmp 9 ohm ── core GND
                              │  Rd          │          Mpc, Rc ── VCAS ── 2.4 pF MIM ── EMIT
                              T1 ──── Cc ─── T2 ── Ct1 ──┬── RFOUT pad (50 ohm, 2 kV diodes)
                              │                          Ct2, Ro ── core GND
                  M1 sg13_lv_nmos 256/0.25 um, gate VCAS (10 ohm)
                              │ QC
- RFIN ─ Lg 2.0 nH ── IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
+ RFIN ─ Lg 1.72 nH ─ IN ─ Cdc 3 pF ─ B ─ Q1: 11 x npn13G2 Nx=5, 5.5 mA
  pad, 2 kV diodes    │               │ ├─ base clamp, npn13G2 Nx=1 diode from EMIT
                      │               │ │ EMIT
-                     │               Rb  Le: 3 emitter downbonds 0.72 mm, 0.315 nH ── paddle
+                     │               Rb  Le: 3 emitter downbonds 0.63 mm, 0.262 nH ── paddle
                      │                   core GND ── Lgnd: 6 ground downbonds, 0.11 nH ── paddle
                      Cb ─ A ─ S1 ─ M ─ S2 ─ N ─ Co ─ T1     bypass path: Cb 0.87 pF, Co 1.35 pF,
                           Ka       Sh       Kn              S1 20 um, S2 and Sh 40 um, Ka and Kn
